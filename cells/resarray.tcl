@@ -1,0 +1,3 @@
+elaprim::define resarray pair {
+    units {{rppd 4} {rppd 2}}
+}

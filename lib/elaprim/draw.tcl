@@ -1,0 +1,183 @@
+namespace eval elaprim {
+    variable terminals [dict create]
+    variable port_index 0
+    variable current ""
+}
+
+# painting
+
+proc elaprim::coords {x0 y0 x1 y1} {
+    set list {}
+    foreach v [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
+                   [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]] {
+        # snap to the 5 nm grid, as Magic's internal unit is 5 nm
+        lappend list [format %.3fum [expr {round($v / 0.005) * 0.005}]]
+    }
+    return $list
+}
+
+proc elaprim::rect {layer x0 y0 x1 y1} {
+    box {*}[coords $x0 $y0 $x1 $y1]
+    paint $layer
+}
+
+# a straight wire of the given width between two points on one axis
+proc elaprim::wire {layer width x0 y0 x1 y1} {
+    set h [expr {$width / 2.0}]
+    if {abs($y1 - $y0) < 1e-9} {
+        rect $layer [expr {min($x0, $x1) - $h}] [expr {$y0 - $h}] \
+            [expr {max($x0, $x1) + $h}] [expr {$y0 + $h}]
+    } elseif {abs($x1 - $x0) < 1e-9} {
+        rect $layer [expr {$x0 - $h}] [expr {min($y0, $y1) - $h}] \
+            [expr {$x0 + $h}] [expr {max($y0, $y1) + $h}]
+    } else {
+        error "elaprim: wire from ($x0 $y0) to ($x1 $y1) is not straight"
+    }
+}
+
+# A contact area in Magic stands for the cuts and both metals' enclosure,
+# so one square of the via type joins the two layers.
+proc elaprim::via {type x y {size 0.3}} {
+    set h [expr {$size / 2.0}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# stacked vias from metal1 (1) up to metal n at one point
+proc elaprim::stack {from to x y {size 0.3}} {
+    set types {via1 via2 via3 via4}
+    for {set level $from} {$level < $to} {incr level} {
+        via [lindex $types [expr {$level - 1}]] $x $y $size
+    }
+}
+
+# ports
+
+proc elaprim::pin {name layer x0 y0 x1 y1 {direction inout}} {
+    variable port_index
+    box {*}[coords $x0 $y0 $x1 $y1]
+    paint $layer
+    label $name c $layer
+    incr port_index
+    port make $port_index
+    port class [dict get {in input out output inout bidirectional} $direction]
+}
+
+# kit devices
+
+# Places a kit device with its lower-left corner at (x, y) and returns its
+# instance name. The first use of a size draws it with magic::gencell; later
+# uses place the same cell, renamed after its parameters so that every
+# build names it alike.
+proc elaprim::device {kind instance x y params} {
+    variable terminals
+    set name $kind
+    foreach key [lsort [dict keys $params]] {
+        set value [dict get $params $key]
+        if {[string is double -strict $value]} {
+            set value [string map {. p - m} [format %g $value]]
+        }
+        append name _$key$value
+    }
+    box {*}[coords $x $y $x $y]
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        set defaults [sg13g2::${kind}_defaults]
+        set before [cellname list allcells]
+        magic::gencell sg13g2::$kind $instance {*}[dict merge $defaults $params]
+        set after [cellname list allcells]
+        set made [lindex [lmap c $after {expr {$c in $before ? [continue] : $c}}] 0]
+        cellname rename $made $name
+        terminals_of $name
+    } else {
+        getcell $name
+        identify $instance
+    }
+    return $name
+}
+
+# Reads the labels of a device cell once, relative to its lower-left corner.
+proc elaprim::terminals_of {name} {
+    variable terminals
+    variable current
+    if {[dict exists $terminals $name]} {
+        return [dict get $terminals $name]
+    }
+    load $name
+    select top cell
+    lassign [box values] llx lly urx ury
+    set result [dict create bbox [list 0 0 [expr {$urx - $llx}] [expr {$ury - $lly}]]]
+    foreach label [lsort -unique [lmap l [label_names] {set l}]] {
+        findlabel $label
+        lassign [box values] x0 y0 x1 y1
+        dict set result $label [list [expr {($x0 + $x1) / 2.0 - $llx}] \
+                                     [expr {($y0 + $y1) / 2.0 - $lly}]]
+    }
+    load $current
+    dict set terminals $name $result
+    return $result
+}
+
+proc elaprim::label_names {} {
+    select top cell
+    set names {}
+    set index [port first]
+    while {$index >= 0} {
+        lappend names [port $index name]
+        set index [port $index next]
+    }
+    return $names
+}
+
+# cell start and finish
+
+proc elaprim::begin {cell} {
+    variable port_index 0
+    variable current $cell
+    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
+        cellname delete $cell
+    }
+    load $cell -silent
+    select top cell
+    return $cell
+}
+
+# Writes the four views through a scratch folder and moves them into build/
+# only when all were written, so that a failed build leaves no view behind.
+proc elaprim::finish {cell spice symbol properties} {
+    variable build
+    set scratch [file join $build tmp $cell]
+    file delete -force $scratch
+    file mkdir $scratch
+    load $cell
+    select top cell
+    dict for {key value} $properties {
+        property $key $value
+    }
+    # save with a path would rename the cell after the path, so save from
+    # inside the scratch folder
+    set children [cellname list children $cell]
+    set here [pwd]
+    cd $scratch
+    try {
+        save $cell
+        foreach child $children {
+            load $child
+            save $child
+        }
+        load $cell
+        gds write $cell.gds
+    } finally {
+        cd $here
+    }
+    exec $::elaprim::python [file join $::elaprim::root lib elaprim gdsfix.py] \
+        [file join $scratch $cell.gds]
+    write_text [file join $scratch $cell.spice] $spice
+    write_text [file join $scratch $cell.sym] $symbol
+    foreach {folder pattern} {mag *.mag gds *.gds spice *.spice xschem *.sym} {
+        file mkdir [file join $build $folder]
+        foreach path [glob -nocomplain -directory $scratch $pattern] {
+            file rename -force $path [file join $build $folder [file tail $path]]
+        }
+    }
+    file delete -force $scratch
+    return $cell
+}

@@ -1,0 +1,202 @@
+package provide elaprim 0.1
+
+namespace eval elaprim {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable build [file join $root build]
+    variable grid 0.005
+    # parameter sets, keyed by cell name: {generator dict}
+    variable sets [dict create]
+}
+
+# errors
+
+# Every error raised for a bad dict names the generator and the key, so that the
+# build log points at the line of cells/*.tcl to mend.
+proc elaprim::fail {generator key message} {
+    return -code error -errorcode [list ELAPRIM $generator $key] \
+        "$generator: key '$key': $message"
+}
+
+# dict checking
+
+proc elaprim::ongrid {value} {
+    variable grid
+    set steps [expr {$value / $grid}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+proc elaprim::isnumber {value} {
+    return [string is double -strict $value]
+}
+
+proc elaprim::check_length {generator key value min max} {
+    if {![isnumber $value]} {
+        fail $generator $key "'$value' is not a length in um"
+    }
+    if {![ongrid $value]} {
+        fail $generator $key "$value um is off the 5 nm grid"
+    }
+    if {$value < $min - 1e-9 || $value > $max + 1e-9} {
+        fail $generator $key "$value um is outside $min to $max um"
+    }
+}
+
+proc elaprim::check_int {generator key value min max} {
+    if {![string is integer -strict $value]} {
+        fail $generator $key "'$value' is not a whole number"
+    }
+    if {$value < $min || $value > $max} {
+        fail $generator $key "$value is outside $min to $max"
+    }
+}
+
+# A spec is a list of {key default kind arguments...}. The kinds are
+# length (min max, um on the grid), int (min max), choice (values), size
+# ({w l} with wmin wmax lmin lmax) and list (checked by the generator).
+proc elaprim::params {generator spec params} {
+    if {[catch {dict size $params}]} {
+        fail $generator dict "the parameters are not a dict of key and value"
+    }
+    set known {}
+    set result [dict create]
+    foreach entry $spec {
+        lassign $entry key default
+        lappend known $key
+        dict set result $key $default
+    }
+    dict for {key value} $params {
+        if {$key ni $known} {
+            fail $generator $key "unknown key (known: [join [lsort $known] {, }])"
+        }
+        dict set result $key $value
+    }
+    foreach entry $spec {
+        set key [lindex $entry 0]
+        set kind [lindex $entry 2]
+        set value [dict get $result $key]
+        switch -- $kind {
+            length {
+                lassign [lrange $entry 3 end] min max
+                check_length $generator $key $value $min $max
+            }
+            int {
+                lassign [lrange $entry 3 end] min max
+                check_int $generator $key $value $min $max
+            }
+            choice {
+                set values [lindex $entry 3]
+                if {$value ni $values} {
+                    fail $generator $key "'$value' is not one of: [join $values {, }]"
+                }
+            }
+            size {
+                lassign [lindex $entry 3] wmin wmax lmin lmax
+                if {[llength $value] != 2} {
+                    fail $generator $key "'$value' is not a pair {w l}"
+                }
+                lassign $value w l
+                check_length $generator "$key w" $w $wmin $wmax
+                check_length $generator "$key l" $l $lmin $lmax
+            }
+            list {}
+            default {
+                error "elaprim: spec of $generator has an unknown kind '$kind'"
+            }
+        }
+    }
+    return $result
+}
+
+# parameter sets
+
+proc elaprim::define {generator name params} {
+    variable sets
+    set cell ${generator}_$name
+    if {[dict exists $sets $cell]} {
+        error "elaprim: set '$name' of $generator is defined twice"
+    }
+    dict set sets $cell [list $generator $params]
+    return $cell
+}
+
+proc elaprim::cells {{generator *}} {
+    variable sets
+    set result {}
+    dict for {cell entry} $sets {
+        if {[string match $generator [lindex $entry 0]]} {
+            lappend result $cell
+        }
+    }
+    return $result
+}
+
+proc elaprim::build {cell} {
+    variable sets
+    if {![dict exists $sets $cell]} {
+        error "elaprim: no parameter set makes cell '$cell'"
+    }
+    lassign [dict get $sets $cell] generator params
+    return [$generator $cell $params]
+}
+
+# views
+
+proc elaprim::spice_value {value} {
+    return [format %.4gu $value]
+}
+
+# instances: list of {name nodes model parameters}, the parameters a dict
+# of SPICE values in um for lengths
+proc elaprim::spice_text {cell ports instances} {
+    set lines [list "* $cell, written by elaprim from its parameter set" \
+        ".subckt $cell [join $ports]"]
+    foreach instance $instances {
+        lassign $instance name nodes model parameters
+        set text "X$name [join $nodes] $model"
+        dict for {key value} $parameters {
+            append text " $key=$value"
+        }
+        lappend lines $text
+    }
+    lappend lines ".ends $cell" ""
+    return [join $lines \n]
+}
+
+# ports: list of {name direction} in subcircuit order; outputs on the right,
+# the others on the left. sim_pinnumber keeps @pinlist in subcircuit order
+# whatever the side.
+proc elaprim::symbol_text {cell ports} {
+    set rows [dict create left 0 right 0]
+    set pins {}
+    set number 1
+    foreach port $ports {
+        lassign $port name direction
+        set side [expr {$direction eq "out" ? "right" : "left"}]
+        set y [expr {20 * [dict get $rows $side]}]
+        dict incr rows $side
+        if {$side eq "left"} {
+            lappend pins "L 4 -80 $y -60 $y \{\}" \
+                "B 5 -82.5 [expr {$y - 2.5}] -77.5 [expr {$y + 2.5}] \{name=$name dir=$direction sim_pinnumber=$number\}" \
+                "T \{$name\} -55 [expr {$y - 6}] 0 0 0.15 0.15 \{\}"
+        } else {
+            lappend pins "L 4 60 $y 80 $y \{\}" \
+                "B 5 77.5 [expr {$y - 2.5}] 82.5 [expr {$y + 2.5}] \{name=$name dir=$direction sim_pinnumber=$number\}" \
+                "T \{$name\} 55 [expr {$y - 6}] 0 1 0.15 0.15 \{\}"
+        }
+        incr number
+    }
+    set height [expr {20 * max([dict get $rows left], [dict get $rows right], 1)}]
+    set lines [list "v \{xschem version=3.4.5 file_version=1.2\}" "G \{\}" \
+        "K \{type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n\}" \
+        "V \{\}" "S \{\}" "E \{\}" \
+        "P 4 5 -60 -20 60 -20 60 $height -60 $height -60 -20 \{\}" \
+        "T \{@symname\} -50 -40 0 0 0.25 0.25 \{\}" \
+        "T \{@name\} -50 [expr {$height + 5}] 0 0 0.2 0.2 \{\}"]
+    return "[join [concat $lines $pins] \n]\n"
+}
+
+proc elaprim::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
