@@ -1,3 +1,4 @@
+SHELL = /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK = ihp-sg13g2
 export PDK_ROOT PDK
@@ -18,3 +19,8 @@ build/stamp/%: cells/%.tcl $(LIBRARY)
 		|| { grep '^elaprim' build/log/$*.log; exit 1; }
 	@grep '^elaprim' build/log/$*.log
 	@touch $@
+
+.PHONY: test-tcl
+test-tcl:
+	$(MAGIC) tests/run.tcl 2>&1 | tee build/log/test-tcl.log | grep -v '^$$' | tail -n 40; \
+		exit $${PIPESTATUS[0]}

@@ -1,3 +1,68 @@
+# ratio strings for the bench
 elaprim::define resarray pair {
     units {{rppd 4} {rppd 2}}
+}
+
+# temperature study: 2, 2.5, 3 and 4 squares at w 0.5 um, with 0, 2, 4 and
+# 8 rsil units per string, each rsil unit sized so that 8 make 5% of a string
+elaprim::define resarray tc_2sq {
+    units {{rppd 16} {rppd 16 rsil 2} {rppd 16 rsil 4} {rppd 16 rsil 8}}
+    unit_rppd {0.5 1.0}
+    unit_rsil {0.5 3.7}
+    rows 2
+}
+elaprim::define resarray tc_2p5sq {
+    units {{rppd 16} {rppd 16 rsil 2} {rppd 16 rsil 4} {rppd 16 rsil 8}}
+    unit_rppd {0.5 1.25}
+    unit_rsil {0.5 4.69}
+    rows 2
+}
+elaprim::define resarray tc_3sq {
+    units {{rppd 16} {rppd 16 rsil 2} {rppd 16 rsil 4} {rppd 16 rsil 8}}
+    unit_rppd {0.5 1.5}
+    unit_rsil {0.5 5.68}
+    rows 2
+}
+elaprim::define resarray tc_4sq {
+    units {{rppd 16} {rppd 16 rsil 2} {rppd 16 rsil 4} {rppd 16 rsil 8}}
+    unit_rppd {0.5 2.0}
+    unit_rsil {0.5 7.64}
+    rows 2
+}
+
+# oscillator arms: four 40 kOhm arms of 42 three-square units and two rsil
+# units each, and the degeneration Rs of 8 units
+elaprim::define resarray osc {
+    units {{rppd 42 rsil 2} {rppd 42 rsil 2} {rppd 42 rsil 2} {rppd 42 rsil 2} {rppd 8}}
+    unit_rppd {0.5 1.5}
+    unit_rsil {0.5 10.0}
+    rows 2
+    ring ptap
+}
+
+# ratio 3:2 at the minimum unit, no dummies
+elaprim::define resarray ratio_min {
+    units {{rppd 6} {rppd 4}}
+    unit_rppd {0.5 0.5}
+    dummies 0
+}
+
+# wide long units, one string, ring
+elaprim::define resarray wide {
+    units {{rppd 4}}
+    unit_rppd {2.0 10.0}
+    dummies 2
+    ring ptap
+}
+
+# rsil only
+elaprim::define resarray rsil_only {
+    units {{rsil 6} {rsil 6}}
+    unit_rsil {1.0 5.0}
+}
+
+# odd count in the middle, given order
+elaprim::define resarray ordered {
+    units {{rppd 3} {rppd 2}}
+    order {1 2 1 2 1}
 }

@@ -42,9 +42,14 @@ proc elaprim::via {type x y {size 0.3}} {
     rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# stacked vias from metal1 (1) up to metal n at one point
+# Stacked vias from metal FROM up to metal TO at one point. The metals in
+# between get a 0.4 um square, since a lone via square is under their
+# minimum area (M2.d and up, 0.144 um2).
 proc elaprim::stack {from to x y {size 0.3}} {
     set types {via1 via2 via3 via4}
+    for {set level [expr {$from + 1}]} {$level < $to} {incr level} {
+        rect metal$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
     for {set level $from} {$level < $to} {incr level} {
         via [lindex $types [expr {$level - 1}]] $x $y $size
     }
@@ -129,11 +134,17 @@ proc elaprim::label_names {} {
 
 # cell start and finish
 
+# Each cell starts from an empty memory: Magic drops the pSD of an rppd from
+# the GDS of a second cell that places an already written device cell.
 proc elaprim::begin {cell} {
     variable port_index 0
     variable current $cell
-    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
-        cellname delete $cell
+    variable terminals [dict create]
+    load elaprim_scratch -silent
+    foreach old [cellname list allcells] {
+        if {$old ni {elaprim_scratch (UNNAMED)}} {
+            cellname delete $old
+        }
     }
     load $cell -silent
     select top cell

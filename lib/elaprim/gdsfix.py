@@ -2,8 +2,9 @@ import sys
 
 import klayout.db as db
 
-# Magic leaves EXTBlock (111/0) off rppd, which the kit's rules and LVS deck
-# need over the whole poly body with 0.18 um margin, as Magic draws it on rsil.
+# Magic leaves EXTBlock (111/0) off rppd, and on rsil it stops short of the
+# PolyRes marker; the kit's LVS deck needs it over every resistor's whole poly,
+# which is covered here with the 0.18 um margin that Magic gives rsil.
 GATPOLY = (5, 0)
 PSD = (14, 0)
 NSD = (7, 0)
@@ -35,11 +36,11 @@ def main(path):
 
         # Magic writes the body on PolyRes alone and the heads on GatPoly
         poly = (region(GATPOLY) + region(POLYRES)).merged()
-        bodies = poly.interacting(region(POLYRES)).interacting(region(PSD)) \
-            .interacting(region(SALBLOCK))
+        bodies = poly.interacting(region(POLYRES))
         if bodies.is_empty():
             continue
-        overlap = bodies & region(NSD)
+        rppd = bodies.interacting(region(PSD)).interacting(region(SALBLOCK))
+        overlap = rppd & region(NSD)
         if not overlap.is_empty():
             sys.exit(f"gdsfix: nSD covers an rppd body of {cell.name} in {path} at {overlap.bbox()}")
         merged = (bodies.sized(margin) + region(EXTBLOCK)).merged()

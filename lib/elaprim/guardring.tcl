@@ -36,20 +36,24 @@ proc elaprim::ring_draw {kind x0 y0 x1 y1 width label} {
     return [list $a0 $b0 $a1 $b1]
 }
 
-# A cell with no ring still ties its substrate port to a small ptap, placed
-# below the lower-left corner of the drawn box.
+# Ties the substrate port: a ptap ring around the drawn box, or else a small
+# ptap below its lower-left corner. Returns a dict of the rings drawn (as the
+# property elaprim_rings holds them) and a point on the tie's metal1 that
+# wiring may reach.
 proc elaprim::substrate_tie {cell ring x0 y0 x1 y1} {
     variable ring_clearance
+    set width 0.6
     if {$ring eq "ptap"} {
         set c $ring_clearance
-        set outer [ring_draw ptap [expr {$x0 - $c}] [expr {$y0 - $c}] \
-                       [expr {$x1 + $c}] [expr {$y1 + $c}] 0.6 sub]
-        return [list ptap sub [list [expr {$x0 - $c}] [expr {$y0 - $c}] \
-                                    [expr {$x1 + $c}] [expr {$y1 + $c}]] 0.6]
+        set inner [list [expr {$x0 - $c}] [expr {$y0 - $c}] [expr {$x1 + $c}] [expr {$y1 + $c}]]
+        ring_draw ptap {*}$inner $width sub
+        lassign $inner i0 j0
+        return [dict create rings [list [list ptap sub {*}$inner $width]] \
+                    point [list $x0 [expr {$j0 - $width / 2.0}]]]
     }
     set ty [expr {$y0 - 1.0}]
     rect ptap [expr {$x0 - 0.1}] [expr {$ty - 0.7}] [expr {$x0 + 1.3}] [expr {$ty + 0.1}]
     rect ptapc $x0 [expr {$ty - 0.6}] [expr {$x0 + 1.2}] $ty
     pin sub metal1 $x0 [expr {$ty - 0.6}] [expr {$x0 + 1.2}] $ty
-    return none
+    return [dict create rings {} point [list [expr {$x0 + 0.6}] [expr {$ty - 0.3}]]]
 }

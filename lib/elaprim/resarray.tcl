@@ -48,10 +48,10 @@ proc elaprim::resarray_strings {params} {
     return $strings
 }
 
-# The sequence of one row: a list of {string kind} tokens, string numbered
-# from 1. The centroid order is a palindrome of evenly spread pairs, with at
-# most one unpaired unit in the middle; every row repeats it, so that each
-# string's centroid lies at the array centre in x and in y.
+# The rows of the array, each a list of {string kind} tokens, string numbered
+# from 1. With an even number of rows the centroid order spreads each kind
+# evenly along a row; with an odd number each row is a palindrome of evenly
+# spread pairs with at most one unpaired unit in the middle.
 proc elaprim::resarray_row {params strings} {
     set rows [dict get $params rows]
     set order [dict get $params order]
@@ -70,33 +70,49 @@ proc elaprim::resarray_row {params strings} {
         }
     }
     if {$order ne "centroid"} {
-        return [resarray_explicit $order $perrow]
+        return [resarray_rows $rows [resarray_explicit $order $perrow]]
+    }
+    # spread each kind of unit evenly: a token's place is its fractional
+    # position within its own kind
+    set placed {}
+    if {$rows % 2 == 0} {
+        foreach entry $perrow {
+            lassign $entry number kind count
+            for {set i 0} {$i < $count} {incr i} {
+                lappend placed [list [expr {($i + 0.5) / $count}] $number $kind]
+            }
+        }
+        return [resarray_rows $rows [lmap p [lsort -real -index 0 $placed] {lrange $p 1 2}]]
     }
     set odd {}
-    set pairs {}
     foreach entry $perrow {
         lassign $entry number kind count
         if {$count % 2} {
             lappend odd [list $number $kind]
         }
-        if {$count >= 2} {
-            lappend pairs [list $number $kind [expr {$count / 2}]]
+        set pairs [expr {$count / 2}]
+        for {set i 0} {$i < $pairs} {incr i} {
+            lappend placed [list [expr {($i + 0.5) / $pairs}] $number $kind]
         }
     }
     if {[llength $odd] > 1} {
         fail resarray units "[llength $odd] kinds of unit have an odd count in a row\
-            ([join [lmap o $odd {join $o :}] {, }]); a centroid order allows one"
-    }
-    # spread the pairs evenly: each token's place is its fractional position
-    set placed {}
-    foreach entry $pairs {
-        lassign $entry number kind count
-        for {set i 0} {$i < $count} {incr i} {
-            lappend placed [list [expr {($i + 0.5) / $count}] $number $kind]
-        }
+            ([join [lmap o $odd {join $o :}] {, }]); with an odd number of rows a\
+            centroid order allows one"
     }
     set half [lmap p [lsort -real -index 0 $placed] {lrange $p 1 2}]
-    return [concat $half $odd [lreverse $half]]
+    return [resarray_rows $rows [concat $half $odd [lreverse $half]]]
+}
+
+# Rows alternate the sequence and its mirror, so that the array is point
+# symmetric: the unit at row r, column c and the one at the opposite row and
+# column belong to the same string. An odd number of rows needs a palindrome.
+proc elaprim::resarray_rows {rows sequence} {
+    set result {}
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend result [expr {$r % 2 ? [lreverse $sequence] : $sequence}]
+    }
+    return $result
 }
 
 # An explicit order is one row of tokens N (an rppd unit of string N) or Ns
@@ -172,7 +188,7 @@ proc elaprim::resarray {cell params} {
     variable via_size
     set params [params resarray [resarray_spec] $params]
     set strings [resarray_strings $params]
-    set row [resarray_row $params $strings]
+    set layout [resarray_row $params $strings]
     set rows [dict get $params rows]
     set dummies [dict get $params dummies]
     set count [llength $strings]
@@ -181,7 +197,7 @@ proc elaprim::resarray {cell params} {
                                l [lindex [dict get $params unit_rppd] 1]] {guard 0 bar 0 vias 0}] \
         rsil [dict merge [list w [lindex [dict get $params unit_rsil] 0] \
                                l [lindex [dict get $params unit_rsil] 1]] {guard 0 bar 0 vias 0}]]
-    set slots [concat [lrepeat $dummies {0 rppd}] $row [lrepeat $dummies {0 rppd}]]
+    set edge [lrepeat $dummies {0 rppd}]
     set pitch [expr {max([dict get $sizes rppd w], [dict get $sizes rsil w]) + $res_gap}]
 
     begin $cell
@@ -189,7 +205,7 @@ proc elaprim::resarray {cell params} {
     # one device of each kind in use, to learn its cell and terminals
     set defs [dict create]
     set geometry [dict create]
-    foreach kind [lsort -unique [lmap s $slots {lindex $s 1}]] {
+    foreach kind [lsort -unique [concat [expr {$dummies ? "rppd" : ""}] [lmap s [lindex $layout 0] {lindex $s 1}]]] {
         set def [device $kind probe -1000 -1000 [dict get $sizes $kind]]
         select cell probe
         delete
@@ -205,6 +221,7 @@ proc elaprim::resarray {cell params} {
     for {set r 0} {$r < $rows} {incr r} {
         set units {}
         set x 0.0
+        set slots [concat $edge [lindex $layout $r] $edge]
         foreach slot $slots {
             lassign $slot number kind
             incr unit
@@ -259,6 +276,16 @@ proc elaprim::resarray {cell params} {
             dict lappend intervals $r,$lastside [list $x1 [lindex $last 3] [list end [lindex $last 0] $tag1]]
         }
     }
+    # dummies join a substrate track in each row's bottom channel
+    set subx [expr {$portx - $link_pitch}]
+    if {$dummies > 0} {
+        for {set r 0} {$r < $rows} {incr r} {
+            set mine [lsearch -all -inline -index 1 [lindex $plan $r] 0]
+            dict lappend intervals $r,bottom \
+                [list $subx [lindex $mine end 3] [list sub {*}[lmap u $mine {lindex $u 0}]]]
+        }
+    }
+
     # tracks per channel, then the rows' heights
     set half [expr {$via_size / 2.0}]
     set trackof [dict create]
@@ -303,6 +330,7 @@ proc elaprim::resarray {cell params} {
     # channel wiring: metal1 stubs up or down to metal2 tracks
     set riserpoints [dict create]
     set portpoints [dict create]
+    set subpoints {}
     dict for {channel list} $intervals {
         lassign [split $channel ,] r side
         set tracks [dict get $trackof $channel]
@@ -317,6 +345,10 @@ proc elaprim::resarray {cell params} {
             switch -- [lindex $tag 0] {
                 link {
                     set names [lrange $tag 1 2]
+                }
+                sub {
+                    set names [lrange $tag 1 end]
+                    lappend subpoints [list $lo $ty]
                 }
                 end {
                     set names [list [lindex $tag 1]]
@@ -356,12 +388,21 @@ proc elaprim::resarray {cell params} {
     select top cell
     lassign [box values] bx0 by0 bx1 by1
     set tie [substrate_tie $cell [dict get $params ring] $bx0 $by0 $bx1 $by1]
+    lassign [dict get $tie point] tx ty
+    if {[llength $subpoints]} {
+        set top [tcl::mathfunc::max {*}[lmap p $subpoints {lindex $p 1}]]
+        wire metal3 $wire_width $subx $ty $subx $top
+        stack 1 3 $subx $ty $via_size
+        foreach p $subpoints {
+            via via2 {*}$p $via_size
+        }
+        wire metal1 $wire_width $subx $ty $tx $ty
+    }
     lappend ports sub
 
     # groups and views
     set groups {}
     set instances {}
-    set dummy 0
     for {set s 1} {$s <= $count} {incr s} {
         set chain [dict get $chains $s]
         lappend groups [list p$s $chain]
@@ -379,8 +420,7 @@ proc elaprim::resarray {cell params} {
     foreach u [concat {*}$plan] {
         lassign $u name number kind
         if {$number == 0} {
-            incr dummy
-            lappend instances [list R$name [list d$dummy d$dummy sub] $kind \
+            lappend instances [list R$name [list sub sub sub] $kind \
                 [resarray_device_params [dict get $sizes $kind]]]
         }
     }
@@ -392,7 +432,8 @@ proc elaprim::resarray {cell params} {
     }]
     return [finish $cell $spice $symbol [dict create \
         elaprim_generator resarray elaprim_dict $params elaprim_groups $groups \
-        elaprim_ring $tie elaprim_nominal $nominal]]
+        elaprim_array [lmap u [concat {*}$plan] {lindex $u 0}] \
+        elaprim_rings [dict get $tie rings] elaprim_nominal $nominal]]
 }
 
 proc elaprim::resarray_device_params {size} {
