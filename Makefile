@@ -4,10 +4,12 @@ PDK = ihp-sg13g2
 export PDK_ROOT PDK
 KIT_RC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(KIT_RC)
+PYTHON ?= python3
 LIBRARY = $(wildcard lib/elaprim/*.tcl lib/elaprim/*.py)
 GENERATORS = $(basename $(notdir $(wildcard cells/*.tcl)))
+CONFIGS = prims
 
-.PHONY: all cells
+.PHONY: all cells check test test-tcl test-py signoff
 all: cells
 
 # parameter sets, one Magic run per file of sets
@@ -20,7 +22,20 @@ build/stamp/%: cells/%.tcl $(LIBRARY)
 	@grep '^elaprim' build/log/$*.log
 	@touch $@
 
-.PHONY: test-tcl
+# unit tests, then sign-off of every configuration
+check: test signoff
+
+test: test-tcl test-py
+
 test-tcl:
-	$(MAGIC) tests/run.tcl 2>&1 | tee build/log/test-tcl.log | grep -v '^$$' | tail -n 40; \
-		exit $${PIPESTATUS[0]}
+	@mkdir -p build/log
+	$(MAGIC) tests/run.tcl > build/log/test-tcl.log 2>&1; status=$$?; \
+		grep -E '^(====|----|run.tcl:|tests:)' build/log/test-tcl.log; exit $$status
+
+test-py:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	@for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml || exit 1; \
+	done

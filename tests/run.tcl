@@ -11,18 +11,18 @@ if {[info commands ::clock] eq ""} {
 package require tcltest
 set status 1
 if {[catch {
-    set root [file normalize [file join [file dirname [info script]] ..]]
-    lappend auto_path [file join $root lib]
+    set ::root [file normalize [file join [file dirname [info script]] ..]]
+    lappend auto_path [file join $::root lib]
     package require elaprim
     set elaprim::python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-    set elaprim::build [file join $root build test]
+    set elaprim::build [file join $::root build test]
     file mkdir $elaprim::build
     random seed 1
-    foreach file [lsort [glob -directory [file join $root cells] *.tcl]] {
+    foreach file [lsort [glob -directory [file join $::root cells] *.tcl]] {
         source $file
     }
     set pattern [expr {[info exists env(ELAPRIM_TESTS)] ? $env(ELAPRIM_TESTS) : "*.test"}]
-    tcltest::configure -testdir [file join $root tests] -file $pattern -singleproc 1 \
+    tcltest::configure -testdir [file join $::root tests] -file $pattern -singleproc 1 \
         -tmpdir [file join $elaprim::build tmp] -verbose e
     file mkdir [file join $elaprim::build tmp]
     set failed [tcltest::runAllTests]

@@ -164,7 +164,8 @@ proc elaprim::spice_text {cell ports instances} {
 
 # ports: list of {name direction} in subcircuit order; outputs on the right,
 # the others on the left. sim_pinnumber keeps @pinlist in subcircuit order
-# whatever the side.
+# whatever the side. The symbol is a primitive, so that xschem writes the
+# instance line and leaves the subcircuit to the generator's SPICE file.
 proc elaprim::symbol_text {cell ports} {
     set rows [dict create left 0 right 0]
     set pins {}
@@ -187,7 +188,7 @@ proc elaprim::symbol_text {cell ports} {
     }
     set height [expr {20 * max([dict get $rows left], [dict get $rows right], 1)}]
     set lines [list "v \{xschem version=3.4.5 file_version=1.2\}" "G \{\}" \
-        "K \{type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n\}" \
+        "K \{type=primitive\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n\}" \
         "V \{\}" "S \{\}" "E \{\}" \
         "P 4 5 -60 -20 60 -20 60 $height -60 $height -60 -20 \{\}" \
         "T \{@symname\} -50 -40 0 0 0.25 0.25 \{\}" \

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan of elaprim was reviewed once before design work, by reading the plan against the specification, with hand calculations and small decks of ideal loads around the kit's devices. No circuit of the project existed then. Each finding below is held by a fix in the plan and by a test or run of the project. The last column says whether that test or run exists in the repository now.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - DR1
+     - nSD over ``rppd`` makes Magic and the kit's LVS deck read ``rhigh``, so every unit and every arm would be five times too large and LVS would fail on device type.
+     - blocks LVS and every row
+     - Only EXTBlock (111/0) is added over resistors, never nSD. ``lib/elaprim/gdsfix.py`` adds it to every resistor body and stops with an error where nSD covers an ``rppd`` body.
+     - ``tests/resarray.test`` reads every written GDS with ``tests/gds_layers.py``; ``signoff`` LVS of every ``resarray`` set
+     - yes
+   * - DR2
+     - A loop-gain probe at one gate reads ``A/(6-A)`` because the halves share the degeneration.
+     - blocks ``startup_gain``
+     - ``loopgain`` breaks both cross connections and drives them in antiphase. The sizing uses ``G = gm/(1 + (gm+gmb) Rs/2)``.
+     - ``loopgain`` at every corner; ``sizing.tcl`` against ``loopgain``
+     - no
+   * - DR3
+     - A near-PTAT bias leaves too little tail current at -40 °C for the signal peak, and distortion moves the frequency.
+     - blocks ``rc_deviation`` at -40 °C and ss
+     - Tails of 15 uA from a beta multiplier whose resistor is at least three quarters ``rsil``, flat within ±5% over temperature.
+     - bias tail-current row over temperature; ``osc`` prints ``ratio_peak_tail``
+     - no
+   * - DR4
+     - The ``regulator_open`` fault left the bridge gate floating, and an open regulator could pass the amplitude row.
+     - blocks a required fault
+     - The patch ties the bridge gate to ``vss``. A second fault, ``regulator_open_sense``, cuts the sense inputs.
+     - the faults ``regulator_open`` and ``regulator_open_sense``
+     - no
+   * - DR5
+     - The phase-noise estimate left out the noise of the four network arms and read about 2.9 dB low.
+     - degrades a stretch row
+     - ``4kT/R`` sources across each arm in ``pnoise``.
+     - ``pnoise`` against equation (22) of the Wien-bridge paper
+     - no
+   * - DR6
+     - The MIM corner does not move the node parasitics that the trim removed, which costs more than the budget at ss and ff.
+     - blocks ``rc_deviation`` at ss and ff
+     - ``cx + cn/2`` at most 18 fF on the extracted netlist, with 3-square ``rppd`` units at w 0.5 um.
+     - ``osc`` at ss and ff; crossing runs
+     - no
+   * - DR7
+     - CI was budgeted for 8 cores and would run past 60 minutes on 2.
+     - blocks the CI limit
+     - Budget in single-core minutes, short ``osc`` and ``mc`` windows, counted fault runs.
+     - ``.ci/run`` prints each step's time; a timing under ``taskset -c 0,1`` per block
+     - partly
+   * - DR8
+     - With ``vbn`` fixed at 1.0 V the tail sinks lose their headroom at ss and -40 °C.
+     - blocks amplitude and deviation rows at ss
+     - ``vbn`` from a replica, the input device's Vgs at the tail current plus 0.3 V.
+     - ``osc`` prints ``tail_vds_min_v``; a sizing row
+     - no
+   * - DR9
+     - The input device's gate-drain capacitance adds a phase lag that grows with device size.
+     - blocks ``rc_deviation`` with large input devices
+     - Input devices of about 20/0.5 um; the trim absorbs the constant lag.
+     - an AC bench of ``wien_amp``; ``sizing.tcl`` against it
+     - no
+   * - DR10
+     - Faults could end with no figure: halving the series arm stops the oscillator, and a preset on an unlabelled net is dropped with only a warning.
+     - blocks the required faults
+     - ``half_cap_array`` halves the parallel arm. Every preset or probed net is labelled in the top cell. A log with a dropped ``.ic`` is a failed run.
+     - the fault ``half_cap_array``; a ``spec/`` test on a log with the warning
+     - no
+   * - DR11
+     - No binding row started the oscillator from a supply ramp, and start-up was not run at 125 °C.
+     - blocks every row
+     - The row ``startup_ok`` at every corner, -40 and 125 °C. The integrator starts at the high-gain end.
+     - ``startup`` under ``startup_ok``
+     - no
+   * - DR12
+     - The 20-cycle window of ``osc`` is shorter than a period of the regulation loop, so a ringing regulator reads as settled.
+     - degrades every ``osc`` row
+     - ``osc`` prints ``amp_drift_pct``; ``startup_ok`` judges settling over 20 us.
+     - ``osc`` ``amp_drift_pct``; ``startup_ok``
+     - no

@@ -1,0 +1,32 @@
+# elaprim
+
+elaprim is a Tcl library of Magic layout generators for the matched primitives of analog blocks on the IHP SG13G2 kit: resistor arrays of `rppd` and `rsil` units, common-centroid `cap_cmim` arrays, current mirrors, cross-coupled differential pairs and guard rings. Each generator takes one parameter dict and writes the layout, a SPICE subcircuit and an xschem symbol of the cell. The library is proven on a 6 MHz Wien-bridge RC clock reference and its bias block, built only from library cells and kit devices.
+
+## Set-up on a fresh machine
+
+Two commands build and check everything from source:
+
+```
+make          # every layout, netlist and view, into build/
+make check    # unit tests, then signoff run on every configuration
+```
+
+`.ci/run` installs what the checks use, runs `make check` and prints `signoff/pending`.
+
+## Tools
+
+The project needs Magic, Netgen, KLayout with its Python module, ngspice, xschem, tclsh with tcltest, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). It also needs `signoff`, the sign-off command of this machine, which runs the kit's DRC, LVS with device sizes, extraction and the benches on the extracted netlists at the corners of the locked limits files. The last line of `signoff run` is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `lib/elaprim/` | the Tcl package `elaprim`: dict checking, drawing helpers, view writers, one file per generator, the layout check |
+| `cells/` | parameter sets, one file per generator |
+| `bench/` | ngspice decks of the project's benches |
+| `spec/` | Python post scripts that compute the figures from the benches' data |
+| `signoff/` | sign-off configurations, the locked limits files and `pending` |
+| `tests/` | tcltest and pytest files, test inputs in `tests/cases/`, fault patches in `tests/faults/` |
+| `doc/` | reference manual in reStructuredText |
+
+In Magic, the package is loaded with `lappend auto_path lib; package require elaprim` from the repository root.
