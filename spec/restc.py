@@ -1,0 +1,118 @@
+import os
+import sys
+
+import numpy
+
+# run as a script from the project root, so the root goes on the path
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from spec.boxtc import BoxError, box_coefficient, value_at
+
+CELLS = ("2sq", "2p5sq", "3sq", "4sq")
+RSIL_COUNTS = (0, 2, 4, 8)
+SCALE = "temp-sweep"
+DATA_FILE = "restc.dat"
+LOW = -40.0
+HIGH = 125.0
+REFERENCE = 27.0
+MAX_STEP = 5.0
+
+
+class SweepError(ValueError):
+    pass
+
+
+def column_names():
+    return [f"r_{cell}_rsil{count}" for cell in CELLS for count in RSIL_COUNTS]
+
+
+def read_sweep(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise SweepError("no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SweepError(f"unreadable: {error}") from None
+    lines = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not lines:
+        raise SweepError("empty")
+
+    # header
+    number, header = lines[0]
+    if not header or header[0] != SCALE:
+        raise SweepError(f"line {number}: header does not start with '{SCALE}'")
+    if len(set(header)) != len(header):
+        raise SweepError(f"line {number}: header repeats a name")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise SweepError(f"line {number}: header lacks {', '.join(missing)}")
+
+    # rows
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise SweepError(
+                f"line {number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise SweepError(f"line {number}: not a number in '{' '.join(fields)}'") from None
+    if not rows:
+        raise SweepError("header but no data")
+    table = numpy.array(rows)
+    temperature = table[:, 0]
+    columns = {name: table[:, header.index(name)] for name in names}
+    return temperature, columns
+
+
+def figures(temperature, columns):
+    """Box coefficient of every string and the rsil share of each mixed string.
+
+    The rsil share is 1 - R0/Rn at 27 C, with R0 the string of the same cell
+    without rsil, since every string of a cell holds the same rppd units.
+    """
+    result = []
+    for cell in CELLS:
+        for count in RSIL_COUNTS:
+            name = f"r_{cell}_rsil{count}"
+            try:
+                coefficient = box_coefficient(
+                    temperature, columns[name], LOW, HIGH, REFERENCE, MAX_STEP)
+            except BoxError as error:
+                raise SweepError(f"{name}: {error}") from None
+            result.append((f"tc_ppm_{cell}_rsil{count}", coefficient))
+    for cell in CELLS:
+        plain = value_at(temperature, columns[f"r_{cell}_rsil0"], REFERENCE)
+        for count in RSIL_COUNTS[1:]:
+            mixed = value_at(temperature, columns[f"r_{cell}_rsil{count}"], REFERENCE)
+            result.append((f"rsil_pct_{cell}_rsil{count}", 100.0 * (1.0 - plain / mixed)))
+    return result
+
+
+def main(arguments):
+    if len(arguments) > 1:
+        print("usage: restc.py [DATA]", file=sys.stderr)
+        return 2
+    if arguments:
+        path = arguments[0]
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], DATA_FILE)
+    else:
+        print("restc: no data file given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        temperature, columns = read_sweep(path, column_names())
+        result = figures(temperature, columns)
+    except (SweepError, BoxError) as error:
+        print(f"restc: {path}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
