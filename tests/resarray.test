@@ -59,7 +59,7 @@ test resarray-order-two-rows {the second row mirrors the first} -body {
 
 test resarray-nominal {nominal unit resistance from the kit's tt values} -body {
     format %.1f [elaprim::resistance rppd 0.5 1.5]
-} -result 910.8
+} -result 901.7
 
 test resarray-subcircuit-no-m {no m= on a project subcircuit, repeated instances} -body {
     set channel [open [file join $elaprim::build spice resarray_pair.spice]]

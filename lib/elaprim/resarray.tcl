@@ -174,8 +174,9 @@ proc elaprim::assign_tracks {intervals clearance} {
 }
 
 proc elaprim::resistance {kind w l} {
-    # nominal tt values of the kit's models at 27 C: sheet, width bias, end
-    set model [dict get {rppd {260.0 0.006 35.0} rsil {7.0 0.01 4.5}} $kind]
+    # nominal tt values of the kit's models at 27 C: sheet, width bias of the
+    # subcircuit and the model card together, end resistance times width
+    set model [dict get {rppd {260.0 0.012 35.0} rsil {7.0 0.02 4.5}} $kind]
     lassign $model sheet dw rz
     return [expr {$sheet * $l / ($w + $dw) + 2.0 * $rz / $w}]
 }

@@ -1,0 +1,107 @@
+output currents of the centroid mirror sets, drains held at the in node
+
+* An e source holds each output at its in node's voltage, and a 0 V
+* source in series reads the output current. The reference current
+* sources and both of these are bench equipment, not part of a cell.
+
+* supply of the pmos sets
+vdd vdd 0 {vdd}
+
+* cc_n2_minimum, 1 uA reference, outputs at ratio 1
+xcc_n2_minimum in_cc_n2_minimum out1_cc_n2_minimum 0 0 mirror_cc_n2_minimum
+iref_cc_n2_minimum 0 in_cc_n2_minimum 1u
+e1_cc_n2_minimum hold1_cc_n2_minimum 0 in_cc_n2_minimum 0 1
+v1_cc_n2_minimum hold1_cc_n2_minimum out1_cc_n2_minimum 0
+
+* cc_p2_minimum, 1 uA reference, outputs at ratio 1
+xcc_p2_minimum in_cc_p2_minimum out1_cc_p2_minimum vdd vdd mirror_cc_p2_minimum
+iref_cc_p2_minimum in_cc_p2_minimum 0 1u
+e1_cc_p2_minimum hold1_cc_p2_minimum 0 in_cc_p2_minimum 0 1
+v1_cc_p2_minimum out1_cc_p2_minimum hold1_cc_p2_minimum 0
+
+* cc_n4, 4 uA reference, outputs at ratios 1 and 2
+xcc_n4 in_cc_n4 out1_cc_n4 out2_cc_n4 0 0 mirror_cc_n4
+iref_cc_n4 0 in_cc_n4 4u
+e1_cc_n4 hold1_cc_n4 0 in_cc_n4 0 1
+v1_cc_n4 hold1_cc_n4 out1_cc_n4 0
+e2_cc_n4 hold2_cc_n4 0 in_cc_n4 0 1
+v2_cc_n4 hold2_cc_n4 out2_cc_n4 0
+
+* cc_p4, 4 uA reference, outputs at ratio 2
+xcc_p4 in_cc_p4 out1_cc_p4 vdd vdd mirror_cc_p4
+iref_cc_p4 in_cc_p4 0 4u
+e1_cc_p4 hold1_cc_p4 0 in_cc_p4 0 1
+v1_cc_p4 out1_cc_p4 hold1_cc_p4 0
+
+* cc_n8, 4 uA reference, outputs at ratio 1
+xcc_n8 in_cc_n8 out1_cc_n8 0 0 mirror_cc_n8
+iref_cc_n8 0 in_cc_n8 4u
+e1_cc_n8 hold1_cc_n8 0 in_cc_n8 0 1
+v1_cc_n8 hold1_cc_n8 out1_cc_n8 0
+
+* cc_n2_large, 2 uA reference, outputs at ratio 2
+xcc_n2_large in_cc_n2_large out1_cc_n2_large 0 0 mirror_cc_n2_large
+iref_cc_n2_large 0 in_cc_n2_large 2u
+e1_cc_n2_large hold1_cc_n2_large 0 in_cc_n2_large 0 1
+v1_cc_n2_large hold1_cc_n2_large out1_cc_n2_large 0
+
+* cc_p2_large, 2 uA reference, outputs at ratio 1
+xcc_p2_large in_cc_p2_large out1_cc_p2_large vdd vdd mirror_cc_p2_large
+iref_cc_p2_large in_cc_p2_large 0 2u
+e1_cc_p2_large hold1_cc_p2_large 0 in_cc_p2_large 0 1
+v1_cc_p2_large out1_cc_p2_large hold1_cc_p2_large 0
+
+* cc_tail, 5 uA reference, outputs at ratios 3 and 3
+xcc_tail in_cc_tail out1_cc_tail out2_cc_tail 0 0 mirror_cc_tail
+iref_cc_tail 0 in_cc_tail 5u
+e1_cc_tail hold1_cc_tail 0 in_cc_tail 0 1
+v1_cc_tail hold1_cc_tail out1_cc_tail 0
+e2_cc_tail hold2_cc_tail 0 in_cc_tail 0 1
+v2_cc_tail hold2_cc_tail out2_cc_tail 0
+
+* cc_bias, 2 uA reference, outputs at ratios 1, 2, 3 and 4
+xcc_bias in_cc_bias out1_cc_bias out2_cc_bias out3_cc_bias out4_cc_bias vdd vdd mirror_cc_bias
+iref_cc_bias in_cc_bias 0 2u
+e1_cc_bias hold1_cc_bias 0 in_cc_bias 0 1
+v1_cc_bias out1_cc_bias hold1_cc_bias 0
+e2_cc_bias hold2_cc_bias 0 in_cc_bias 0 1
+v2_cc_bias out2_cc_bias hold2_cc_bias 0
+e3_cc_bias hold3_cc_bias 0 in_cc_bias 0 1
+v3_cc_bias out3_cc_bias hold3_cc_bias 0
+e4_cc_bias hold4_cc_bias 0 in_cc_bias 0 1
+v4_cc_bias out4_cc_bias hold4_cc_bias 0
+
+.control
+op
+* Each output's error in % from its ratio times the reference. A set
+* prints one value per output under one name, and each is judged.
+let err_pct_cc_n2_minimum = 100 * (i(v1_cc_n2_minimum) / (1 * 1u) - 1)
+print err_pct_cc_n2_minimum
+let err_pct_cc_p2_minimum = 100 * (i(v1_cc_p2_minimum) / (1 * 1u) - 1)
+print err_pct_cc_p2_minimum
+let err_pct_cc_n4 = 100 * (i(v1_cc_n4) / (1 * 4u) - 1)
+print err_pct_cc_n4
+let err_pct_cc_n4 = 100 * (i(v2_cc_n4) / (2 * 4u) - 1)
+print err_pct_cc_n4
+let err_pct_cc_p4 = 100 * (i(v1_cc_p4) / (2 * 4u) - 1)
+print err_pct_cc_p4
+let err_pct_cc_n8 = 100 * (i(v1_cc_n8) / (1 * 4u) - 1)
+print err_pct_cc_n8
+let err_pct_cc_n2_large = 100 * (i(v1_cc_n2_large) / (2 * 2u) - 1)
+print err_pct_cc_n2_large
+let err_pct_cc_p2_large = 100 * (i(v1_cc_p2_large) / (1 * 2u) - 1)
+print err_pct_cc_p2_large
+let err_pct_cc_tail = 100 * (i(v1_cc_tail) / (3 * 5u) - 1)
+print err_pct_cc_tail
+let err_pct_cc_tail = 100 * (i(v2_cc_tail) / (3 * 5u) - 1)
+print err_pct_cc_tail
+let err_pct_cc_bias = 100 * (i(v1_cc_bias) / (1 * 2u) - 1)
+print err_pct_cc_bias
+let err_pct_cc_bias = 100 * (i(v2_cc_bias) / (2 * 2u) - 1)
+print err_pct_cc_bias
+let err_pct_cc_bias = 100 * (i(v3_cc_bias) / (3 * 2u) - 1)
+print err_pct_cc_bias
+let err_pct_cc_bias = 100 * (i(v4_cc_bias) / (4 * 2u) - 1)
+print err_pct_cc_bias
+.endc
+.end

@@ -1,0 +1,299 @@
+namespace eval elaprim {
+    # finger placement and channel routing, um
+    variable mirror_gap 0.5
+    variable mirror_track_pitch 0.6
+    variable mirror_riser_pitch 0.8
+    variable mirror_wire 0.3
+}
+
+proc elaprim::mirror_spec {} {
+    return {
+        {type nmos choice {nmos pmos}}
+        {w 1.0 length 0.3 10}
+        {l 2.0 length 0.4 10}
+        {fingers 2 int 1 32}
+        {ratio {1} list}
+        {dummies 1 int 0 2}
+        {style centroid choice {centroid interdigitated}}
+        {ring none choice {none ptap ntap}}
+    }
+}
+
+# Checks what the spec cannot and returns the finger count of each branch
+# in port order (in, out1, out2 and so on).
+proc elaprim::mirror_branches {params} {
+    set type [dict get $params type]
+    set l [dict get $params l]
+    if {$type eq "nmos" && $l < 0.45 - 1e-9} {
+        fail mirror l "$l um is under 0.45 um, the shortest sg13_hv_nmos"
+    }
+    set ring [dict get $params ring]
+    set well [dict get {nmos ptap pmos ntap} $type]
+    if {$ring ni [list none $well]} {
+        fail mirror ring "'$ring' does not tie the bulk of a $type mirror (none or $well)"
+    }
+    set ratio [dict get $params ratio]
+    if {[catch {llength $ratio} outputs] || $outputs < 1 || $outputs > 8} {
+        fail mirror ratio "'$ratio' is not a list of 1 to 8 output ratios"
+    }
+    set fingers [dict get $params fingers]
+    set counts [list $fingers]
+    set index 0
+    foreach entry $ratio {
+        incr index
+        if {![string is integer -strict $entry] || $entry < 1 || $entry > 32} {
+            fail mirror ratio "entry $index '$entry' is not a whole number 1 to 32"
+        }
+        lappend counts [expr {$entry * $fingers}]
+    }
+    set total [tcl::mathop::+ {*}$counts]
+    if {$total > 256} {
+        fail mirror ratio "asks for $total fingers, more than 256"
+    }
+    if {[dict get $params style] eq "centroid" && $fingers % 2} {
+        fail mirror fingers "$fingers is odd, and the centroid style splits every branch\
+            evenly over its two rows"
+    }
+    return $counts
+}
+
+# The branches' fingers spread evenly along a sequence: each finger's place
+# is its fractional position within its own branch. Branches are numbered
+# from 0 (the reference).
+proc elaprim::mirror_spread {counts} {
+    set placed {}
+    set branch 0
+    foreach count $counts {
+        for {set i 0} {$i < $count} {incr i} {
+            lappend placed [list [expr {($i + 0.5) / $count}] $branch]
+        }
+        incr branch
+    }
+    return [lmap p [lsort -real -index 0 $placed] {lindex $p 1}]
+}
+
+# The rows of branch numbers. An interdigitated row is a palindrome of evenly
+# spread pairs, with the unpaired fingers in the middle, so that every
+# branch's centroid is at the centre in x when at most one count is odd. The
+# centroid style's second row is the first reversed, so that the fingers at
+# (row, column) and at the opposite row and column belong to one branch.
+proc elaprim::mirror_rows {style counts} {
+    if {$style eq "centroid"} {
+        set row [mirror_spread [lmap c $counts {expr {$c / 2}}]]
+        return [list $row [lreverse $row]]
+    }
+    set half [mirror_spread [lmap c $counts {expr {$c / 2}}]]
+    set middle {}
+    set branch 0
+    foreach count $counts {
+        if {$count % 2} {
+            lappend middle $branch
+        }
+        incr branch
+    }
+    return [list [concat $half $middle [lreverse $half]]]
+}
+
+proc elaprim::mirror_branch_name {branch} {
+    return [expr {$branch == 0 ? "in" : "out$branch"}]
+}
+
+proc elaprim::mirror {cell params} {
+    variable mirror_gap
+    variable mirror_track_pitch
+    variable mirror_riser_pitch
+    variable mirror_wire
+    variable ring_clearance
+    set params [params mirror [mirror_spec] $params]
+    set counts [mirror_branches $params]
+    set type [dict get $params type]
+    set model sg13_hv_$type
+    set dummies [dict get $params dummies]
+    set ring [dict get $params ring]
+    set rows [mirror_rows [dict get $params style] $counts]
+    # Source and drain take no via of the kit's own, and a dummy's gate none
+    # either, since those metal2 pads are under the minimum area at small sizes.
+    set size [list w [dict get $params w] l [dict get $params l] nf 1 botc 0 \
+                  viasrc 0 viadrn 0]
+    set dummy_size [dict merge $size {viagate 0}]
+    set nets {}
+    for {set branch 0} {$branch < [llength $counts]} {incr branch} {
+        lappend nets [mirror_branch_name $branch]
+    }
+    lappend nets s
+    set pitch_y $mirror_track_pitch
+    set half [expr {$mirror_wire / 2.0}]
+
+    begin $cell
+
+    # device cell and its terminals
+    set device_cell [device $model probe -1000 -1000 $size]
+    select cell probe
+    delete
+    set geometry [terminals_of $device_cell]
+    lassign [dict get $geometry bbox] - - - height
+    lassign [dict get $geometry D] drain_x drain_y
+    lassign [dict get $geometry S] source_x source_y
+    lassign [dict get $geometry G] gate_x gate_y
+    # diffusion edges half a wire beyond the strip centres
+    set pitch [expr {$source_x - $drain_x + $mirror_wire + $mirror_gap}]
+
+    # a track per net below each row, the gate track above
+    set tracks [llength $nets]
+    set row_y {}
+    set y [expr {($tracks + 1) * $pitch_y}]
+    foreach row $rows {
+        lappend row_y $y
+        set y [expr {$y + $height + ($tracks + 2) * $pitch_y}]
+    }
+
+    # risers left of the rows, then the pins
+    set riser_nets [expr {[llength $rows] > 1 ? $nets : "in"}]
+    set riser_x [dict create]
+    set x -1.0
+    foreach net $riser_nets {
+        dict set riser_x $net $x
+        set x [expr {$x - $mirror_riser_pitch}]
+    }
+    set pin_x $x
+
+    # An nmos mirror without a ring is tied by one strip below its bottom
+    # track, and LU.b wants every n+ diffusion within 20 um of a tie.
+    set strip [expr {[lindex $row_y 0] - $tracks * $pitch_y - $half - 1.0}]
+    set reach [expr {[lindex $row_y end] + $height - $strip}]
+    if {$type eq "nmos" && $ring eq "none" && $reach > 20.0} {
+        fail mirror ring "none leaves fingers [format %.1f $reach] um from the tap strip,\
+            past the 20 um of LU.b; use a ptap ring"
+    }
+
+    # fingers
+    set groups [dict create]
+    set array {}
+    set instances {}
+    set finger 0
+    set dummy 0
+    set riser_points [dict create]
+    set device_params [dict create w [spice_value [dict get $params w]] \
+        l [spice_value [dict get $params l]] ng 1]
+    foreach row $rows y $row_y {
+        set slots [concat [lrepeat $dummies -1] $row [lrepeat $dummies -1]]
+        set ends [dict create]
+        set gates {}
+        set column 0
+        foreach branch $slots {
+            set x [expr {$column * $pitch}]
+            incr column
+            if {$branch < 0} {
+                set name dummy[incr dummy]
+                set drain_net s
+                set gate_net s
+            } else {
+                set name finger[incr finger]
+                set drain_net [mirror_branch_name $branch]
+                set gate_net in
+                dict lappend groups $drain_net $name
+            }
+            device $model $name $x $y [expr {$branch < 0 ? $dummy_size : $size}]
+            lappend array $name
+            lappend instances [list $name [list $drain_net $gate_net s b] $model $device_params]
+            set dx [expr {$x + $drain_x}]
+            set sx [expr {$x + $source_x}]
+            set gx [expr {$x + $gate_x}]
+            set gy [expr {$y + $gate_y}]
+            # drain and source stubs down to their tracks
+            foreach {net tx ty} [list $drain_net $dx [expr {$y + $drain_y}] \
+                                      s $sx [expr {$y + $source_y}]] {
+                set track_y [expr {$y - ([lsearch -exact $nets $net] + 1) * $pitch_y}]
+                # The stub stops at the strip's middle, since a wire's end would
+                # pass the strip's top and come too near the gate pad of a 0.3 um
+                # finger.
+                rect metal1 [expr {$tx - $half}] [expr {$track_y - $half}] [expr {$tx + $half}] $ty
+                via via1 $tx $track_y $mirror_wire
+                dict lappend ends $net $tx
+            }
+            if {$branch < 0} {
+                # gate pad to the source strip, at the pad's 0.21 um height
+                set pad 0.105
+                rect metal1 $gx [expr {$gy - $pad}] [expr {$sx + $half}] [expr {$gy + $pad}]
+                rect metal1 [expr {$sx - $half}] [expr {$y + $source_y}] \
+                    [expr {$sx + $half}] [expr {$gy + $pad}]
+            } else {
+                lappend gates $gx
+            }
+        }
+        # tracks, the first row's out to the pins
+        set first [expr {$y == [lindex $row_y 0]}]
+        foreach net $nets {
+            set track_y [expr {$y - ([lsearch -exact $nets $net] + 1) * $pitch_y}]
+            set left [expr {$first ? $pin_x : [dict get $riser_x $net]}]
+            set right [tcl::mathfunc::max {*}[dict get $ends $net]]
+            wire metal2 $mirror_wire $left $track_y $right $track_y
+            if {[dict exists $riser_x $net]} {
+                dict lappend riser_points $net $track_y
+            }
+        }
+        # gate track, reached by the gates' own metal2 pads
+        set gate_track [expr {$y + $height + $pitch_y}]
+        foreach gx $gates {
+            wire metal2 $mirror_wire $gx [expr {$y + $gate_y}] $gx $gate_track
+        }
+        wire metal2 $mirror_wire [dict get $riser_x in] $gate_track \
+            [tcl::mathfunc::max {*}$gates] $gate_track
+        dict lappend riser_points in $gate_track
+    }
+    dict for {net points} $riser_points {
+        set rx [dict get $riser_x $net]
+        wire metal3 $mirror_wire $rx [tcl::mathfunc::min {*}$points] \
+            $rx [tcl::mathfunc::max {*}$points]
+        foreach py $points {
+            via via2 $rx $py $mirror_wire
+        }
+    }
+
+    # ports in subcircuit order, the bulk last
+    set y [lindex $row_y 0]
+    foreach net $nets {
+        set track_y [expr {$y - ([lsearch -exact $nets $net] + 1) * $pitch_y}]
+        pin $net metal2 [expr {$pin_x - $half}] [expr {$track_y - $half}] \
+            [expr {$pin_x + $half}] [expr {$track_y + $half}] \
+            [expr {$net eq "in" ? "in" : ($net eq "s" ? "inout" : "out")}]
+    }
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    set tap [dict get {nmos ptap pmos ntap} $type]
+    if {$ring ne "none"} {
+        set width 0.6
+        set inner [list [expr {$x0 - $ring_clearance}] [expr {$y0 - $ring_clearance}] \
+                        [expr {$x1 + $ring_clearance}] [expr {$y1 + $ring_clearance}]]
+        if {$type eq "pmos"} {
+            rect nwell {*}$inner
+        }
+        ring_draw $ring {*}$inner $width b
+        set rings [list [list $ring b {*}$inner $width]]
+    } else {
+        # a tap strip below the bottom track
+        set top $strip
+        set bottom [expr {$top - 0.6}]
+        if {$type eq "pmos"} {
+            rect nwell [expr {$x0 - 0.4}] [expr {$bottom - 0.4}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
+        }
+        rect $tap [expr {$x0 - 0.1}] [expr {$bottom - 0.1}] [expr {$x1 + 0.1}] [expr {$top + 0.1}]
+        rect ${tap}c $x0 $bottom $x1 $top
+        pin b metal1 $x0 $bottom $x1 $top
+        set rings {}
+    }
+
+    # views
+    set ports $nets
+    lappend ports b
+    set spice [spice_text $cell $ports $instances]
+    set symbol [symbol_text $cell [concat {{in in}} \
+        [lmap net [lrange $nets 1 end-1] {list $net out}] {{s inout} {b inout}}]]
+    set group_list {}
+    foreach net [lrange $nets 0 end-1] {
+        lappend group_list [list $net [dict get $groups $net]]
+    }
+    return [finish $cell $spice $symbol [dict create \
+        elaprim_generator mirror elaprim_dict $params elaprim_groups $group_list \
+        elaprim_array $array elaprim_rings $rings]]
+}
