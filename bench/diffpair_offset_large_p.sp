@@ -1,0 +1,22 @@
+diffpair_large_p systematic input offset with a tail current and resistor loads
+xdut da ga db gb s vdd diffpair_large_p
+vdd vdd 0 {vdd}
+* test equipment
+itail vdd s 40u
+rloada da 0 25k
+rloadb db 0 25k
+vcm cm 0 1.2
+* balancing loop
+* A's drain falls as its gate rises, for nmos and pmos alike, so a high
+* gain from the drain difference to the differential input closes a
+* negative loop; its output settles at the input offset.
+eloop vid 0 da db 1e4
+egatea ga cm vid 0 0.5
+egateb gb cm vid 0 -0.5
+.nodeset v(vid)=0
+.control
+op
+let offset_mv_large_p = 1000 * v(vid)
+print offset_mv_large_p
+.endc
+.end

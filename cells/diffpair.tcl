@@ -1,0 +1,86 @@
+# oscillator input pair: 20/0.5 um per device, separate sources for the
+# degeneration between them
+elaprim::define diffpair osc {
+    type nmos
+    w 5.0
+    l 0.5
+    fingers 4
+    dummies 1
+    tail none
+    ring ptap
+}
+
+# minimum devices, no dummies, no ring
+elaprim::define diffpair min_n {
+    type nmos
+    w 0.35
+    l 0.45
+    fingers 2
+    dummies 0
+}
+elaprim::define diffpair min_p {
+    type pmos
+    w 0.35
+    l 0.4
+    fingers 2
+    dummies 0
+    tail none
+}
+
+# wide long fingers, eight per device, two dummies at each end
+elaprim::define diffpair large_n {
+    type nmos
+    w 10.0
+    l 2.0
+    fingers 8
+    dummies 2
+    ring ptap
+}
+elaprim::define diffpair large_p {
+    type pmos
+    w 10.0
+    l 2.0
+    fingers 6
+    dummies 2
+    ring ntap
+}
+
+# long channel pmos with separate sources, ring
+elaprim::define diffpair long_p {
+    type pmos
+    w 2.0
+    l 5.0
+    fingers 4
+    dummies 1
+    tail none
+    ring ntap
+}
+
+# six fingers, dummies tied to the tail, tap bar
+elaprim::define diffpair six_n {
+    type nmos
+    w 2.0
+    l 1.0
+    fingers 6
+    dummies 1
+}
+
+# eight narrow fingers, ring, no dummies
+elaprim::define diffpair eight_p {
+    type pmos
+    w 1.0
+    l 0.5
+    fingers 8
+    dummies 0
+    ring ntap
+}
+
+# separate sources with dummies on the bulk and no ring
+elaprim::define diffpair split_n {
+    type nmos
+    w 1.0
+    l 1.0
+    fingers 2
+    dummies 2
+    tail none
+}
