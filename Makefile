@@ -5,11 +5,11 @@ export PDK_ROOT PDK
 KIT_RC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(KIT_RC)
 PYTHON ?= python3
-LIBRARY = $(wildcard lib/elaprim/*.tcl lib/elaprim/*.py)
+LIBRARY = $(filter-out lib/elaprim/check.tcl,$(wildcard lib/elaprim/*.tcl lib/elaprim/*.py))
 GENERATORS = $(basename $(notdir $(wildcard cells/*.tcl)))
 CONFIGS = prims
 
-.PHONY: all cells check test test-tcl test-py signoff
+.PHONY: all cells check test test-tcl test-py check-layout signoff
 all: cells
 
 # parameter sets, one Magic run per file of sets
@@ -23,7 +23,7 @@ build/stamp/%: cells/%.tcl $(LIBRARY)
 	@touch $@
 
 # unit tests, then sign-off of every configuration
-check: test signoff
+check: test check-layout signoff
 
 test: test-tcl test-py
 
@@ -34,6 +34,12 @@ test-tcl:
 
 test-py:
 	$(PYTHON) -m pytest -q tests
+
+# rings closed and centroids aligned on every built cell
+check-layout: cells
+	@mkdir -p build/log
+	@$(MAGIC) lib/elaprim/check.tcl > build/log/check-layout.log 2>&1; status=$$?; \
+		grep '^check-layout' build/log/check-layout.log; exit $$status
 
 signoff: cells
 	@for config in $(CONFIGS); do \

@@ -171,3 +171,93 @@ elaprim::define mirror id_bias {
     style interdigitated
     ring ntap
 }
+
+# bias block, sizes from blocks/bias/sizing.py; the comment of each set
+# names the bias_gen net on each port
+
+# sink mirror: in nmos_gate, out1 itail1, out2 itail2, out3 iclk,
+# out4 start, s vss, b vss
+elaprim::define mirror bias_sink {
+    type nmos
+    w 10.0
+    l 2.0
+    fingers 2
+    ratio {20 20 2 1}
+    dummies 1
+    style centroid
+    ring ptap
+}
+
+# multiplier: in nmos_gate, out1 multiplier_drain, s resistor, b vss
+elaprim::define mirror bias_core {
+    type nmos
+    w 10.0
+    l 2.0
+    fingers 4
+    ratio {4}
+    dummies 1
+    style centroid
+    ring ptap
+}
+
+# cascode of the multiplier: in vbn, out1 pmos_gate, s multiplier_drain, b vss
+elaprim::define mirror bias_cascode {
+    type nmos
+    w 10.0
+    l 2.0
+    fingers 1
+    ratio {16}
+    dummies 1
+    style interdigitated
+    ring ptap
+}
+
+# source mirror: in pmos_gate, out1 nmos_gate, out2 iboost1, out3 iboost2,
+# out4 ireg, out5 vbn, s vdd, b vdd
+elaprim::define mirror bias_source {
+    type pmos
+    w 8.0
+    l 4.0
+    fingers 2
+    ratio {1 2 2 3 1}
+    dummies 1
+    style centroid
+    ring ntap
+}
+
+# replica of the input device, split into four fingers so both branches
+# centre: in vbn, out1 vbn, s replica_source, b vss
+elaprim::define mirror bias_replica {
+    type nmos
+    w 0.33
+    l 0.5
+    fingers 2
+    ratio {1}
+    dummies 1
+    style interdigitated
+    ring ptap
+}
+
+# start-up injector: in start, out1 pmos_gate, s vss, b vss
+elaprim::define mirror bias_start {
+    type nmos
+    w 1.0
+    l 1.0
+    fingers 1
+    ratio {4}
+    dummies 1
+    style interdigitated
+    ring ptap
+}
+
+# start-up capacitor in four fingers: in, out1 and s all on start, b vdd
+elaprim::define mirror bias_kick {
+    type pmos
+    w 5.0
+    l 10.0
+    fingers 2
+    ratio {1}
+    dummies 0
+    style interdigitated
+    ring ntap
+}

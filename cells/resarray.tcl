@@ -66,3 +66,14 @@ elaprim::define resarray ordered {
     units {{rppd 3} {rppd 2}}
     order {1 2 1 2 1}
 }
+
+# bias block, sizes from blocks/bias/sizing.py: core resistor p1 to n1 and
+# replica resistor p2 to n2
+elaprim::define resarray bias {
+    units {{rsil 54} {rppd 13}}
+    unit_rsil {0.5 50.0}
+    unit_rppd {0.5 50.0}
+    dummies 1
+    rows 1
+    ring ptap
+}

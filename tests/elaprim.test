@@ -54,4 +54,17 @@ test build-unknown {building an unknown cell fails} -body {
     elaprim::build nosuch_cell
 } -returnCodes error -result {elaprim: no parameter set makes cell 'nosuch_cell'}
 
+
+test fet-grid-width {a MOS width off the 10 nm grid names its key} -body {
+    elaprim::check_fet_grid gen {w 0.335 l 0.5}
+} -returnCodes error -result {gen: key 'w': 0.335 um is not on the 10 nm grid of the kit's MOS generator}
+
+test fet-grid-length {a MOS length off the 10 nm grid names its key} -body {
+    elaprim::check_fet_grid gen {w 0.34 l 0.455}
+} -returnCodes error -result {gen: key 'l': 0.455 um is not on the 10 nm grid of the kit's MOS generator}
+
+test fet-grid-on {sizes on the 10 nm grid pass} -body {
+    elaprim::check_fet_grid gen {w 0.34 l 0.45}
+} -result {}
+
 cleanupTests

@@ -12,7 +12,7 @@ set cases {
     width-wide         {w 10.005}                          {key 'w': 10.005 um is outside 0.3 to 10 um}
     width-text         {w wide}                            {key 'w': 'wide' is not a length in um}
     length-pmos-short  {type pmos l 0.395 ring none}       {key 'l': 0.395 um is outside 0.4 to 10 um}
-    length-nmos-short  {type nmos l 0.445}                 {key 'l': 0.445 um is under 0.45 um*}
+    length-nmos-short  {type nmos l 0.44}                  {key 'l': 0.44 um is under 0.45 um*}
     length-long        {l 10.005}                          {key 'l': 10.005 um is outside 0.4 to 10 um}
     fingers-none       {fingers 0}                         {key 'fingers': 0 is outside 1 to 32}
     fingers-many       {fingers 33}                        {key 'fingers': 33 is outside 1 to 32}

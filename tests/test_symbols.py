@@ -26,17 +26,19 @@ def subcircuit_ports(cell):
 def pins_of(symbol):
     pins = []
     for line in symbol.read_text().splitlines():
-        match = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) ", line)
+        match = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=(\S+) ", line)
         if match:
             x0, y0, x1, y1 = map(float, match.group(1, 2, 3, 4))
-            pins.append((match.group(5), (x0 + x1) / 2, (y0 + y1) / 2))
+            pins.append((match.group(5), match.group(6), (x0 + x1) / 2, (y0 + y1) / 2))
     return pins
 
 
 def netlisted_pins(symbol, folder):
-    # a label on each pin names its net after the pin
-    labels = "".join(f"C {{lab_pin.sym}} {x:g} {y:g} 0 0 {{name=l{i} lab={name}}}\n"
-                     for i, (name, x, y) in enumerate(pins_of(symbol)))
+    # a port of the schematic on each pin names its net after the pin and
+    # drives it, so that xschem's netlist checks pass
+    port = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
+    labels = "".join(f"C {{{port[direction]}}} {x:g} {y:g} 0 0 {{name=p{i} lab={name}}}\n"
+                     for i, (name, direction, x, y) in enumerate(pins_of(symbol)))
     schematic = folder / "one.sch"
     schematic.write_text(
         "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"

@@ -122,6 +122,7 @@ proc elaprim::diffpair {cell params} {
     variable diffpair_via_size
     variable ring_clearance
     set params [params diffpair [diffpair_spec] $params]
+    check_fet_grid diffpair $params
     diffpair_check $params
     dict with params {}
     set kind sg13_hv_$type

@@ -41,6 +41,18 @@ proc elaprim::check_length {generator key value min max} {
     }
 }
 
+# Magic's SG13G2 fet generator draws gate widths and lengths in 10 nm steps,
+# so a 5 nm step would leave layout and netlist 5 nm apart.
+proc elaprim::check_fet_grid {generator params} {
+    foreach key {w l} {
+        set value [dict get $params $key]
+        set steps [expr {$value / 0.01}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            fail $generator $key "$value um is not on the 10 nm grid of the kit's MOS generator"
+        }
+    }
+}
+
 proc elaprim::check_int {generator key value min max} {
     if {![string is integer -strict $value]} {
         fail $generator $key "'$value' is not a whole number"

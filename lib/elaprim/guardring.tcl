@@ -1,39 +1,71 @@
 namespace eval elaprim {
     # clearance from the wrapped box to the ring's inner edge, um
     variable ring_clearance 1.0
+    # tap diffusion and metal1 beyond the contact area (Cnt.c, M1.c1), n-well
+    # beyond the diffusion
+    variable ring_diffusion 0.1
+    variable ring_metal 0.05
+    variable ring_well 0.24
 }
 
 # Draws a closed ring of tap diffusion, contact and metal1 around the inner
 # box, as four overlapping bars on each layer, and labels it. Returns the
-# outer box. An ntap ring sits in an n-well loop that overlaps it by 0.31 um.
+# outer box of the contact area. An ntap ring sits in an n-well loop that
+# encloses its diffusion by 0.24 um.
+#
+# Magic fills the contact area with cuts up to its edge, so metal1 is drawn
+# 0.05 um beyond it, or a cut at a corner of the ring misses its endcap
+# (M1.c1).
 proc elaprim::ring_draw {kind x0 y0 x1 y1 width label} {
-    set a0 [expr {$x0 - $width}]
-    set b0 [expr {$y0 - $width}]
-    set a1 [expr {$x1 + $width}]
-    set b1 [expr {$y1 + $width}]
-    set bars [list [list $a0 $b0 $a1 $y0] [list $a0 $y1 $a1 $b1] \
-                   [list $a0 $b0 $x0 $b1] [list $x1 $b0 $a1 $b1]]
+    variable ring_diffusion
+    variable ring_metal
+    variable ring_well
+    set bars [ring_bars $x0 $y0 $x1 $y1 $width]
     if {$kind eq "ntap"} {
-        set e 0.31
         foreach bar $bars {
-            lassign $bar p0 q0 p1 q1
-            rect nwell [expr {$p0 - $e}] [expr {$q0 - $e}] [expr {$p1 + $e}] [expr {$q1 + $e}]
+            rect nwell {*}[grown $bar [expr {$ring_diffusion + $ring_well}]]
         }
     }
-    # diffusion 0.1 um wider than the contact area, for Cnt.c and Cnt.g2
     foreach bar $bars {
-        lassign $bar p0 q0 p1 q1
-        rect $kind [expr {$p0 - 0.1}] [expr {$q0 - 0.1}] [expr {$p1 + 0.1}] [expr {$q1 + 0.1}]
+        rect $kind {*}[grown $bar $ring_diffusion]
     }
     foreach bar $bars {
         rect ${kind}c {*}$bar
     }
     foreach bar $bars {
-        rect metal1 {*}$bar
+        rect metal1 {*}[grown $bar $ring_metal]
     }
-    lassign [lindex $bars 0] p0 q0 p1 q1
-    pin $label metal1 $p0 $q0 $p1 $q1
-    return [list $a0 $b0 $a1 $b1]
+    pin $label metal1 {*}[lindex $bars 0]
+    return [list [expr {$x0 - $width}] [expr {$y0 - $width}] \
+                 [expr {$x1 + $width}] [expr {$y1 + $width}]]
+}
+
+# bottom, top, left and right bars; the side bars run over the corners
+proc elaprim::ring_bars {x0 y0 x1 y1 width} {
+    set a0 [expr {$x0 - $width}]
+    set b0 [expr {$y0 - $width}]
+    set a1 [expr {$x1 + $width}]
+    set b1 [expr {$y1 + $width}]
+    return [list [list $a0 $b0 $a1 $y0] [list $a0 $y1 $a1 $b1] \
+                 [list $a0 $b0 $x0 $b1] [list $x1 $b0 $a1 $b1]]
+}
+
+proc elaprim::grown {box margin} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 - $margin}] [expr {$y0 - $margin}] \
+                 [expr {$x1 + $margin}] [expr {$y1 + $margin}]]
+}
+
+# Cuts a gap of the given height across the right side of a drawn ring,
+# through diffusion, contact and metal1, for the fault patches. The n-well
+# loop of an ntap ring stays whole, so the ring remains one net.
+proc elaprim::ring_cut {kind x0 y0 x1 y1 width gap} {
+    variable ring_diffusion
+    variable grid
+    set bottom [expr {round(($y0 + $y1 - $gap) / 2.0 / $grid) * $grid}]
+    box {*}[coords [expr {$x1 - $ring_diffusion}] $bottom \
+                [expr {$x1 + $width + $ring_diffusion}] [expr {$bottom + $gap}]]
+    erase $kind,${kind}c,metal1
 }
 
 # Ties the substrate port: a ptap ring around the drawn box, or else a small
@@ -56,4 +88,74 @@ proc elaprim::substrate_tie {cell ring x0 y0 x1 y1} {
     rect ptapc $x0 [expr {$ty - 0.6}] [expr {$x0 + 1.2}] $ty
     pin sub metal1 $x0 [expr {$ty - 0.6}] [expr {$x0 + 1.2}] $ty
     return [dict create rings {} point [list [expr {$x0 + 0.6}] [expr {$ty - 0.3}]]]
+}
+
+# generator
+
+proc elaprim::guardring_spec {} {
+    return {
+        {kind ptap choice {ptap ntap}}
+        {inner {0 0 10 10} list}
+        {width 0.8 length 0.16 5.0}
+        {gap none list}
+    }
+}
+
+# Inner box: four lengths on the grid, each side 2.5 to 1000 um. The hole of
+# an ntap ring's well loop is an nBuLay notch, 1.5 um at least (NBL.b).
+proc elaprim::guardring_inner {params} {
+    set inner [dict get $params inner]
+    if {[catch {llength $inner} count] || $count != 4} {
+        fail guardring inner "'$inner' is not a box {x0 y0 x1 y1}"
+    }
+    foreach name {x0 y0 x1 y1} value $inner {
+        check_length guardring "inner $name" $value -10000 10000
+    }
+    lassign $inner x0 y0 x1 y1
+    foreach {name low high} [list width $x0 $x1 height $y0 $y1] {
+        set size [expr {$high - $low}]
+        if {$size < 2.5 - 1e-9 || $size > 1000.0 + 1e-9} {
+            set size [string trimright [string trimright [format %.3f $size] 0] .]
+            fail guardring inner "$name $size um is outside 2.5 to 1000 um"
+        }
+    }
+    return $inner
+}
+
+# gap: none, or a height on the grid from 5 nm up to the inner box's height
+proc elaprim::guardring_gap {params} {
+    set gap [dict get $params gap]
+    if {$gap eq "none"} {
+        return none
+    }
+    lassign [dict get $params inner] x0 y0 x1 y1
+    check_length guardring gap $gap 0.005 [expr {$y1 - $y0}]
+    return $gap
+}
+
+proc elaprim::guardring {cell params} {
+    set params [params guardring [guardring_spec] $params]
+    lassign [guardring_inner $params] x0 y0 x1 y1
+    set gap [guardring_gap $params]
+    set kind [dict get $params kind]
+    set width [dict get $params width]
+    # Magic writes nBuLay over any n-well that holds an ntap, so the well
+    # loop must keep to the nBuLay width (NBL.a).
+    if {$kind eq "ntap" && $width < 0.32 - 1e-9} {
+        fail guardring width "$width um is under 0.32 um, the least for an ntap ring"
+    }
+    set label [dict get {ptap sub ntap well} $kind]
+
+    begin $cell
+    ring_draw $kind $x0 $y0 $x1 $y1 $width $label
+    if {$gap ne "none"} {
+        ring_cut $kind $x0 $y0 $x1 $y1 $width $gap
+    }
+
+    # views: one port and no device
+    set spice [spice_text $cell [list $label] {}]
+    set symbol [symbol_text $cell [list [list $label inout]]]
+    return [finish $cell $spice $symbol [dict create \
+        elaprim_generator guardring elaprim_dict $params \
+        elaprim_rings [list [list $kind $label $x0 $y0 $x1 $y1 $width]]]]
 }

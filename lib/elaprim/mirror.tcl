@@ -105,6 +105,7 @@ proc elaprim::mirror {cell params} {
     variable mirror_wire
     variable ring_clearance
     set params [params mirror [mirror_spec] $params]
+    check_fet_grid mirror $params
     set counts [mirror_branches $params]
     set type [dict get $params type]
     set model sg13_hv_$type

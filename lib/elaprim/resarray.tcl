@@ -226,7 +226,11 @@ proc elaprim::resarray {cell params} {
         foreach slot $slots {
             lassign $slot number kind
             incr unit
-            lappend units [list u$unit $number $kind [expr {$x + [dict get $sizes $kind w] / 2.0}] $x]
+            # centre every unit in its slot, so narrow dummies beside wide
+            # units keep the array symmetric
+            set bodywidth [lindex [dict get $geometry $kind bbox] 2]
+            set centre [expr {$x + ($pitch - $res_gap) / 2.0}]
+            lappend units [list u$unit $number $kind $centre [expr {$centre - $bodywidth / 2.0}]]
             if {$number > 0} {
                 dict lappend chains $number u$unit
             }

@@ -1,0 +1,95 @@
+output currents of the bias block's mirror sets, drains held at the in node
+* written by bench/mirror_bias.py; an e source holds each output at its in
+* node's voltage and a 0 V source reads the output current, as in
+* bench/mirror_centroid.sp
+
+vdd vdd 0 {vdd}
+
+* bias_sink, 0.75u reference
+xbias_sink in_bias_sink out1_bias_sink out2_bias_sink out3_bias_sink out4_bias_sink 0 0 mirror_bias_sink
+iref_bias_sink 0 in_bias_sink 0.75u
+e1_bias_sink hold1_bias_sink 0 in_bias_sink 0 1
+v1_bias_sink hold1_bias_sink out1_bias_sink 0
+e2_bias_sink hold2_bias_sink 0 in_bias_sink 0 1
+v2_bias_sink hold2_bias_sink out2_bias_sink 0
+e3_bias_sink hold3_bias_sink 0 in_bias_sink 0 1
+v3_bias_sink hold3_bias_sink out3_bias_sink 0
+e4_bias_sink hold4_bias_sink 0 in_bias_sink 0 1
+v4_bias_sink hold4_bias_sink out4_bias_sink 0
+
+* bias_core, 1u reference
+xbias_core in_bias_core out1_bias_core 0 0 mirror_bias_core
+iref_bias_core 0 in_bias_core 1u
+e1_bias_core hold1_bias_core 0 in_bias_core 0 1
+v1_bias_core hold1_bias_core out1_bias_core 0
+
+* bias_cascode, 0.5u reference
+xbias_cascode in_bias_cascode out1_bias_cascode 0 0 mirror_bias_cascode
+iref_bias_cascode 0 in_bias_cascode 0.5u
+e1_bias_cascode hold1_bias_cascode 0 in_bias_cascode 0 1
+v1_bias_cascode hold1_bias_cascode out1_bias_cascode 0
+
+* bias_source, 1u reference
+xbias_source in_bias_source out1_bias_source out2_bias_source out3_bias_source out4_bias_source out5_bias_source vdd vdd mirror_bias_source
+iref_bias_source in_bias_source 0 1u
+e1_bias_source hold1_bias_source 0 in_bias_source 0 1
+v1_bias_source out1_bias_source hold1_bias_source 0
+e2_bias_source hold2_bias_source 0 in_bias_source 0 1
+v2_bias_source out2_bias_source hold2_bias_source 0
+e3_bias_source hold3_bias_source 0 in_bias_source 0 1
+v3_bias_source out3_bias_source hold3_bias_source 0
+e4_bias_source hold4_bias_source 0 in_bias_source 0 1
+v4_bias_source out4_bias_source hold4_bias_source 0
+e5_bias_source hold5_bias_source 0 in_bias_source 0 1
+v5_bias_source out5_bias_source hold5_bias_source 0
+
+* bias_replica, 1u reference
+xbias_replica in_bias_replica out1_bias_replica 0 0 mirror_bias_replica
+iref_bias_replica 0 in_bias_replica 1u
+e1_bias_replica hold1_bias_replica 0 in_bias_replica 0 1
+v1_bias_replica hold1_bias_replica out1_bias_replica 0
+
+* bias_start, 1u reference
+xbias_start in_bias_start out1_bias_start 0 0 mirror_bias_start
+iref_bias_start 0 in_bias_start 1u
+e1_bias_start hold1_bias_start 0 in_bias_start 0 1
+v1_bias_start hold1_bias_start out1_bias_start 0
+
+* bias_kick, 1u reference
+xbias_kick in_bias_kick out1_bias_kick vdd vdd mirror_bias_kick
+iref_bias_kick in_bias_kick 0 1u
+e1_bias_kick hold1_bias_kick 0 in_bias_kick 0 1
+v1_bias_kick out1_bias_kick hold1_bias_kick 0
+
+.control
+op
+let err_pct_bias_sink = 100 * (i(v1_bias_sink) / (20 * 0.75u) - 1)
+print err_pct_bias_sink
+let err_pct_bias_sink = 100 * (i(v2_bias_sink) / (20 * 0.75u) - 1)
+print err_pct_bias_sink
+let err_pct_bias_sink = 100 * (i(v3_bias_sink) / (2 * 0.75u) - 1)
+print err_pct_bias_sink
+let err_pct_bias_sink = 100 * (i(v4_bias_sink) / (1 * 0.75u) - 1)
+print err_pct_bias_sink
+let err_pct_bias_core = 100 * (i(v1_bias_core) / (4 * 1u) - 1)
+print err_pct_bias_core
+let err_pct_bias_cascode = 100 * (i(v1_bias_cascode) / (16 * 0.5u) - 1)
+print err_pct_bias_cascode
+let err_pct_bias_source = 100 * (i(v1_bias_source) / (1 * 1u) - 1)
+print err_pct_bias_source
+let err_pct_bias_source = 100 * (i(v2_bias_source) / (2 * 1u) - 1)
+print err_pct_bias_source
+let err_pct_bias_source = 100 * (i(v3_bias_source) / (2 * 1u) - 1)
+print err_pct_bias_source
+let err_pct_bias_source = 100 * (i(v4_bias_source) / (3 * 1u) - 1)
+print err_pct_bias_source
+let err_pct_bias_source = 100 * (i(v5_bias_source) / (1 * 1u) - 1)
+print err_pct_bias_source
+let err_pct_bias_replica = 100 * (i(v1_bias_replica) / (1 * 1u) - 1)
+print err_pct_bias_replica
+let err_pct_bias_start = 100 * (i(v1_bias_start) / (4 * 1u) - 1)
+print err_pct_bias_start
+let err_pct_bias_kick = 100 * (i(v1_bias_kick) / (1 * 1u) - 1)
+print err_pct_bias_kick
+.endc
+.end

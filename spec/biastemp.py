@@ -1,0 +1,64 @@
+import os
+import sys
+
+import numpy
+
+# run as a script from the project root, so the root goes on the path
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from spec.ramp import BAND, DESIGN
+from spec.waves import WaveError, data_path, read_table
+
+TAILS = ("tail1", "tail2")
+LOW = -40.0
+HIGH = 125.0
+REFERENCE = 27.0
+DATA_FILE = "biastemp.dat"
+# sweep ends may sit this far inside the wanted span, for rounding, in C
+SPAN_TOLERANCE = 1e-3
+
+
+class TemperatureError(ValueError):
+    pass
+
+
+def worst_deviation(temperature, columns):
+    """Signed deviation, in percent, of the tail current and temperature that
+    lie furthest from their tail's value at the reference temperature."""
+    if temperature[0] > LOW + SPAN_TOLERANCE or temperature[-1] < HIGH - SPAN_TOLERANCE:
+        raise TemperatureError(f"the sweep covers {temperature[0]:g} to {temperature[-1]:g} C,"
+                               f" not {LOW:g} to {HIGH:g} C")
+    span = (temperature >= LOW - SPAN_TOLERANCE) & (temperature <= HIGH + SPAN_TOLERANCE)
+    worst = None
+    for name in TAILS:
+        at_reference = float(numpy.interp(REFERENCE, temperature, columns[name]))
+        # a block that is not running has no meaningful deviation
+        if abs(at_reference / DESIGN[name] - 1.0) > BAND:
+            raise TemperatureError(f"{name} is {at_reference:.3g} A at {REFERENCE:g} C, outside "
+                                   f"{100 * BAND:g} % of its design {DESIGN[name]:.3g} A")
+        deviation = 100.0 * (columns[name][span] / at_reference - 1.0)
+        extreme = deviation[numpy.argmax(numpy.abs(deviation))]
+        if worst is None or abs(extreme) > abs(worst):
+            worst = float(extreme)
+    return worst
+
+
+def main(arguments):
+    try:
+        path = data_path(arguments, DATA_FILE, "biastemp.py")
+    except WaveError as error:
+        print(f"biastemp: {error}", file=sys.stderr)
+        return 2
+    try:
+        temperature, columns = read_table(path, "temp-sweep", TAILS)
+        value = worst_deviation(temperature, columns)
+    except (WaveError, TemperatureError) as error:
+        print(f"biastemp: {path}: {error}", file=sys.stderr)
+        return 1
+    print(f"tail_dev_pct = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,69 @@
+import os
+
+import numpy
+
+MINIMUM_ROWS = 2
+
+
+class WaveError(ValueError):
+    pass
+
+
+def read_table(path, scale, names):
+    """Scale and named columns of an ngspice wrdata file.
+
+    The deck writes it with wr_singlescale and wr_vecnames, so the first line
+    names the scale and then every vector. Every value must be a finite
+    number and the scale must rise strictly.
+    """
+    try:
+        with open(path, encoding="ascii") as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise WaveError("no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise WaveError(f"unreadable: {error}") from None
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
+             if line.strip()]
+    if not lines:
+        raise WaveError("empty")
+
+    # header
+    number, header = lines[0]
+    if header[0] != scale:
+        raise WaveError(f"line {number}: header does not start with '{scale}'")
+    if len(set(header)) != len(header):
+        raise WaveError(f"line {number}: header repeats a name")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise WaveError(f"line {number}: header lacks {', '.join(missing)}")
+
+    # rows
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise WaveError(f"line {number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WaveError(f"line {number}: not a number in '{' '.join(fields)}'") from None
+    if len(rows) < MINIMUM_ROWS:
+        raise WaveError(f"{len(rows)} rows of data, at least {MINIMUM_ROWS} needed")
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)):
+        raise WaveError("a value is not a finite number")
+    if numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise WaveError(f"{scale} does not rise strictly")
+    return table[:, 0], {name: table[:, header.index(name)] for name in names}
+
+
+def data_path(arguments, name, program):
+    """The data file named on the command line, or NAME in $SIGNOFF_DIR."""
+    if len(arguments) > 1:
+        raise WaveError(f"usage: {program} [DATA]")
+    if arguments:
+        return arguments[0]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveError("no data file given and SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
