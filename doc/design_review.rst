@@ -32,8 +32,8 @@ Findings of the first review
      - A near-PTAT bias leaves too little tail current at -40 °C for the signal peak, and distortion moves the frequency.
      - blocks ``rc_deviation`` at -40 °C and ss
      - Tails of 15 uA from a beta multiplier whose resistor is at least three quarters ``rsil``, flat within ±5% over temperature.
-     - bias tail-current row over temperature; ``osc`` prints ``ratio_peak_tail``
-     - no
+     - bias tail-current row ``tail_temperature`` in ``signoff/bias.toml``; ``osc`` prints ``ratio_peak_tail``
+     - partly
    * - DR4
      - The ``regulator_open`` fault left the bridge gate floating, and an open regulator could pass the amplitude row.
      - blocks a required fault
@@ -88,3 +88,28 @@ Findings of the first review
      - ``osc`` prints ``amp_drift_pct``; ``startup_ok`` judges settling over 20 us.
      - ``osc`` ``amp_drift_pct``; ``startup_ok``
      - no
+
+Cases of the second review
+--------------------------
+
+A second review read the plan and the specification again and raised two cases, without simulation. Each is kept here with the state of the part it concerns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 22 8
+
+   * - Case
+     - Failing case
+     - Rule taken into the design
+     - Test or run
+     - State
+   * - R2.1
+     - No bench looks at ``clk``, the only loadable output. A squaring stage with too much offset or too little gain leaves ``clk`` stuck or missing cycles while the sine, and every row computed from it, passes.
+     - ``osc.freq_mhz`` is computed from the crossings of ``clk`` through ``vdd/2`` with its 50 fF load, and has no value unless ``clk`` swings to within 10% of both rails in every cycle. ``startup.started`` needs the same.
+     - ``osc`` and ``startup`` benches of ``wien_osc``
+     - not built yet, listed as ``brief:wien:clk_check``
+   * - R2.2
+     - ``ramp.started`` was 1 when every output touched one fifth of its design current within 50 us, so a bias that collapses afterwards, or that the start-up branch holds at a quarter of its current, was signed off.
+     - ``started`` is 1 only if every output lies within 30% of its design value 50 us after the ramp's end and stays there for a further 20 us, for both ramps.
+     - ``spec/ramp.py`` under the row ``bias_startup``; ``tests/test_bias_post.py`` holds the band at 29% and 31% and the hold just met and just missed
+     - fixed
