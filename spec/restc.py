@@ -8,6 +8,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from spec.boxtc import BoxError, box_coefficient, value_at
+from spec.waves import WaveError, data_path, read_table
 
 CELLS = ("2sq", "2p5sq", "3sq", "4sq")
 RSIL_COUNTS = (0, 2, 4, 8)
@@ -25,47 +26,6 @@ class SweepError(ValueError):
 
 def column_names():
     return [f"r_{cell}_rsil{count}" for cell in CELLS for count in RSIL_COUNTS]
-
-
-def read_sweep(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise SweepError("no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise SweepError(f"unreadable: {error}") from None
-    lines = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if not lines:
-        raise SweepError("empty")
-
-    # header
-    number, header = lines[0]
-    if not header or header[0] != SCALE:
-        raise SweepError(f"line {number}: header does not start with '{SCALE}'")
-    if len(set(header)) != len(header):
-        raise SweepError(f"line {number}: header repeats a name")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise SweepError(f"line {number}: header lacks {', '.join(missing)}")
-
-    # rows
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise SweepError(
-                f"line {number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise SweepError(f"line {number}: not a number in '{' '.join(fields)}'") from None
-    if not rows:
-        raise SweepError("header but no data")
-    table = numpy.array(rows)
-    temperature = table[:, 0]
-    columns = {name: table[:, header.index(name)] for name in names}
-    return temperature, columns
 
 
 def figures(temperature, columns):
@@ -93,20 +53,15 @@ def figures(temperature, columns):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: restc.py [DATA]", file=sys.stderr)
-        return 2
-    if arguments:
-        path = arguments[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], DATA_FILE)
-    else:
-        print("restc: no data file given and SIGNOFF_DIR is not set", file=sys.stderr)
+    try:
+        path = data_path(arguments, DATA_FILE, "restc.py")
+    except WaveError as error:
+        print(f"restc: {error}", file=sys.stderr)
         return 2
     try:
-        temperature, columns = read_sweep(path, column_names())
+        temperature, columns = read_table(path, SCALE, column_names())
         result = figures(temperature, columns)
-    except (SweepError, BoxError) as error:
+    except (WaveError, SweepError, BoxError) as error:
         print(f"restc: {path}: {error}", file=sys.stderr)
         return 1
     for name, value in result:

@@ -8,6 +8,7 @@ import pytest
 
 from spec import restc
 from spec.boxtc import box_coefficient
+from spec.waves import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -84,7 +85,7 @@ def test_script_without_folder():
 
 @pytest.mark.parametrize("case, message", [
     ("restc_empty.dat", "empty"),
-    ("restc_header_only.dat", "no data"),
+    ("restc_header_only.dat", "0 rows of data"),
     ("restc_truncated.dat", "fields"),
     ("restc_truncated_rows.dat", "span"),
     ("restc_garbled.dat", "not a number"),
@@ -188,7 +189,7 @@ def kit_sweep(tmp_path_factory):
                             capture_output=True, text=True, timeout=300)
     if result.returncode != 0 or not (folder / "units.dat").is_file():
         pytest.fail(f"ngspice failed in {folder}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
-    return restc.read_sweep(folder / "units.dat", [f"r_{name}" for name, *_ in UNITS])
+    return read_table(folder / "units.dat", restc.SCALE, [f"r_{name}" for name, *_ in UNITS])
 
 
 @pytest.mark.parametrize("name, kind, width, length", UNITS)
