@@ -42,7 +42,7 @@ foreach {name params pattern} $cases {
 test mirror-limits-inside {sizes at the kit's limits build} -body {
     set cells {}
     foreach {name params} {
-        nmos {type nmos w 0.3 l 0.45 fingers 1 ratio {1} dummies 0 style interdigitated}
+        nmos {type nmos w 0.3 l 0.45 fingers 2 ratio {1} dummies 0 style interdigitated}
         pmos {type pmos w 10.0 l 0.4 fingers 2 ratio {1} dummies 0}
     } {
         lappend cells [elaprim::mirror mirror_limit_$name $params]
@@ -191,13 +191,8 @@ test mirror-rows-two-odd {two odd branches share the middle, as near the centre 
     elaprim::mirror_rows interdigitated {1 3}
 } -result {{1 0 1 1}}
 
-test mirror-offsets-two-odd {the two odd branches sit half a pitch either side of the centre} -body {
-    set cell [elaprim::mirror mirror_two_odd {fingers 1 ratio {3} dummies 1 style interdigitated}]
-    set result {}
-    foreach {branch dx dy} [mirror_offsets $cell] {
-        lappend result $branch [expr {$dx < -0.005 ? "left" : ($dx > 0.005 ? "right" : "centre")}]
-    }
-    set result
-} -result {in left out1 right}
+test mirror-two-odd-refused {two branches with odd finger counts cannot both be centred} -body {
+    bad_dict mirror mirror_two_odd {fingers 1 ratio {3} dummies 1 style interdigitated}
+} -match glob -result {mirror: key 'ratio': gives 2 branches an odd finger count (1, 3)*}
 
 cleanupTests

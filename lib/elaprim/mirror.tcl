@@ -54,6 +54,12 @@ proc elaprim::mirror_branches {params} {
         fail mirror fingers "$fingers is odd, and the centroid style splits every branch\
             evenly over its two rows"
     }
+    # one row centres at most one branch with an odd finger count
+    set odd [llength [lmap count $counts {expr {$count % 2 ? $count : [continue]}}]]
+    if {$odd > 1} {
+        fail mirror ratio "gives $odd branches an odd finger count ([join $counts {, }]),\
+            and one row can centre only one of them"
+    }
     return $counts
 }
 
