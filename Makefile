@@ -7,10 +7,10 @@ MAGIC = magic -dnull -noconsole -rcfile $(KIT_RC)
 PYTHON ?= python3
 LIBRARY = $(filter-out lib/elaprim/check.tcl,$(wildcard lib/elaprim/*.tcl lib/elaprim/*.py))
 GENERATORS = $(basename $(notdir $(wildcard cells/*.tcl)))
-CONFIGS = prims
+CONFIGS = prims bias
 
 .PHONY: all cells check test test-tcl test-py check-layout signoff
-all: cells
+all: cells bias
 
 # parameter sets, one Magic run per file of sets
 cells: $(GENERATORS:%=build/stamp/%)
@@ -41,7 +41,9 @@ check-layout: cells
 	@$(MAGIC) lib/elaprim/check.tcl > build/log/check-layout.log 2>&1; status=$$?; \
 		grep '^check-layout' build/log/check-layout.log; exit $$status
 
-signoff: cells
+signoff: cells bias
 	@for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || exit 1; \
 	done
+
+include blocks/bias/bias.mk

@@ -26,9 +26,9 @@ INPUT_DEVICE = "w=5u l=0.5u ng=1 m=4"
 # units, um
 NMOS = (10.0, 2.0)
 PMOS = (8.0, 4.0)
-REPLICA = (0.665, 0.5)
+REPLICA = (0.33, 0.5)
 START = (1.0, 1.0)
-KICK = (10.0, 10.0)
+KICK = (5.0, 10.0)
 RSIL = (0.5, 50.0)
 RPPD = (0.5, 50.0)
 
@@ -38,7 +38,9 @@ CORE = {"reference": 4, "multiplier": 16}
 CASCODE = {"reference": 1, "output": 16}
 SOURCE = {"reference": 2, "gate": 2, "iboost1": 4, "iboost2": 4, "ireg": 6, "replica": 2}
 START_FINGERS = {"reference": 1, "injector": 4}
-KICK_FINGERS = 2
+# two fingers a branch, so that both branches of each set centre
+REPLICA_FINGERS = 4
+KICK_FINGERS = 4
 
 
 class SizingError(RuntimeError):
@@ -109,7 +111,7 @@ def block(core_units, replica_units):
         mos("source_replica", "p", "replica_feed", "pmos_gate", "vdd", "vdd", PMOS, SOURCE["replica"]),
         "vreplica replica_feed vbn 0",
         # replica of the input device
-        mos("replica", "n", "vbn", "vbn", "replica_source", "0", REPLICA, 2),
+        mos("replica", "n", "vbn", "vbn", "replica_source", "0", REPLICA, REPLICA_FINGERS),
         # start-up
         mos("start_reference", "n", "start", "start", "0", "0", START, START_FINGERS["reference"]),
         mos("start_injector", "n", "injector_drain", "start", "0", "0", START, START_FINGERS["injector"]),
@@ -208,7 +210,7 @@ def table(folder, core, replica):
     lines = [
         ("nmos unit (sink, multiplier, cascode)", f"{NMOS[0]}/{NMOS[1]} um"),
         ("pmos unit (source mirror)", f"{PMOS[0]}/{PMOS[1]} um"),
-        ("replica fingers", f"2 x {REPLICA[0]}/{REPLICA[1]} um"),
+        ("replica fingers", f"{REPLICA_FINGERS} x {REPLICA[0]}/{REPLICA[1]} um"),
         ("K, multiplier to reference fingers", f"{CORE['multiplier']}/{SINK['reference']}"
          f" = {CORE['multiplier'] / SINK['reference']:g}"),
         ("current density ratio, reference to multiplier", f"{per_reference / per_multiplier:.2f}"),
