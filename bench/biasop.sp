@@ -13,7 +13,7 @@ bregulator ireg 0 v = v(supply) - 0.6
 
 * the oscillator's input device at the tail current, source 0.3 V up
 iinput 0 input_gate 15u
-xinput input_gate input_gate input_source 0 sg13_hv_nmos w=5u l=0.5u ng=1 m=4
+xinput input_gate input_gate input_source 0 sg13_hv_nmos w=20u l=0.5u ng=4
 vinput input_source 0 0.3
 
 .control

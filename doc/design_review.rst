@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of elaprim was reviewed once before design work, by reading the plan against the specification, with hand calculations and small decks of ideal loads around the kit's devices. No circuit of the project existed then. Each finding below is held by a fix in the plan and by a test or run of the project. The last column says whether that test or run exists in the repository now.
+Before design work, the plan of elaprim was read against the specification, with hand calculations and small decks of ideal loads around the kit's devices. No circuit of the project existed then. Each finding below is held by a fix in the plan and by a test or run of the project. The last column says whether that test or run exists in the repository now.
 
 Findings of the first review
 ----------------------------

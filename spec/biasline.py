@@ -8,7 +8,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from spec.ramp import BAND, DESIGN
-from spec.waves import WaveError, data_path, read_table
+from spec.waves import post
 
 CURRENTS = ("tail1", "tail2", "clock", "boost1", "boost2", "regulator")
 SUPPLIES = (3.0, 3.3, 3.6)
@@ -51,20 +51,9 @@ def spread(supply, columns):
 
 
 def main(arguments):
-    try:
-        path = data_path(arguments, DATA_FILE, "biasline.py")
-    except WaveError as error:
-        print(f"biasline: {error}", file=sys.stderr)
-        return 2
-    try:
-        supply, columns = read_table(path, "v-sweep", column_names())
-        value = spread(supply, columns)
-    except (WaveError, LineError) as error:
-        print(f"biasline: {path}: {error}", file=sys.stderr)
-        return 1
-    print(f"spread_pct = {value:.4g}")
-    return 0
-
+    return post("biasline", arguments, DATA_FILE, "v-sweep", column_names(),
+                lambda supply, columns: [("spread_pct", spread(supply, columns))],
+                (LineError,))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

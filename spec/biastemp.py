@@ -8,7 +8,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from spec.ramp import BAND, DESIGN
-from spec.waves import WaveError, data_path, read_table
+from spec.waves import post
 
 TAILS = ("tail1", "tail2")
 LOW = -40.0
@@ -45,20 +45,10 @@ def worst_deviation(temperature, columns):
 
 
 def main(arguments):
-    try:
-        path = data_path(arguments, DATA_FILE, "biastemp.py")
-    except WaveError as error:
-        print(f"biastemp: {error}", file=sys.stderr)
-        return 2
-    try:
-        temperature, columns = read_table(path, "temp-sweep", TAILS)
-        value = worst_deviation(temperature, columns)
-    except (WaveError, TemperatureError) as error:
-        print(f"biastemp: {path}: {error}", file=sys.stderr)
-        return 1
-    print(f"tail_dev_pct = {value:.4g}")
-    return 0
-
+    return post("biastemp", arguments, DATA_FILE, "temp-sweep", TAILS,
+                lambda temperature, columns: [
+                    ("tail_dev_pct", worst_deviation(temperature, columns))],
+                (TemperatureError,))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -8,7 +8,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from spec.boxtc import BoxError, box_coefficient, value_at
-from spec.waves import WaveError, data_path, read_table
+from spec.waves import post
 
 CELLS = ("2sq", "2p5sq", "3sq", "4sq")
 RSIL_COUNTS = (0, 2, 4, 8)
@@ -53,21 +53,8 @@ def figures(temperature, columns):
 
 
 def main(arguments):
-    try:
-        path = data_path(arguments, DATA_FILE, "restc.py")
-    except WaveError as error:
-        print(f"restc: {error}", file=sys.stderr)
-        return 2
-    try:
-        temperature, columns = read_table(path, SCALE, column_names())
-        result = figures(temperature, columns)
-    except (WaveError, SweepError, BoxError) as error:
-        print(f"restc: {path}: {error}", file=sys.stderr)
-        return 1
-    for name, value in result:
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return post("restc", arguments, DATA_FILE, SCALE, column_names(), figures,
+                (SweepError, BoxError), digits=6)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -1,4 +1,5 @@
 import os
+import sys
 
 import numpy
 
@@ -67,3 +68,23 @@ def data_path(arguments, name, program):
     if not folder:
         raise WaveError("no data file given and SIGNOFF_DIR is not set")
     return os.path.join(folder, name)
+
+
+def post(program, arguments, data_file, scale, names, compute, errors, digits=4):
+    """Main of a post script: reads the table, prints each figure that compute
+    returns as (name, value) pairs, and returns the exit status: 2 for a bad
+    command line, 1 for a bad file or a figure that can't be computed."""
+    try:
+        path = data_path(arguments, data_file, f"{program}.py")
+    except WaveError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 2
+    try:
+        scale_values, columns = read_table(path, scale, names)
+        figures = compute(scale_values, columns)
+    except (WaveError, *errors) as error:
+        print(f"{program}: {path}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.{digits}g}")
+    return 0

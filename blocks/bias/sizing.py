@@ -21,7 +21,7 @@ VDD = 3.3
 
 # The replica copies the oscillator's input device, four fingers of
 # 5/0.5 um at the tail current, with its source 0.3 V above vss.
-INPUT_DEVICE = "w=5u l=0.5u ng=1 m=4"
+INPUT_DEVICE = "w=20u l=0.5u ng=4"
 
 # units, um
 NMOS = (10.0, 2.0)
