@@ -56,15 +56,23 @@ test build-unknown {building an unknown cell fails} -body {
 
 
 test fet-grid-width {a MOS width off the 10 nm grid names its key} -body {
-    elaprim::check_fet_grid gen {w 0.335 l 0.5}
+    elaprim::check_fet gen {type nmos w 0.335 l 0.5 ring none}
 } -returnCodes error -result {gen: key 'w': 0.335 um is not on the 10 nm grid of the kit's MOS generator}
 
 test fet-grid-length {a MOS length off the 10 nm grid names its key} -body {
-    elaprim::check_fet_grid gen {w 0.34 l 0.455}
+    elaprim::check_fet gen {type nmos w 0.34 l 0.455 ring none}
 } -returnCodes error -result {gen: key 'l': 0.455 um is not on the 10 nm grid of the kit's MOS generator}
 
 test fet-grid-on {sizes on the 10 nm grid pass} -body {
-    elaprim::check_fet_grid gen {w 0.34 l 0.45}
+    elaprim::check_fet gen {type nmos w 0.34 l 0.45 ring ptap}
 } -result {}
+
+test fet-short-pmos {a pmos just under 0.4 um names l} -body {
+    elaprim::check_fet gen {type pmos w 1.0 l 0.39 ring none}
+} -returnCodes error -result {gen: key 'l': 0.39 um is under 0.4 um, the shortest sg13_hv_pmos}
+
+test fet-ring-kind {a ring of the wrong kind names ring} -body {
+    elaprim::check_fet gen {type pmos w 1.0 l 0.4 ring ptap}
+} -returnCodes error -result {gen: key 'ring': 'ptap' does not tie the bulk of pmos devices (none or ntap)}
 
 cleanupTests

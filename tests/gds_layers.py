@@ -1,13 +1,10 @@
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-POLYRES = (128, 0)
-EXTBLOCK = (111, 0)
-NSD = (7, 0)
-PSD = (14, 0)
-SALBLOCK = (28, 0)
-GATPOLY = (5, 0)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "lib" / "elaprim"))
+from gdsfix import EXTBLOCK, GATPOLY, NSD, POLYRES, PSD, SALBLOCK  # noqa: E402
 
 
 def region(layout, cell, layer):

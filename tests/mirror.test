@@ -29,8 +29,8 @@ set cases {
     dummies-negative   {dummies -1}                        {key 'dummies': -1 is outside 0 to 2}
     style              {style common}                      {key 'style': 'common' is not one of: centroid, interdigitated}
     ring-kind          {ring deep}                         {key 'ring': 'deep' is not one of: none, ptap, ntap}
-    ring-nmos-ntap     {type nmos ring ntap}               {key 'ring': 'ntap' does not tie the bulk of a nmos mirror*}
-    ring-pmos-ptap     {type pmos ring ptap}               {key 'ring': 'ptap' does not tie the bulk of a pmos mirror*}
+    ring-nmos-ntap     {type nmos ring ntap}               {key 'ring': 'ntap' does not tie the bulk of nmos devices*}
+    ring-pmos-ptap     {type pmos ring ptap}               {key 'ring': 'ptap' does not tie the bulk of pmos devices*}
     ring-latchup       {type nmos w 10.0 l 10.0 ring none} {key 'ring': none leaves fingers * um from the tap strip, past the 20 um of LU.b*}
 }
 foreach {name params pattern} $cases {

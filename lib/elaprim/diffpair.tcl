@@ -23,25 +23,13 @@ proc elaprim::diffpair_spec {} {
     }
 }
 
-# The kit's PCells take hv devices from l 0.45 um (nmos) or 0.4 um (pmos)
-# up to 10 um, and w from 0.3 um to 10 um. Below w 0.35 um Magic's device
-# puts the gate pad 0.16 um from the contact strip (M1.b), so w starts
-# there.
+# Below w 0.35 um Magic's hv device puts the gate pad 0.16 um from the
+# contact strip (M1.b), so the spec starts w there rather than at the kit's
+# 0.3 um. Lengths and rings are held by elaprim::check_fet.
 proc elaprim::diffpair_check {params} {
-    set type [dict get $params type]
-    set l [dict get $params l]
-    set minimum [dict get {nmos 0.45 pmos 0.4} $type]
-    if {$l < $minimum - 1e-9} {
-        fail diffpair l "$l um is below the $minimum um of an hv $type"
-    }
     set fingers [dict get $params fingers]
     if {$fingers % 2} {
         fail diffpair fingers "$fingers is odd; two rows need an even count per device"
-    }
-    set ring [dict get $params ring]
-    set fits [dict get {nmos ptap pmos ntap} $type]
-    if {$ring ne "none" && $ring ne $fits} {
-        fail diffpair ring "a $ring ring cannot tie the bulk of $type devices (use $fits)"
     }
 }
 
@@ -122,7 +110,7 @@ proc elaprim::diffpair {cell params} {
     variable diffpair_via_size
     variable ring_clearance
     set params [params diffpair [diffpair_spec] $params]
-    check_fet_grid diffpair $params
+    check_fet diffpair $params
     diffpair_check $params
     dict with params {}
     set kind sg13_hv_$type

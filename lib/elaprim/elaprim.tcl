@@ -41,15 +41,28 @@ proc elaprim::check_length {generator key value min max} {
     }
 }
 
-# Magic's SG13G2 fet generator draws gate widths and lengths in 10 nm steps,
-# so a 5 nm step would leave layout and netlist 5 nm apart.
-proc elaprim::check_fet_grid {generator params} {
+# Checks shared by the MOS generators. The kit's hv devices start at l 0.45
+# um (nmos) and 0.4 um (pmos), and Magic's SG13G2 fet generator draws widths
+# and lengths in 10 nm steps, so a 5 nm step would leave layout and netlist
+# 5 nm apart. A ring ties the bulk, so its kind follows the device type.
+proc elaprim::check_fet {generator params} {
+    set type [dict get $params type]
+    set minimum [dict get {nmos 0.45 pmos 0.4} $type]
+    set l [dict get $params l]
+    if {$l < $minimum - 1e-9} {
+        fail $generator l "$l um is under $minimum um, the shortest sg13_hv_$type"
+    }
     foreach key {w l} {
         set value [dict get $params $key]
         set steps [expr {$value / 0.01}]
         if {abs($steps - round($steps)) > 1e-6} {
             fail $generator $key "$value um is not on the 10 nm grid of the kit's MOS generator"
         }
+    }
+    set ring [dict get $params ring]
+    set well [dict get {nmos ptap pmos ntap} $type]
+    if {$ring ni [list none $well]} {
+        fail $generator ring "'$ring' does not tie the bulk of $type devices (none or $well)"
     }
 }
 

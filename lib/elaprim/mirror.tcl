@@ -22,16 +22,6 @@ proc elaprim::mirror_spec {} {
 # Checks what the spec cannot and returns the finger count of each branch
 # in port order (in, out1, out2 and so on).
 proc elaprim::mirror_branches {params} {
-    set type [dict get $params type]
-    set l [dict get $params l]
-    if {$type eq "nmos" && $l < 0.45 - 1e-9} {
-        fail mirror l "$l um is under 0.45 um, the shortest sg13_hv_nmos"
-    }
-    set ring [dict get $params ring]
-    set well [dict get {nmos ptap pmos ntap} $type]
-    if {$ring ni [list none $well]} {
-        fail mirror ring "'$ring' does not tie the bulk of a $type mirror (none or $well)"
-    }
     set ratio [dict get $params ratio]
     if {[catch {llength $ratio} outputs] || $outputs < 1 || $outputs > 8} {
         fail mirror ratio "'$ratio' is not a list of 1 to 8 output ratios"
@@ -111,7 +101,7 @@ proc elaprim::mirror {cell params} {
     variable mirror_wire
     variable ring_clearance
     set params [params mirror [mirror_spec] $params]
-    check_fet_grid mirror $params
+    check_fet mirror $params
     set counts [mirror_branches $params]
     set type [dict get $params type]
     set model sg13_hv_$type
