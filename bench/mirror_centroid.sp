@@ -51,6 +51,18 @@ iref_cc_p2_large in_cc_p2_large 0 2u
 e1_cc_p2_large hold1_cc_p2_large 0 in_cc_p2_large 0 1
 v1_cc_p2_large out1_cc_p2_large hold1_cc_p2_large 0
 
+* cc_p8_latchup, 8 uA reference, outputs at ratio 1
+xcc_p8_latchup in_cc_p8_latchup out1_cc_p8_latchup vdd vdd mirror_cc_p8_latchup
+iref_cc_p8_latchup in_cc_p8_latchup 0 8u
+e1_cc_p8_latchup hold1_cc_p8_latchup 0 in_cc_p8_latchup 0 1
+v1_cc_p8_latchup out1_cc_p8_latchup hold1_cc_p8_latchup 0
+
+* cc_n2_latchup, 2 uA reference, outputs at ratio 1
+xcc_n2_latchup in_cc_n2_latchup out1_cc_n2_latchup 0 0 mirror_cc_n2_latchup
+iref_cc_n2_latchup 0 in_cc_n2_latchup 2u
+e1_cc_n2_latchup hold1_cc_n2_latchup 0 in_cc_n2_latchup 0 1
+v1_cc_n2_latchup hold1_cc_n2_latchup out1_cc_n2_latchup 0
+
 * cc_tail, 5 uA reference, outputs at ratios 3 and 3
 xcc_tail in_cc_tail out1_cc_tail out2_cc_tail 0 0 mirror_cc_tail
 iref_cc_tail 0 in_cc_tail 5u
@@ -91,6 +103,10 @@ let err_pct_cc_n2_large = 100 * (i(v1_cc_n2_large) / (2 * 2u) - 1)
 print err_pct_cc_n2_large
 let err_pct_cc_p2_large = 100 * (i(v1_cc_p2_large) / (1 * 2u) - 1)
 print err_pct_cc_p2_large
+let err_pct_cc_p8_latchup = 100 * (i(v1_cc_p8_latchup) / (1 * 8u) - 1)
+print err_pct_cc_p8_latchup
+let err_pct_cc_n2_latchup = 100 * (i(v1_cc_n2_latchup) / (1 * 2u) - 1)
+print err_pct_cc_n2_latchup
 let err_pct_cc_tail = 100 * (i(v1_cc_tail) / (3 * 5u) - 1)
 print err_pct_cc_tail
 let err_pct_cc_tail = 100 * (i(v2_cc_tail) / (3 * 5u) - 1)

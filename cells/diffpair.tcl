@@ -84,3 +84,25 @@ elaprim::define diffpair split_n {
     dummies 2
     tail none
 }
+
+# Ring-less pairs too tall for one tap bar, which take a second above. The
+# pmos set was drawn at random within the documented range and failed LU.a
+# with one bar.
+elaprim::define diffpair latchup_pmos {
+    type pmos
+    w 7.63
+    l 2.04
+    fingers 4
+    dummies 0
+    tail none
+    ring none
+}
+elaprim::define diffpair latchup_nmos {
+    type nmos
+    w 7.63
+    l 2.04
+    fingers 4
+    dummies 1
+    tail none
+    ring none
+}

@@ -61,6 +61,25 @@ elaprim::define mirror cc_p2_large {
     ring ntap
 }
 
+# ring-less mirrors too tall for one tap strip, which take a second above;
+# the pmos rows are each longer than 20 um
+elaprim::define mirror cc_p8_latchup {
+    type pmos
+    w 10.0
+    l 2.0
+    fingers 8
+    ratio {1}
+    dummies 1
+}
+elaprim::define mirror cc_n2_latchup {
+    type nmos
+    w 10.0
+    l 10.0
+    fingers 2
+    ratio {1}
+    dummies 1
+}
+
 # Bias block mirrors, the two 15 uA tails from a 5 uA reference and the pmos
 # outputs at ratios 1 to 4. The bias design sets the final sizes.
 elaprim::define mirror cc_tail {

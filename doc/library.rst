@@ -251,7 +251,7 @@ The ``interdigitated`` style draws one row, a palindrome of evenly spread pairs 
 
 Below each row lies a Metal2 track for every net, in the order ``in``, ``out1`` and so on, then ``s``, and above the row lies a gate track. The kit devices are drawn without vias on source and drain. Metal1 stubs take each drain and source strip down to its track through Via1, and each gate reaches the gate track on its own Metal2 pad. A dummy's gate is tied to its source strip on Metal1. In the ``centroid`` style a Metal3 riser left of the rows joins the two tracks of each net, and the riser of ``in`` also joins both gate tracks. In the ``interdigitated`` style one riser joins the gate track to the ``in`` track. The port labels lie on Metal2 at the left ends of the first row's tracks.
 
-With a ring, the bulk is tied by the ring, and a ``pmos`` mirror's n-well covers the ring's inner box. Without a ring, a tap strip of the bulk's kind runs below the bottom track and carries the label ``b`` on Metal1, and a ``pmos`` mirror's n-well covers the array and the strip. An ``nmos`` mirror without a ring stops the build when its farthest fingers lie more than 20 um from the strip, the distance that rule LU.b allows from a substrate tie, and the error asks for a ``ptap`` ring.
+With a ring, the bulk is tied by the ring, and a ``pmos`` mirror's n-well covers the ring's inner box. Without a ring, a tap strip of the bulk's kind runs 1 um below the bottom track and carries the label ``b`` on Metal1, and a ``pmos`` mirror's n-well covers the array and its strips. The kit's latch-up rules allow at most 20 um from any part of a device's diffusion to a tie of its bulk, LU.b for ``nmos`` and LU.a for ``pmos``. Where the lower strip alone leaves a diffusion farther than that, a second strip runs 1 um above the top gate track and a Metal1 strap right of the array joins the two. A dict for which two strips would still not reach stops the build with an error that names the rule and the distance and asks for a ring, but no dict inside the documented range does so.
 
 .. list-table::
    :header-rows: 1
@@ -335,7 +335,7 @@ Widths start at 0.35 um, since below that Magic's device puts the gate pad too n
 
 A routing channel lies below the lower row and another above the upper row. Each holds a Metal2 track per net, nearest the row first ``ga``, ``gb``, ``da``, ``db``, then ``s`` or ``sa`` and ``sb``, then ``b`` when the dummies are tied to the bulk. The upper channel swaps the nets of each A and B pair, so that a net of A and its twin of B lie at the same summed distance from their fingers. Each finger's gate pad faces its channel and reaches its track on a Metal1 stub through Via1. Source and drain strips reach their tracks on Metal3 through Via2. Metal3 risers join the tracks of a net in the two channels, those of ``ga``, ``da`` and A's source left of the array and those of ``gb``, ``db`` and B's source right of it, so that with a shared tail ``s`` has a riser on each side. The port labels lie on Metal3 on the risers at mid height of the array, and the label of ``s`` on its left riser.
 
-With a ring, the bulk is tied by the ring, a ``pmos`` pair's n-well covers the ring's inner box, and the ``b`` tracks of dummies tied to the bulk run out to the ring's sides. Without a ring, a tap bar of the bulk's kind lies below the array and carries the label ``b`` on Metal1. Dummies tied to the bulk then reach the bar on a Metal3 riser at each side, and a ``pmos`` pair's n-well covers the array and the bar.
+With a ring, the bulk is tied by the ring, a ``pmos`` pair's n-well covers the ring's inner box, and the ``b`` tracks of dummies tied to the bulk run out to the ring's sides. Without a ring, a tap bar of the bulk's kind lies 0.6 um below the array and carries the label ``b`` on Metal1. Dummies tied to the bulk then reach the bar on a Metal3 riser at each side, and a ``pmos`` pair's n-well covers the array and its bars. Where the lower bar alone leaves a part of a finger's diffusion more than the 20 um of LU.b (``nmos``) or LU.a (``pmos``) from it, a second bar lies 0.6 um above the array, joined to the first by a Metal1 strap right of the array, as in ``mirror``.
 
 .. list-table::
    :header-rows: 1

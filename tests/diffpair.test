@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [info script]] support.tcl]
 
 namespace eval diffpair_test {
     variable bad 0
@@ -239,6 +240,18 @@ foreach cell [elaprim::cells diffpair] {
         }
         expr {$worst <= 0.005}
     } -result 1
+}
+
+# tap bars of ring-less sets
+foreach {cell type bars} {
+    diffpair_six_n          nmos 1
+    diffpair_min_p          pmos 1
+    diffpair_latchup_nmos   nmos 2
+    diffpair_latchup_pmos   pmos 2
+} {
+    test diffpair-bars-$cell "$cell is tied by $bars tap bars" -body {
+        tap_strips $cell $type
+    } -result $bars
 }
 
 cleanupTests

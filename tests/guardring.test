@@ -118,4 +118,47 @@ test guardring-substrate-tie-plain {substrate_tie without a ring lists none} -bo
     dict get [elaprim::substrate_tie guardring_helper none 0 0 10 5] rings
 } -result {}
 
+# latch-up reach of tap strips
+foreach {name ties spans reach} {
+    one-below       {{-1 0}}              {{0 10}}          10.0
+    one-above       {{30 31}}             {{0 10}}          30.0
+    inside          {{-1 12}}             {{0 10}}          0.0
+    two-middle      {{-1 0} {30 31}}      {{0 30}}          15.0
+    two-reversed    {{30 31} {-1 0}}      {{0 30}}          15.0
+    spans-reversed  {{-1 0}}              {{20 25} {0 10}}  25.0
+    middle-outside  {{-1 0} {30 31}}      {{0 5} {25 30}}   5.0
+} {
+    test guardring-reach-$name "tie reach with ties $ties over spans $spans" -body {
+        elaprim::tie_reach $ties $spans
+    } -result $reach
+}
+
+test guardring-reach-no-tie {a reach without ties is refused} -body {
+    elaprim::tie_reach {} {{0 10}}
+} -returnCodes error -result {elaprim: tie_reach needs at least one tie}
+
+# A strip 1 um below a box leaves its diffusion top 0.9 um below it, and
+# one 1 um above leaves its bottom 0.9 um above.
+foreach {name type top strips} {
+    one-inside      nmos 19.0  1
+    one-past        nmos 19.2  2
+    two-inside      pmos 38.0  2
+} {
+    test guardring-strips-$name "a $type box $top um tall takes $strips tap strips" -body {
+        elaprim::begin guardring_strips
+        llength [elaprim::bulk_strips mirror $type 0 0 10 $top 1.0 [list [list 0 $top]]]
+    } -result $strips
+}
+
+foreach {name type top rule tap} {
+    nmos  nmos 38.4 LU.b ptap
+    pmos  pmos 38.4 LU.a ntap
+} {
+    test guardring-strips-past-$name "a $type box just too tall for two strips is refused" -body {
+        elaprim::begin guardring_strips
+        elaprim::bulk_strips diffpair $type 0 0 10 $top 1.0 [list [list 0 $top]]
+    } -returnCodes error -result "diffpair: key 'ring': none leaves a diffusion 20.10 um from\
+        the nearest tap strip, past the 20.0 um of $rule; use a $tap ring"
+}
+
 cleanupTests

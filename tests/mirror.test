@@ -31,7 +31,6 @@ set cases {
     ring-kind          {ring deep}                         {key 'ring': 'deep' is not one of: none, ptap, ntap}
     ring-nmos-ntap     {type nmos ring ntap}               {key 'ring': 'ntap' does not tie the bulk of nmos devices*}
     ring-pmos-ptap     {type pmos ring ptap}               {key 'ring': 'ptap' does not tie the bulk of pmos devices*}
-    ring-latchup       {type nmos w 10.0 l 10.0 ring none} {key 'ring': none leaves fingers * um from the tap strip, past the 20 um of LU.b*}
 }
 foreach {name params pattern} $cases {
     test mirror-bad-$name "a bad dict stops the build and writes nothing" -body {
@@ -175,6 +174,18 @@ foreach cell [elaprim::cells mirror] {
         expr {[dict get $params ring] eq "none" ? [llength $rings] == 0 :
               [lrange [lindex $rings 0] 0 1] eq [list [dict get $params ring] b]}
     } -result 1
+}
+
+# tap strips of ring-less sets
+foreach {cell type strips} {
+    mirror_cc_n8          nmos 1
+    mirror_cc_p2_minimum  pmos 1
+    mirror_cc_n2_latchup  nmos 2
+    mirror_cc_p8_latchup  pmos 2
+} {
+    test mirror-strips-$cell "$cell is tied by $strips tap strips" -body {
+        tap_strips $cell $type
+    } -result $strips
 }
 
 # finger order

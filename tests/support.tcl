@@ -68,3 +68,35 @@ proc gds_layers_ok {cell} {
     set script [file join $::root tests gds_layers.py]
     return [exec $elaprim::python $script [file join $elaprim::build gds $cell.gds]]
 }
+
+# Counts the separate tap strips of a built cell, scanning the tap contact
+# area's box in y at 0.2 um steps, less than a strip's 0.6 um height.
+proc tap_strips {cell type} {
+    set tap [dict get {nmos ptapc pmos ntapc} $type]
+    set here [pwd]
+    cd [file join $elaprim::build mag]
+    try {
+        load $cell
+    } finally {
+        cd $here
+    }
+    select top cell
+    select clear
+    select area $tap
+    lassign [select bbox] x0 y0 x1 y1
+    set strips 0
+    set inside 0
+    for {set y $y0} {$y <= $y1} {set y [expr {$y + 0.2}]} {
+        box [format %.3fum $x0] [format %.3fum $y] [format %.3fum [expr {$x0 + 0.05}]] \
+            [format %.3fum [expr {$y + 0.05}]]
+        select clear
+        select area $tap
+        set found [expr {[llength [lindex [what -list] 0]] > 0}]
+        if {$found && !$inside} {
+            incr strips
+        }
+        set inside $found
+    }
+    select clear
+    return $strips
+}

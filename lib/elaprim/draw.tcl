@@ -192,3 +192,43 @@ proc elaprim::finish {cell spice symbol properties} {
     file delete -force $scratch
     return $cell
 }
+
+# Boxes of a device cell from its lower-left corner, of the keys asked for:
+# the diffusion, the drawn extent, the gate pad, and the metal1 strip and
+# metal2 landing over the diffusion.
+proc elaprim::device_outline {name {keys {diffusion extent pad strip landing}}} {
+    variable current
+    load $name
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    set result [dict create]
+    foreach {key layers} {
+        diffusion hvndiff,hvpdiff,hvnmos,hvpmos,hvndiffc,hvpdiffc
+        extent poly,polycont,metal1,metal2
+        pad polycont
+        strip metal1
+        landing metal2
+    } {
+        if {$key ni $keys} {
+            continue
+        }
+        set area [list $x0 $y0 $x1 $y1]
+        if {$key in {strip landing}} {
+            lassign [dict get $result diffusion] p0 q0 p1 q1
+            set area [list [expr {$x0 + $p0}] [expr {$y0 + $q0}] [expr {$x0 + $p1}] [expr {$y0 + $q1}]]
+        }
+        box {*}[coords {*}$area]
+        select clear
+        select area $layers
+        if {[catch {select bbox} found] || [llength $found] != 4} {
+            load $current
+            error "elaprim: device cell $name has no $layers"
+        }
+        lassign $found p0 q0 p1 q1
+        dict set result $key [list [expr {$p0 - $x0}] [expr {$q0 - $y0}] \
+                                   [expr {$p1 - $x0}] [expr {$q1 - $y0}]]
+    }
+    select clear
+    load $current
+    return $result
+}

@@ -159,3 +159,99 @@ proc elaprim::guardring {cell params} {
         elaprim_generator guardring elaprim_dict $params \
         elaprim_rings [list [list $kind $label $x0 $y0 $x1 $y1 $width]]]]
 }
+
+# latch-up ties
+
+namespace eval elaprim {
+    # LU.a and LU.b, um
+    variable latchup_reach 20.0
+    # tap strips of a ring-less MOS array, um
+    variable strip_height 0.6
+    variable strip_diffusion 0.1
+}
+
+# The kit's rule names: every part of an n+ diffusion outside an n-well
+# within reach of a substrate tie (LU.b), and every part of a p+ diffusion
+# in an n-well within reach of a well tie (LU.a).
+proc elaprim::latchup_rule {type} {
+    return [dict get {nmos LU.b pmos LU.a} $type]
+}
+
+# Farthest distance in y from any part of the spans to its nearest tie, for
+# ties that run across the whole width of the spans. Spans and ties are
+# {bottom top} pairs in um. The distance to the nearest tie along a span
+# peaks at the span's ends or half way between two ties.
+proc elaprim::tie_reach {ties spans} {
+    if {[llength $ties] == 0} {
+        error "elaprim: tie_reach needs at least one tie"
+    }
+    set sorted [lsort -real -index 0 $ties]
+    set worst 0.0
+    foreach span $spans {
+        lassign $span low high
+        set points [list $low $high]
+        foreach below [lrange $sorted 0 end-1] above [lrange $sorted 1 end] {
+            set middle [expr {([lindex $below 1] + [lindex $above 0]) / 2.0}]
+            if {$middle > $low && $middle < $high} {
+                lappend points $middle
+            }
+        }
+        foreach y $points {
+            set distances {}
+            foreach tie $ties {
+                lassign $tie bottom top
+                lappend distances [expr {double($y < $bottom ? $bottom - $y : max(0, $y - $top))}]
+            }
+            set worst [expr {max($worst, [tcl::mathfunc::min {*}$distances])}]
+        }
+    }
+    return $worst
+}
+
+# Ties the bulk of a ring-less MOS array, whose box and diffusion spans in
+# y are given, with tap strips across its full width: one the gap below the
+# box, and one the gap above wherever the lower strip alone leaves a
+# diffusion out of latch-up reach. A metal1 strap right of the box joins
+# the two.
+# Returns the strips' contact areas, the lower first.
+proc elaprim::bulk_strips {generator type x0 y0 x1 y1 gap spans} {
+    variable latchup_reach
+    variable strip_height
+    variable strip_diffusion
+    set tap [dict get {nmos ptap pmos ntap} $type]
+    set lower [list $x0 [expr {$y0 - $gap - $strip_height}] $x1 [expr {$y0 - $gap}]]
+    set upper [list $x0 [expr {$y1 + $gap}] $x1 [expr {$y1 + $gap + $strip_height}]]
+    set strips [list $lower]
+    if {[tie_reach [strip_ties $strips] $spans] > $latchup_reach + 1e-9} {
+        lappend strips $upper
+    }
+    set reach [tie_reach [strip_ties $strips] $spans]
+    if {$reach > $latchup_reach + 1e-9} {
+        fail $generator ring "none leaves a diffusion [format %.2f $reach] um from\
+            the nearest tap strip, past the $latchup_reach um of [latchup_rule $type]; use a $tap ring"
+    }
+    foreach strip $strips {
+        rect $tap {*}[grown $strip $strip_diffusion]
+        rect ${tap}c {*}$strip
+        rect metal1 {*}$strip
+    }
+    # The strap keeps its own width clear of the box, whose edge may be a
+    # finger's source strip.
+    if {[llength $strips] > 1} {
+        set strap [expr {$x1 + $strip_height}]
+        foreach strip $strips {
+            lassign $strip - bottom - top
+            rect metal1 $x1 $bottom [expr {$strap + $strip_height}] $top
+        }
+        rect metal1 $strap [lindex $lower 1] [expr {$strap + $strip_height}] [lindex $upper 3]
+    }
+    return $strips
+}
+
+# tap diffusion of each strip, in y
+proc elaprim::strip_ties {strips} {
+    variable strip_diffusion
+    return [lmap strip $strips {
+        list [expr {[lindex $strip 1] - $strip_diffusion}] [expr {[lindex $strip 3] + $strip_diffusion}]
+    }]
+}
