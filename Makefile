@@ -22,8 +22,16 @@ build/stamp/%: cells/%.tcl $(LIBRARY)
 	@grep '^elaprim' build/log/$*.log
 	@touch $@
 
-# unit tests, then sign-off of every configuration
-check: test check-layout signoff
+# unit tests, the layout check, then sign-off of every configuration, each
+# step timed
+CHECK_STEPS = test check-layout signoff
+
+check:
+	@for step in $(CHECK_STEPS); do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$step || exit 1; \
+		echo "check: $$step took $$(( $$(date +%s) - start )) s"; \
+	done
 
 test: test-tcl test-py
 
