@@ -14,8 +14,7 @@ if {[catch {
     set ::root [file normalize [file join [file dirname [info script]] ..]]
     lappend auto_path [file join $::root lib]
     package require elaprim
-    set elaprim::python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-    set elaprim::build [file join $::root build test]
+    elaprim::configure -build [file join $::root build test]
     file mkdir $elaprim::build
     random seed 1
     foreach file [lsort [glob -directory [file join $::root cells] *.tcl]] {

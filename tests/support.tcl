@@ -66,5 +66,5 @@ proc layout_ports {cell} {
 # EXTBlock over every resistor and no nSD over an rppd body, read from the GDS
 proc gds_layers_ok {cell} {
     set script [file join $::root tests gds_layers.py]
-    return [exec $elaprim::python $script [file join $elaprim::build gds $cell.gds]]
+    return [exec [elaprim::configure -python] $script [file join $elaprim::build gds $cell.gds]]
 }

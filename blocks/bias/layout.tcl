@@ -1,5 +1,6 @@
 namespace eval bias {
     variable cell bias_gen
+    variable script_folder [file dirname [file normalize [info script]]]
     # spacing and widths, um
     variable cell_gap 1.0
     variable channel_margin 1.0
@@ -46,7 +47,7 @@ namespace eval bias {
 # size, pins and rings of a built cell
 proc bias::outline {name} {
     variable cell
-    set path [file join $elaprim::build mag $name.mag]
+    set path [file join [elaprim::configure -build] mag $name.mag]
     if {![file readable $path]} {
         error "sub-cell $name is missing: no $path (make cells builds it)"
     }
@@ -342,7 +343,9 @@ proc bias::route {placed outlines} {
 # has passed its checks.
 proc bias::write {} {
     variable cell
-    set build $elaprim::build
+    variable script_folder
+    set build [elaprim::configure -build]
+    set python [elaprim::configure -python]
     set scratch [file join $build tmp $cell]
     file delete -force $scratch
     file mkdir $scratch
@@ -366,9 +369,8 @@ proc bias::write {} {
         close $channel
         # EXTBlock, then sub-cells against their own GDS
         set gds [file join $scratch $cell.gds]
-        exec $elaprim::python [file join $elaprim::root lib elaprim gdsfix.py] $gds
-        exec $elaprim::python [file join $elaprim::root blocks bias compare_cells.py] \
-            $gds [file join $build gds]
+        exec $python [file join $elaprim::library gdsfix.py] $gds
+        exec $python [file join $script_folder compare_cells.py] $gds [file join $build gds]
         # views into build
         foreach {folder suffix} {gds gds mag mag} {
             file mkdir [file join $build $folder]
@@ -384,11 +386,12 @@ proc bias::write {} {
 proc bias::main {} {
     variable cell
     variable columns
+    set build [elaprim::configure -build]
     # old views first
     foreach {folder suffix} {mag mag gds gds} {
-        file delete [file join $elaprim::build $folder $cell.$suffix]
+        file delete [file join $build $folder $cell.$suffix]
     }
-    addpath [file join $elaprim::build mag]
+    addpath [file join $build mag]
     elaprim::begin $cell
 
     # sub-cells and their nets
@@ -421,16 +424,17 @@ if {[catch {
     set root [file normalize [file join [file dirname [info script]] .. ..]]
     lappend auto_path [file join $root lib]
     package require elaprim
-    set elaprim::python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-    if {[info exists env(ELAPRIM_BUILD)]} {
-        set elaprim::build [file normalize $env(ELAPRIM_BUILD)]
-    }
+    elaprim::configure -build [expr {[info exists env(ELAPRIM_BUILD)] ? $env(ELAPRIM_BUILD)
+                                     : [file join $root build]}]
+    set build [elaprim::configure -build]
     bias::main
     set status 0
 } message]} {
     puts stderr "bias: $message"
-    foreach {folder suffix} {mag mag gds gds} {
-        catch {file delete [file join $elaprim::build $folder bias_gen.$suffix]}
+    if {[info exists build]} {
+        foreach {folder suffix} {mag mag gds gds} {
+            catch {file delete [file join $build $folder bias_gen.$suffix]}
+        }
     }
 }
 exit $status

@@ -1,9 +1,10 @@
 # Magic does not set its exit status from a failed script, so every error
 # is caught here and turned into exit 1.
 if {[catch {
-    lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
+    set root [file normalize [file join [file dirname [info script]] .. ..]]
+    lappend auto_path [file join $root lib]
     package require elaprim
-    set elaprim::python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    elaprim::configure -build [file join $root build]
     random seed 1
     set status 0
     foreach file $env(ELAPRIM_CELLS) {

@@ -136,39 +136,49 @@ proc elaprim::label_names {} {
 
 # Each cell starts from an empty memory: Magic drops the pSD of an rppd from
 # the GDS of a second cell that places an already written device cell.
+# Magic's load reads a layout of the same name from the working folder, so
+# the cells are made in memory before they are loaded.
 proc elaprim::begin {cell} {
     variable port_index 0
     variable current $cell
     variable terminals [dict create]
+    if {"elaprim_scratch" ni [cellname list allcells]} {
+        cellname create elaprim_scratch
+    }
     load elaprim_scratch -silent
     foreach old [cellname list allcells] {
         if {$old ni {elaprim_scratch (UNNAMED)}} {
             cellname delete $old
         }
     }
+    cellname create $cell
     load $cell -silent
     select top cell
     return $cell
 }
 
-# Writes the four views through a scratch folder and moves them into build/
-# only when all were written, so that a failed build leaves no view behind.
+# Writes the four views through a scratch folder and moves them into the
+# build folder only when all were written, so that a failed build leaves no
+# view behind.
 proc elaprim::finish {cell spice symbol properties} {
-    variable build
+    variable library
+    set python [python_command]
+    set build [build_folder]
     set scratch [file join $build tmp $cell]
-    file delete -force $scratch
-    file mkdir $scratch
     load $cell
     select top cell
     dict for {key value} $properties {
         property $key $value
     }
-    # save with a path would rename the cell after the path, so save from
-    # inside the scratch folder
     set children [cellname list children $cell]
     set here [pwd]
-    cd $scratch
+    file delete -force $scratch
+    file mkdir $scratch
     try {
+        # Magic saves the cell, its device cells and the GDS into its working
+        # folder, and save with a path would rename the cell after the path,
+        # so all are written from inside the scratch folder.
+        cd $scratch
         save $cell
         foreach child $children {
             load $child
@@ -176,19 +186,24 @@ proc elaprim::finish {cell spice symbol properties} {
         }
         load $cell
         gds write $cell.gds
+        cd $here
+        exec $python [file join $library gdsfix.py] [file join $scratch $cell.gds]
+        write_text [file join $scratch $cell.spice] $spice
+        write_text [file join $scratch $cell.sym] $symbol
+        # every folder before the first move, so that a folder that cannot be
+        # made stops the build with no view moved
+        set kinds {mag *.mag gds *.gds spice *.spice xschem *.sym}
+        foreach {folder pattern} $kinds {
+            file mkdir [file join $build $folder]
+        }
+        foreach {folder pattern} $kinds {
+            foreach path [glob -nocomplain -directory $scratch $pattern] {
+                file rename -force $path [file join $build $folder [file tail $path]]
+            }
+        }
     } finally {
         cd $here
+        file delete -force $scratch
     }
-    exec $::elaprim::python [file join $::elaprim::root lib elaprim gdsfix.py] \
-        [file join $scratch $cell.gds]
-    write_text [file join $scratch $cell.spice] $spice
-    write_text [file join $scratch $cell.sym] $symbol
-    foreach {folder pattern} {mag *.mag gds *.gds spice *.spice xschem *.sym} {
-        file mkdir [file join $build $folder]
-        foreach path [glob -nocomplain -directory $scratch $pattern] {
-            file rename -force $path [file join $build $folder [file tail $path]]
-        }
-    }
-    file delete -force $scratch
     return $cell
 }

@@ -1,8 +1,10 @@
 package provide elaprim 0.1
 
 namespace eval elaprim {
-    variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable build [file join $root build]
+    variable library [file dirname [file normalize [info script]]]
+    # set by configure, or found when the first view is written
+    variable build ""
+    variable python ""
     variable grid 0.005
     # parameter sets, keyed by cell name: {generator dict}
     variable sets [dict create]
@@ -15,6 +17,117 @@ namespace eval elaprim {
 proc elaprim::fail {generator key message} {
     return -code error -errorcode [list ELAPRIM $generator $key] \
         "$generator: key '$key': $message"
+}
+
+# settings
+
+proc elaprim::configure {args} {
+    variable build
+    variable python
+    set known {-build -python}
+    if {[llength $args] == 0} {
+        return [dict create -build [build_folder] -python [python_command]]
+    }
+    if {[llength $args] == 1 && [lindex $args 0] in $known} {
+        return [expr {[lindex $args 0] eq "-build" ? [build_folder] : [python_command]}]
+    }
+    # every value is checked before any is taken
+    set folder $build
+    set command $python
+    for {set i 0} {$i < [llength $args]} {incr i 2} {
+        set option [lindex $args $i]
+        if {$option ni $known} {
+            error "elaprim: configure: unknown option '$option' (known: [join $known {, }])"
+        }
+        if {$i + 1 == [llength $args]} {
+            error "elaprim: configure: option '$option' has no value"
+        }
+        set value [lindex $args $i+1]
+        if {$option eq "-build"} {
+            set folder [check_folder $value]
+        } else {
+            set problem [python_problem $value]
+            if {$problem ne ""} {
+                error "elaprim: configure: python '$value' cannot import klayout.db: $problem"
+            }
+            set command $value
+        }
+    }
+    set build $folder
+    set python $command
+    return
+}
+
+proc elaprim::check_folder {name} {
+    if {$name eq ""} {
+        error "elaprim: the build folder is named by an empty string"
+    }
+    set folder [file normalize $name]
+    if {[file exists $folder] && ![file isdirectory $folder]} {
+        error "elaprim: build folder '$name' is a file, not a folder"
+    }
+    return $folder
+}
+
+# build/ in the working folder unless configure named another, fixed at the
+# first view so that a later cd does not split the views
+proc elaprim::build_folder {} {
+    variable build
+    if {$build eq ""} {
+        set build [check_folder build]
+    }
+    return $build
+}
+
+# The python that fixes the GDS is looked for at the first view and not when
+# the package loads, since a start of python with KLayout takes a fraction
+# of a second.
+proc elaprim::python_command {} {
+    variable python
+    global env
+    if {$python ne ""} {
+        return $python
+    }
+    set named [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : ""}]
+    if {$named ne ""} {
+        set named_problem [python_problem $named]
+        if {$named_problem eq ""} {
+            set python $named
+            return $python
+        }
+    }
+    set problem [python_problem python3]
+    if {$problem eq ""} {
+        set python python3
+        return $python
+    }
+    set advice "Set PYTHON_EXE or call elaprim::configure -python."
+    if {$named eq ""} {
+        error "elaprim: PYTHON_EXE is not set, and python3 cannot import klayout.db ($problem). $advice"
+    }
+    error "elaprim: neither PYTHON_EXE '$named' ($named_problem) nor python3 ($problem)\
+        can import klayout.db. $advice"
+}
+
+# the last line of the reason why a command cannot import klayout.db, or nothing
+proc elaprim::python_problem {command} {
+    if {$command eq ""} {
+        return "the name is empty"
+    }
+    if {![catch {exec $command -c "import klayout.db" </dev/null 2>@1} output]} {
+        return ""
+    }
+    set lines {}
+    foreach line [split $output \n] {
+        set line [string trim $line]
+        if {$line ni {"" "child process exited abnormally"}} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] == 0} {
+        return "it exits with an error"
+    }
+    return [lindex $lines end]
 }
 
 # dict checking
