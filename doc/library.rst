@@ -1,28 +1,76 @@
 Generator library
 =================
 
-Each generator of elaprim is a Tcl procedure ``elaprim::NAME`` that takes a cell name and one parameter dict. It checks the dict, draws the cell in Magic from the kit's device generators, wires and labels every port on metal in the top cell, and writes four views from the same dict.
+Each generator of elaprim is a Tcl procedure ``elaprim::NAME`` that takes a cell name and one parameter dict. It checks the dict, draws the cell in Magic from the kit's device generators, wires and labels every port on metal in the top cell, and writes four views from the same dict into the build folder.
 
 .. list-table::
    :header-rows: 1
 
    * - View
-     - File
+     - File in the build folder
    * - Magic layout
-     - ``build/mag/CELL.mag``, with the kit device cells beside it
+     - ``mag/CELL.mag``, with the kit device cells beside it
    * - GDS
-     - ``build/gds/CELL.gds``
+     - ``gds/CELL.gds``
    * - SPICE subcircuit
-     - ``build/spice/CELL.spice``
+     - ``spice/CELL.spice``
    * - xschem symbol
-     - ``build/xschem/CELL.sym``
+     - ``xschem/CELL.sym``
 
-Parameter sets are named dicts in ``cells/GENERATOR.tcl``, each defined with ``elaprim::define GENERATOR SET {dict}``, and the cell is called ``GENERATOR_SET``. ``make`` builds every set, and ``make build/stamp/GENERATOR`` builds the sets of one file. The library is loaded in Magic with ``lappend auto_path lib`` and ``package require elaprim``.
+Parameter sets are named dicts in ``cells/GENERATOR.tcl``, each defined with ``elaprim::define GENERATOR SET {dict}``, and the cell is called ``GENERATOR_SET``. ``make`` builds every set into ``build/`` of the repository, and ``make build/stamp/GENERATOR`` builds the sets of one file. The library is loaded in Magic with ``lappend auto_path lib`` and ``package require elaprim``.
+
+Settings
+--------
+
+``elaprim::configure`` names the build folder and the Python that the package uses. Called with options and values it sets them, with one option alone it returns that setting, and without arguments it returns both as a dict. Every value is checked before any is taken, so a refused call changes no setting.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-build``
+     - ``build`` in Magic's working folder
+     - the folder that receives the views, made when the first view is written
+   * - ``-python``
+     - ``$PYTHON_EXE``, or ``python3``
+     - the Python with KLayout's module that runs ``gdsfix.py``
+
+A relative build folder is taken from Magic's working folder at the call. Without a call, the default is fixed when the first view is written or when ``elaprim::configure`` returns it, so a later ``cd`` does not split the views between two folders. The build folder holds the sub-folders of the table of views and a scratch folder ``tmp``.
+
+The Python is looked for when the first view is written and not when the package is loaded, since a start of Python with KLayout's module takes a fraction of a second. The package takes ``$PYTHON_EXE`` when it imports ``klayout.db``, and ``python3`` otherwise. A Python named with ``-python`` is tried at the call.
+
+Each cell's views are written into ``tmp/CELL`` of the build folder first. Magic saves the cell, the kit device cells that ``magic::gencell`` drew for it and the GDS into its working folder, so the package changes into the scratch folder while Magic writes and back to the caller's folder afterwards. The scratch folder is removed after each cell, whether the build succeeded or failed, and ``tmp`` is left empty. Apart from the build folder, nothing is written into Magic's working folder or into the library's folder, which may be read-only. Magic's ``load`` also reads a layout of the cell's name from its working folder, so each cell is made in memory before it is loaded, and such a layout in the caller's folder is neither read nor changed.
+
+The repository's scripts name their build folder themselves. ``lib/elaprim/build.tcl`` writes into ``build/`` of the repository, ``tests/run.tcl`` into ``build/test/``, and ``blocks/bias/layout.tcl`` into ``build/`` or the folder that ``ELAPRIM_BUILD`` names.
+
+A bad setting stops the call, or the build of the first view, with one of these errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error
+     - Cause
+   * - ``elaprim: configure: unknown option 'OPTION' (known: -build, -python)``
+     - an option other than ``-build`` and ``-python``
+   * - ``elaprim: configure: option 'OPTION' has no value``
+     - an option at the end of the call without its value
+   * - ``elaprim: the build folder is named by an empty string``
+     - ``-build ""``
+   * - ``elaprim: build folder 'NAME' is a file, not a folder``
+     - a build folder name that belongs to a file
+   * - ``elaprim: configure: python 'EXE' cannot import klayout.db: REASON``
+     - a ``-python`` that is missing or lacks KLayout's module
+   * - ``elaprim: neither PYTHON_EXE 'EXE' (REASON) nor python3 (REASON) can import klayout.db``
+     - no ``-python`` given, and neither default has KLayout's module
+   * - ``elaprim: PYTHON_EXE is not set, and python3 cannot import klayout.db (REASON)``
+     - no ``-python`` given, no ``PYTHON_EXE``, and ``python3`` without KLayout's module
 
 Dict checking
 -------------
 
-Missing keys take the defaults given in the tables below. A build stops, and writes no view, on an unknown key, a length off the 5 nm grid or outside its range, a whole number outside its range, a choice that is not offered, or a combination that the generator cannot draw. MOS widths and lengths and the sides of ``cap_cmim`` units and trim units must also lie on a 10 nm grid, since Magic's MOS generator draws in 10 nm steps and its ``cap_cmim`` generator centres the MIM on the cell origin. The error names the generator and the key, for example ``resarray: key 'unit_rppd w': 0.502 um is off the 5 nm grid``. The views are written into a scratch folder and moved into ``build/`` only when all four exist, so a failed build leaves none behind.
+Missing keys take the defaults given in the tables below. A build stops, and writes no view, on an unknown key, a length off the 5 nm grid or outside its range, a whole number outside its range, a choice that is not offered, or a combination that the generator cannot draw. MOS widths and lengths and the sides of ``cap_cmim`` units and trim units must also lie on a 10 nm grid, since Magic's MOS generator draws in 10 nm steps and its ``cap_cmim`` generator centres the MIM on the cell origin. The error names the generator and the key, for example ``resarray: key 'unit_rppd w': 0.502 um is off the 5 nm grid``. The views are written into a scratch folder and moved into the build folder only when all four exist, so a failed build leaves none behind.
 
 Views
 -----

@@ -30,3 +30,29 @@ The project needs Magic, Netgen, KLayout with its Python module, ngspice, xschem
 | `doc/` | reference manual in reStructuredText |
 
 In Magic, the package is loaded with `lappend auto_path lib; package require elaprim` from the repository root.
+
+## Use from a product team's project
+
+A product team uses the library unchanged from its own folder, and its copy of the library may be read-only. The team's Magic script adds the library's `lib` folder to `auto_path`, loads the package, defines its parameter sets and builds them. Magic does not set its exit status from a failed script, so the script catches every error and ends with `exit 1`.
+
+```tcl
+if {[catch {
+    lappend auto_path /path/to/elaprim/lib
+    package require elaprim
+    elaprim::configure -build views
+    elaprim::define mirror load {type pmos w 2.0 l 1.0 fingers 4 ratio {1} ring ntap}
+    elaprim::build mirror_load
+} message]} {
+    puts stderr "layout: $message"
+    exit 1
+}
+exit 0
+```
+
+The script is run from the team's folder with the kit's start-up file.
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout.tcl
+```
+
+The views of `mirror_load` then land in `views/mag`, `views/gds`, `views/spice` and `views/xschem` of the team's folder, and the kit device cells of the layout lie beside it in `views/mag`. Without the `elaprim::configure` line they land in `build/` of the folder that Magic was started in. The package runs `$PYTHON_EXE`, or `python3` when `PYTHON_EXE` is not set or has no KLayout module, and `elaprim::configure -python` names another Python. Nothing else is written into the team's folder or into the library. The settings are described in `doc/library.rst`.
