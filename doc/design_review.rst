@@ -113,3 +113,38 @@ A second review read the plan and the specification again and raised two cases, 
      - ``started`` is 1 only if every output lies within 30% of its design value 50 us after the ramp's end and stays there for a further 20 us, for both ramps.
      - ``spec/ramp.py`` under the row ``bias_startup``; ``tests/test_bias_post.py`` holds the band at 29% and 31% and the hold just met and just missed
      - fixed
+
+Cases of the review of the first landing
+----------------------------------------
+
+The first landing was tried as a user and as CI would run it. Parameter sets were drawn at random inside the documented range of each generator and run through the kit's DRC and LVS, and the library was loaded from a folder outside the repository. Four repairs followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 22 8
+
+   * - Case
+     - Failing case
+     - Rule taken into the design
+     - Test or run
+     - State
+   * - R3.1
+     - A ring-less ``pmos`` diffpair of 4 x 7.63/2.04 um per device was accepted and failed LU.a, since its upper row lay more than 20 um from the one tap bar below the array. ``diffpair`` checked neither latch-up rule, and ``mirror`` checked only LU.b.
+     - A ring-less ``mirror`` or ``diffpair`` whose lower tap strip leaves any diffusion more than 20 um away gets a second strip above the array, joined to the first on Metal1. A dict that two strips cannot serve is refused with the rule and the distance.
+     - sets ``diffpair_latchup_pmos``, ``diffpair_latchup_nmos``, ``mirror_cc_p8_latchup`` and ``mirror_cc_n2_latchup`` under the kit's DRC in ``signoff/prims.toml``; ``tests/guardring.test`` holds the reach just inside and just past 20 um with one and two strips
+     - fixed
+   * - R3.2
+     - ``.ci/run`` called ``make test`` and ``make signoff`` instead of the README's ``make check``, so the layout check ran on the built cells only as the clean run of its faults.
+     - ``.ci/run`` runs ``make check``, which prints the time of each of its steps.
+     - ``.ci/run``
+     - fixed
+   * - R3.3
+     - The mirror, pair and array rows were nominal only, and no mismatch sample had been run.
+     - Rows of 20 fixed-seed mismatch samples on the cells where matching matters, each with the sigma that a designer quotes and a limit set from the cell's area.
+     - mismatch rows of ``signoff/prims.toml`` and ``make check-mismatch``
+     - fixed
+   * - R3.4
+     - A product team's script outside the repository stopped at a variable that only ``lib/elaprim/build.tcl`` set, and its views would have gone into the library's own ``build/`` folder.
+     - The package finds Python itself, writes every view under a folder that the caller names, and leaves nothing else behind.
+     - ``tests/test_outside_use.py`` runs it from a scratch folder with a read-only copy of the library
+     - fixed
