@@ -17,7 +17,9 @@ def deck():
         "output currents of the bias block's mirror sets, drains held at the in node",
         "* written by bench/mirror_bias.py; an e source holds each output at its in",
         "* node's voltage and a 0 V source reads the output current, as in",
-        "* bench/mirror_centroid.sp",
+        "* bench/mirror_centroid.sp. Each output's error prints under the set's name",
+        "* for the ratio rows, and again under its own name for the sigma rows, since",
+        "* a sigma over samples needs one value a run.",
         "",
         "vdd vdd 0 {vdd}",
     ]
@@ -38,7 +40,9 @@ def deck():
             else:
                 lines.append(f"v{k}_{name} out{k}_{name} hold{k}_{name} 0")
             control += [f"let err_pct_{name} = 100 * (i(v{k}_{name}) / ({ratio} * {reference}) - 1)",
-                        f"print err_pct_{name}"]
+                        f"print err_pct_{name}",
+                        f"let err_pct_{name}_out{k} = err_pct_{name}",
+                        f"print err_pct_{name}_out{k}"]
     return "\n".join(lines + [""] + control + [".endc", ".end", ""])
 
 

@@ -1,7 +1,9 @@
 output currents of the bias block's mirror sets, drains held at the in node
 * written by bench/mirror_bias.py; an e source holds each output at its in
 * node's voltage and a 0 V source reads the output current, as in
-* bench/mirror_centroid.sp
+* bench/mirror_centroid.sp. Each output's error prints under the set's name
+* for the ratio rows, and again under its own name for the sigma rows, since
+* a sigma over samples needs one value a run.
 
 vdd vdd 0 {vdd}
 
@@ -65,31 +67,59 @@ v1_bias_kick out1_bias_kick hold1_bias_kick 0
 op
 let err_pct_bias_sink = 100 * (i(v1_bias_sink) / (20 * 0.75u) - 1)
 print err_pct_bias_sink
+let err_pct_bias_sink_out1 = err_pct_bias_sink
+print err_pct_bias_sink_out1
 let err_pct_bias_sink = 100 * (i(v2_bias_sink) / (20 * 0.75u) - 1)
 print err_pct_bias_sink
+let err_pct_bias_sink_out2 = err_pct_bias_sink
+print err_pct_bias_sink_out2
 let err_pct_bias_sink = 100 * (i(v3_bias_sink) / (2 * 0.75u) - 1)
 print err_pct_bias_sink
+let err_pct_bias_sink_out3 = err_pct_bias_sink
+print err_pct_bias_sink_out3
 let err_pct_bias_sink = 100 * (i(v4_bias_sink) / (1 * 0.75u) - 1)
 print err_pct_bias_sink
+let err_pct_bias_sink_out4 = err_pct_bias_sink
+print err_pct_bias_sink_out4
 let err_pct_bias_core = 100 * (i(v1_bias_core) / (4 * 1u) - 1)
 print err_pct_bias_core
+let err_pct_bias_core_out1 = err_pct_bias_core
+print err_pct_bias_core_out1
 let err_pct_bias_cascode = 100 * (i(v1_bias_cascode) / (16 * 0.5u) - 1)
 print err_pct_bias_cascode
+let err_pct_bias_cascode_out1 = err_pct_bias_cascode
+print err_pct_bias_cascode_out1
 let err_pct_bias_source = 100 * (i(v1_bias_source) / (1 * 1u) - 1)
 print err_pct_bias_source
+let err_pct_bias_source_out1 = err_pct_bias_source
+print err_pct_bias_source_out1
 let err_pct_bias_source = 100 * (i(v2_bias_source) / (2 * 1u) - 1)
 print err_pct_bias_source
+let err_pct_bias_source_out2 = err_pct_bias_source
+print err_pct_bias_source_out2
 let err_pct_bias_source = 100 * (i(v3_bias_source) / (2 * 1u) - 1)
 print err_pct_bias_source
+let err_pct_bias_source_out3 = err_pct_bias_source
+print err_pct_bias_source_out3
 let err_pct_bias_source = 100 * (i(v4_bias_source) / (3 * 1u) - 1)
 print err_pct_bias_source
+let err_pct_bias_source_out4 = err_pct_bias_source
+print err_pct_bias_source_out4
 let err_pct_bias_source = 100 * (i(v5_bias_source) / (1 * 1u) - 1)
 print err_pct_bias_source
+let err_pct_bias_source_out5 = err_pct_bias_source
+print err_pct_bias_source_out5
 let err_pct_bias_replica = 100 * (i(v1_bias_replica) / (1 * 1u) - 1)
 print err_pct_bias_replica
+let err_pct_bias_replica_out1 = err_pct_bias_replica
+print err_pct_bias_replica_out1
 let err_pct_bias_start = 100 * (i(v1_bias_start) / (4 * 1u) - 1)
 print err_pct_bias_start
+let err_pct_bias_start_out1 = err_pct_bias_start
+print err_pct_bias_start_out1
 let err_pct_bias_kick = 100 * (i(v1_bias_kick) / (1 * 1u) - 1)
 print err_pct_bias_kick
+let err_pct_bias_kick_out1 = err_pct_bias_kick
+print err_pct_bias_kick_out1
 .endc
 .end

@@ -74,7 +74,9 @@ v4_cc_bias out4_cc_bias hold4_cc_bias 0
 .control
 op
 * Each output's error in % from its ratio times the reference. A set
-* prints one value per output under one name, and each is judged.
+* prints one value per output under one name, and each is judged. The
+* cc_tail set also prints each output under its own name for its sigma rows,
+* since a sigma over samples needs one value a run.
 let err_pct_cc_n2_minimum = 100 * (i(v1_cc_n2_minimum) / (1 * 1u) - 1)
 print err_pct_cc_n2_minimum
 let err_pct_cc_p2_minimum = 100 * (i(v1_cc_p2_minimum) / (1 * 1u) - 1)
@@ -93,8 +95,12 @@ let err_pct_cc_p2_large = 100 * (i(v1_cc_p2_large) / (1 * 2u) - 1)
 print err_pct_cc_p2_large
 let err_pct_cc_tail = 100 * (i(v1_cc_tail) / (3 * 5u) - 1)
 print err_pct_cc_tail
+let err_pct_cc_tail_out1 = err_pct_cc_tail
+print err_pct_cc_tail_out1
 let err_pct_cc_tail = 100 * (i(v2_cc_tail) / (3 * 5u) - 1)
 print err_pct_cc_tail
+let err_pct_cc_tail_out2 = err_pct_cc_tail
+print err_pct_cc_tail_out2
 let err_pct_cc_bias = 100 * (i(v1_cc_bias) / (1 * 2u) - 1)
 print err_pct_cc_bias
 let err_pct_cc_bias = 100 * (i(v2_cc_bias) / (2 * 2u) - 1)

@@ -76,7 +76,9 @@ v4_id_bias out4_id_bias hold4_id_bias 0
 .control
 op
 * Each output's error in % from its ratio times the reference. A set
-* prints one value per output under one name, and each is judged.
+* prints one value per output under one name, and each is judged. The
+* id_tail set also prints each output under its own name for its sigma rows,
+* since a sigma over samples needs one value a run.
 let err_pct_id_n1_minimum = 100 * (i(v1_id_n1_minimum) / (2 * 1u) - 1)
 print err_pct_id_n1_minimum
 let err_pct_id_p1_minimum = 100 * (i(v1_id_p1_minimum) / (4 * 1u) - 1)
@@ -97,8 +99,12 @@ let err_pct_id_p2_large = 100 * (i(v1_id_p2_large) / (2 * 2u) - 1)
 print err_pct_id_p2_large
 let err_pct_id_tail = 100 * (i(v1_id_tail) / (3 * 5u) - 1)
 print err_pct_id_tail
+let err_pct_id_tail_out1 = err_pct_id_tail
+print err_pct_id_tail_out1
 let err_pct_id_tail = 100 * (i(v2_id_tail) / (3 * 5u) - 1)
 print err_pct_id_tail
+let err_pct_id_tail_out2 = err_pct_id_tail
+print err_pct_id_tail_out2
 let err_pct_id_bias = 100 * (i(v1_id_bias) / (1 * 2u) - 1)
 print err_pct_id_bias
 let err_pct_id_bias = 100 * (i(v2_id_bias) / (2 * 2u) - 1)
