@@ -9,7 +9,7 @@ LIBRARY = $(filter-out lib/elaprim/check.tcl,$(wildcard lib/elaprim/*.tcl lib/el
 GENERATORS = $(basename $(notdir $(wildcard cells/*.tcl)))
 CONFIGS = prims bias
 
-.PHONY: all cells check test test-tcl test-py check-layout signoff
+.PHONY: all cells check test test-tcl test-py check-layout signoff check-mismatch
 all: cells bias
 
 # parameter sets, one Magic run per file of sets
@@ -45,5 +45,9 @@ signoff: cells bias
 	@for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || exit 1; \
 	done
+
+# hand mismatch figures against the sigma rows of the last prims sign-off
+check-mismatch: cells
+	@$(PYTHON) spec/mismatch.py
 
 include blocks/bias/bias.mk

@@ -1,0 +1,6 @@
+[[spec]]
+name = "unknown_sigma"
+figure = "bench.figure"
+samples = 20
+statistic = "sigma"
+max = 1
