@@ -123,7 +123,7 @@ An example set, the four arms of the oscillator and its degeneration resistor:
        ring ptap
    }
 
-Every ``resarray`` set is held by the kit's DRC and LVS with device sizes in ``signoff/prims.toml``, and by the layout check for string centroids and the ring. The ratio rows of ``bench/ratio_resarray.sp`` hold three sets to within 0.5% of the ratio their dicts ask for at every corner.
+Every ``resarray`` set is held by the kit's DRC and LVS with device sizes in ``signoff/prims.toml``, and by the layout check for string centroids and the ring. The ratio rows of ``bench/ratio_resarray.sp`` hold three sets to within 0.5% of the ratio their dicts ask for at every corner. The arm ratios of ``resarray_osc`` also have sigma rows over 20 mismatch samples, described in ``doc/mismatch.rst``.
 
 caparray
 --------
@@ -198,7 +198,7 @@ An example set, the four arms of the oscillator, where each parallel arm carries
        ring ptap
    }
 
-Every ``caparray`` set is held by the kit's DRC and LVS with device sizes in ``signoff/prims.toml``, and by the layout check for group centroids and the ring. The row ``caparray_ratio_ratio`` of ``bench/ratio_cap_ratio.sp`` holds group 1 of ``caparray_ratio`` against group 2, and the rows ``caparray_osc_ratio`` and ``caparray_osc_arms`` of ``bench/ratio_cap_osc.sp`` hold each series arm of ``caparray_osc`` against a parallel arm. Each row holds the measured ratio within 0.5% of the ratio that the dict asks for, which the bench computes from the kit's area and perimeter terms.
+Every ``caparray`` set is held by the kit's DRC and LVS with device sizes in ``signoff/prims.toml``, and by the layout check for group centroids and the ring. The row ``caparray_ratio_ratio`` of ``bench/ratio_cap_ratio.sp`` holds group 1 of ``caparray_ratio`` against group 2, and the rows ``caparray_osc_ratio`` and ``caparray_osc_arms`` of ``bench/ratio_cap_osc.sp`` hold each series arm of ``caparray_osc`` against a parallel arm. Each row holds the measured ratio within 0.5% of the ratio that the dict asks for, which the bench computes from the kit's area and perimeter terms. The two ratios of ``caparray_osc`` also have sigma rows over 20 mismatch samples, described in ``doc/mismatch.rst``.
 
 mirror
 ------
@@ -286,7 +286,7 @@ An example set, an ``nmos`` mirror in the centroid style with outputs at ratios 
        ring ptap
    }
 
-Every ``mirror`` set is held by the kit's DRC and LVS with device sizes in ``signoff/prims.toml``, and by the layout check for branch centroids, in both styles, and the ring. ``signoff/prims.toml`` extracts every mirror set with wiring resistance and capacitance (``parasitics = "rc"``). Each set has a ratio row that holds every output current within 1% of its ratio times the reference current, with the output drains held at the voltage of ``in``. The rows of the ``centroid`` sets are in ``bench/mirror_centroid.sp``, those of the ``interdigitated`` sets in ``bench/mirror_interdigitated.sp``, and those of the bias block's sets in ``bench/mirror_bias.sp``, which ``bench/mirror_bias.py`` writes.
+Every ``mirror`` set is held by the kit's DRC and LVS with device sizes in ``signoff/prims.toml``, and by the layout check for branch centroids, in both styles, and the ring. ``signoff/prims.toml`` extracts every mirror set with wiring resistance and capacitance (``parasitics = "rc"``). Each set has a ratio row that holds every output current within 1% of its ratio times the reference current, with the output drains held at the voltage of ``in``. The rows of the ``centroid`` sets are in ``bench/mirror_centroid.sp``, those of the ``interdigitated`` sets in ``bench/mirror_interdigitated.sp``, and those of the bias block's sets in ``bench/mirror_bias.sp``, which ``bench/mirror_bias.py`` writes. The outputs of ``mirror_cc_tail``, ``mirror_id_tail`` and the bias block's sink, core and source sets also have sigma rows over 20 mismatch samples, described in ``doc/mismatch.rst``.
 
 diffpair
 --------
@@ -379,7 +379,7 @@ An example set, the input pair of the oscillator with separate sources:
        ring ptap
    }
 
-Every ``diffpair`` set is held by the kit's DRC and LVS with device sizes in ``signoff/prims.toml``, and by the layout check for the centroids of A and B and the ring. ``signoff/prims.toml`` extracts every diffpair set with wiring resistance and capacitance (``parasitics = "rc"``). Each set has an offset row that holds its systematic input offset within 0.5 mV. The row of set ``SET`` is taken by ``bench/diffpair_offset_SET.sp``, which feeds the pair from a tail current into resistor loads and closes a loop that settles the differential input at the offset.
+Every ``diffpair`` set is held by the kit's DRC and LVS with device sizes in ``signoff/prims.toml``, and by the layout check for the centroids of A and B and the ring. ``signoff/prims.toml`` extracts every diffpair set with wiring resistance and capacitance (``parasitics = "rc"``). Each set has an offset row that holds its systematic input offset within 0.5 mV. The row of set ``SET`` is taken by ``bench/diffpair_offset_SET.sp``, which feeds the pair from a tail current into resistor loads and closes a loop that settles the differential input at the offset. ``diffpair_osc`` and ``diffpair_large_p`` also have sigma rows of their offset over 20 mismatch samples, described in ``doc/mismatch.rst``.
 
 guardring
 ---------
