@@ -22,9 +22,10 @@ build/stamp/%: cells/%.tcl $(LIBRARY)
 	@grep '^elaprim' build/log/$*.log
 	@touch $@
 
-# unit tests, the layout check, then sign-off of every configuration, each
+# unit tests, the layout check, sign-off of every configuration and the
+# mismatch rows against their hand figures, each
 # step timed
-CHECK_STEPS = test check-layout signoff
+CHECK_STEPS = test check-layout signoff check-mismatch
 
 check:
 	@for step in $(CHECK_STEPS); do \
