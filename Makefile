@@ -23,8 +23,7 @@ build/stamp/%: cells/%.tcl $(LIBRARY)
 	@touch $@
 
 # unit tests, the layout check, sign-off of every configuration and the
-# mismatch rows against their hand figures, each
-# step timed
+# mismatch rows against their hand figures, each step timed
 CHECK_STEPS = test check-layout signoff check-mismatch
 
 check:
