@@ -15,7 +15,8 @@ def read_table(path, scale, names):
 
     The deck writes it with wr_singlescale and wr_vecnames, so the first line
     names the scale and then every vector. Every value must be a finite
-    number and the scale must rise strictly.
+    number and the scale must rise strictly. With names None every column
+    after the scale is returned.
     """
     try:
         with open(path, encoding="ascii") as handle:
@@ -35,6 +36,8 @@ def read_table(path, scale, names):
         raise WaveError(f"line {number}: header does not start with '{scale}'")
     if len(set(header)) != len(header):
         raise WaveError(f"line {number}: header repeats a name")
+    if names is None:
+        names = header[1:]
     missing = [name for name in names if name not in header]
     if missing:
         raise WaveError(f"line {number}: header lacks {', '.join(missing)}")

@@ -335,3 +335,12 @@ def test_reader_refuses(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(WaveError, match=message):
         read_table(path, "time", ["a"])
+
+
+def test_reader_every_column(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text("time a b\n0 1 2\n1 3 4\n")
+    scale, columns = read_table(path, "time", None)
+    assert list(scale) == [0, 1]
+    assert list(columns) == ["a", "b"]
+    assert list(columns["b"]) == [2, 4]
