@@ -1,15 +1,20 @@
+import math
 import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 import pytest
-from sweep_files import DAMAGES, complex_columns, damage, log_sweep, run, write_sweep
+from sweep_files import DAMAGES, complex_columns, damage, figure_lines, log_sweep, run, write_sweep
 
 from spec import nodecap
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 # node: (capacitance, arms), in F
 NODES = {
     "sa": (45e-15, 0.0),
@@ -161,7 +166,6 @@ def test_damaged_file(tmp_path, capsys, kind):
     assert status == 1 and figures == []
     assert str(path) in err
 
-
 def test_script_reads_signoff_folder(tmp_path):
     nodecap_file(tmp_path / nodecap.DATA_FILE, {node: NODES[node] for node in ("na", "nb")})
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
@@ -169,3 +173,104 @@ def test_script_reads_signoff_folder(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert result.stdout == "cn_ff = 22\ncn_ff = 23.5\n"
+
+
+
+# one kit capacitor and one kit MOS gate against hand values
+
+EPSILON_0 = 8.854e-12
+CHARGE = 1.602e-19
+THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
+
+
+def cap_cmim_hand(width, length):
+    """cap_cmim at cap_typ, sizes in um: cmim_core in capacitors_mod.lib has
+    CJ = cap_carea, which cornerCAP.lib sets to 1.5e-15 F/um2 in cap_typ, and
+    CJSW = 40e-18 F/um over the perimeter 2 (w + l). The subcircuit hands the
+    sizes over in um (sf = 1e-6, scale = 1). 6.6 x 6.6 um gives 66.40 fF."""
+    return 1.5e-15 * width * length + 40e-18 * 2 * (width + length)
+
+
+def hv_nmos_hand(width, length, fingers, current):
+    """Gate capacitance of sg13_hv_nmos in saturation with source, bulk and
+    drain at AC ground, sizes in um, as (intrinsic, total) in F.
+
+    The numbers are those of sg13g2_hv_nmos_psp in sg13g2_moshv_parm.lib;
+    every factor that mos_tt sets on them is 1. 20/0.5 um with 4 fingers at
+    15 uA gives 19.3 fF intrinsic and 32.8 fF in all.
+    """
+    oxide = 3.9 * EPSILON_0 / 7.4256e-9                                  # epsroxo, toxo: 4.65 fF/um2
+    finger = width / fingers
+    # effective length and width, and those of the charge
+    length_effective = length + 0.03499 * (1 - 0.09125 / length) - 2 * 0.063866   # lvaro, lvarl, lap
+    length_charge = length_effective + 0.052202                         # dlq
+    width_effective = finger - 2 * 0.03                                  # wot
+    width_charge = width_effective + 0.03                                # dwq
+    channel = oxide * width_charge * length_charge * fingers * 1e-12     # 41.9 fF
+    # each overlap, lov at toxovo = toxo; with swjunasym = 0 the drain side takes the source's values
+    overlap = oxide * width_charge * 0.063866 * fingers * 1e-12          # 5.90 fF
+    # outer fringe, cfrw = pre_layout * 1.2e-16 / ng per um of finger width, each side
+    fringe = 1.2e-16 / fingers * finger * fingers                        # 0.60 fF
+    # gate-bulk overlap, cgbovl per um of length and finger
+    gate_bulk = 2.522e-16 * length * fingers                             # 0.50 fF
+
+    # Moderate inversion, so the channel part follows the EKV charge model
+    # with the slope factor from nsubo and the mobility uo. In strong
+    # inversion it would be the usual 2/3 of the channel, 27.9 fF, which
+    # alone puts the total 36% above the model.
+    doping = 1.8552e23                                                   # nsubo, 1/m3
+    fermi = THERMAL_VOLTAGE * math.log(doping / 1e16)                    # 0.433 V
+    body = math.sqrt(2 * CHARGE * 11.7 * EPSILON_0 * doping) / oxide     # 0.534 V^0.5
+    slope = 1 + body / (2 * math.sqrt(2 * fermi))                        # 1.29
+    specific = (2 * slope * 0.046687 * oxide * width_effective * fingers / length_effective
+                * THERMAL_VOLTAGE ** 2)                                  # uo: 18.4 uA
+    inversion = current / specific                                       # 0.81
+    charge = (math.sqrt(1 + 4 * inversion) - 1) / 2                      # source charge, 0.53
+    # Q_G = W L Cox (VG - VFB - psi_p) + |Q_I| / n, differentiated in VG,
+    # with the mean channel charge q (4q + 3) / (6 (q + 1)) in saturation
+    intrinsic = channel * ((1 - 1 / slope) + 2 / slope * charge / (2 * charge + 1)
+                           * (4 * charge ** 2 + 8 * charge + 3) / (6 * (charge + 1) ** 2))
+    return intrinsic, intrinsic + 2 * overlap + 2 * fringe + gate_bulk
+
+
+@pytest.fixture(scope="module")
+def kit_run(tmp_path_factory):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on the path")
+    spiceinit = KIT / ".spiceinit"
+    if not (KIT / "models" / "cornerMOShv.lib").is_file() or not spiceinit.is_file():
+        pytest.fail(f"kit models not found under {KIT}")
+    folder = tmp_path_factory.mktemp("nodecap_kit")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    shutil.copy(CASES / "nodecap_kit.sp", folder)
+    environment = dict(os.environ, PDK_ROOT=str(KIT.parents[2]), PDK="ihp-sg13g2")
+    result = subprocess.run([ngspice, "-b", "nodecap_kit.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or not (folder / nodecap.DATA_FILE).is_file():
+        pytest.fail(f"ngspice failed in {folder}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    model = dict(re.findall(r"^(cgg_\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    if set(model) != {"cgg_intrinsic", "cgg_model"}:
+        pytest.fail(f"ngspice printed no gate capacitance of the model:\n{result.stdout[-2000:]}")
+    post = subprocess.run([sys.executable, "spec/nodecap.py"], cwd=ROOT,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                          capture_output=True, text=True, timeout=60)
+    if post.returncode != 0:
+        pytest.fail(f"nodecap.py failed on {folder}:\n{post.stderr}")
+    figures = figure_lines(post.stdout)
+    assert [name for name, _ in figures] == ["cn_ff", "cn_ff"]
+    return [value * 1e-15 for _, value in figures], {name: float(value) for name, value in model.items()}
+
+
+def test_kit_capacitor(kit_run):
+    (capacitor, _), _ = kit_run
+    assert cap_cmim_hand(6.6, 6.6) == pytest.approx(66.40e-15, rel=1e-3)
+    assert capacitor == pytest.approx(cap_cmim_hand(6.6, 6.6), rel=0.02)
+
+
+def test_kit_mos_gate(kit_run):
+    (_, gate), model = kit_run
+    intrinsic, total = hv_nmos_hand(20.0, 0.5, 4, 15e-6)
+    assert gate == pytest.approx(total, rel=0.15)
+    assert model["cgg_intrinsic"] == pytest.approx(intrinsic, rel=0.15)
+    assert gate == pytest.approx(model["cgg_model"], rel=0.01)
