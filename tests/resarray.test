@@ -61,6 +61,19 @@ test resarray-nominal {nominal unit resistance from the kit's tt values} -body {
     format %.1f [elaprim::resistance rppd 0.5 1.5]
 } -result 901.7
 
+test resarray-dict-lines {a dict written over several lines is stored on one line} -body {
+    elaprim::resarray resarray_lines "units {\n    {rppd 2}\n    {rppd 2}\n}"
+    set channel [open [file join $elaprim::build mag resarray_lines.mag]]
+    set text [read $channel]
+    close $channel
+    regexp -line {^string elaprim_dict (.*)$} $text -> stored
+    lrange [dict get $stored units] 0 end
+} -cleanup {
+    foreach path [views_of resarray_lines] {
+        file delete $path
+    }
+} -result {{rppd 2} {rppd 2}}
+
 test resarray-subcircuit-no-m {no m= on a project subcircuit, repeated instances} -body {
     set channel [open [file join $elaprim::build spice resarray_pair.spice]]
     set text [read $channel]

@@ -168,7 +168,9 @@ proc elaprim::finish {cell spice symbol properties} {
     load $cell
     select top cell
     dict for {key value} $properties {
-        property $key $value
+        # line breaks become spaces, since Magic writes each property on one
+        # line of the layout and a value across lines leaves it unreadable
+        property $key [string map {\n " "} $value]
     }
     set children [cellname list children $cell]
     set here [pwd]
