@@ -171,7 +171,7 @@ An example set, the four arms of the oscillator and its degeneration resistor:
        ring ptap
    }
 
-Every ``resarray`` set is held by the kit's DRC and LVS with device sizes in ``signoff/prims.toml``, and by the layout check for string centroids and the ring. The ratio rows of ``bench/ratio_resarray.sp`` hold three sets to within 0.5% of the ratio their dicts ask for at every corner.
+Every ``resarray`` set is held by the kit's DRC and LVS with device sizes in ``signoff/prims.toml``, and by the layout check for string centroids and the ring. The ratio rows of ``bench/ratio_resarray.sp`` hold four sets to within 0.5% of the ratio their dicts ask for at every corner.
 
 caparray
 --------
