@@ -147,7 +147,7 @@ Schematic and netlist
 
 The schematic ``blocks/bias/bias_gen.sch`` places one instance of each library cell's symbol and wires it by net labels. The instances are ``xsource``, ``xcascode``, ``xcore``, ``xresistor``, ``xsink``, ``xreplica``, ``xstart`` and ``xkick``. The symbols are those that ``make cells`` writes into ``build/xschem``, and ``blocks/bias/xschemrc`` adds that folder to the symbol path of xschem.
 
-``python3 blocks/bias/netlist.py build/spice build/spice/bias_gen.spice`` netlists the schematic with xschem into a scratch folder and appends the subcircuit of each library cell from ``build/spice``, so that LVS and the benches see the whole hierarchy. It takes the symbols from the ``xschem`` folder beside the SPICE folder that it is given, which the tests use to netlist against ``build/test``. It stops with status 1 and writes nothing when xschem finds no symbol for an instance, when an instance line is missing or names another cell, or when a cell's SPICE file is missing or holds no whole subcircuit. ``blocks/bias/bias.mk`` holds the make rules of the block, which the Makefile includes. Its target ``bias`` runs ``netlist.py`` and the layout script below after ``make cells``.
+``python3 blocks/netlist.py blocks/bias/bias_gen.sch blocks/bias/xschemrc build/spice build/spice/bias_gen.spice`` netlists the schematic with xschem into a scratch folder and appends the subcircuit of each library cell from ``build/spice``, so that LVS and the benches see the whole hierarchy. The script serves every block. Its arguments are the schematic, the xschem rc file, the folder of the library cells' subcircuits and the output, and the subcircuit takes the name of the schematic. xschem lists its ports in the order of the pins of the block's symbol beside the schematic. The script takes the symbols from the ``xschem`` folder beside the SPICE folder that it is given, which the tests use to netlist against ``build/test``. It stops with status 1 and writes nothing when the schematic or the rc file is missing or unreadable, when xschem finds no symbol for an instance, when an instance line is missing or names another cell, or when a cell's SPICE file is missing or holds no whole subcircuit. ``blocks/bias/bias.mk`` holds the make rules of the block, which the Makefile includes. Its target ``bias`` runs ``netlist.py`` and the layout script below after ``make cells``.
 
 Layout
 ------
@@ -234,7 +234,7 @@ The scripts print no value, and exit with status 1, for a missing, truncated or 
 
 The fault ``no_startup`` (``tests/faults/no_startup.patch``) removes ``xstart`` and ``xkick`` from the schematic and from the floorplan of ``layout.tcl``, and ``make bias`` remakes the netlist and the layout. The core then stays off and ``spec:bias_startup`` must fail.
 
-``tests/test_bias_post.py`` tests the three post scripts on synthetic waveforms. ``tests/test_bias_layout.py`` runs the layout script on copies of the cells that ``make test-tcl`` builds. It checks that a missing sub-cell, a pin off Metal2 and a sub-cell whose GDS differs from its layout each stop the script with status 1 and leave no view, that a good run writes both views with the port labels in subcircuit order, and it tests ``compare_cells.py`` and ``netlist.py`` on small made-up inputs.
+``tests/test_bias_post.py`` tests the three post scripts on synthetic waveforms. ``tests/test_bias_layout.py`` runs the layout script on copies of the cells that ``make test-tcl`` builds. It checks that a missing sub-cell, a pin off Metal2 and a sub-cell whose GDS differs from its layout each stop the script with status 1 and leave no view, that a good run writes both views with the port labels in subcircuit order, and it tests ``compare_cells.py`` on small made-up inputs. ``tests/test_netlist.py`` tests ``blocks/netlist.py``.
 
 Results
 -------

@@ -10,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "blocks" / "bias"))
+sys.path.insert(0, str(ROOT / "blocks"))
 
 import compare_cells  # noqa: E402
 import netlist  # noqa: E402
@@ -111,7 +112,9 @@ def test_layout_writes_both_views_with_ports_in_subcircuit_order(tmp_path):
     assert (folder / "gds" / "bias_gen.gds").is_file()
     assert not re.search(r"^use \S+ +\S+ +\S", magic.read_text(), re.M), "a use line keeps a folder"
     spice = tmp_path / "bias_gen.spice"
-    assert netlist.main([str(BUILT / "spice"), str(spice)]) == 0
+    assert netlist.main([str(ROOT / "blocks" / "bias" / "bias_gen.sch"),
+                         str(ROOT / "blocks" / "bias" / "xschemrc"), str(BUILT / "spice"),
+                         str(spice)]) == 0
     subcircuit = re.search(r"^\.subckt bias_gen (.*)$", spice.read_text(), re.M).group(1).split()
     assert layout_ports(magic) == subcircuit
     assert compare_cells.compare(str(folder / "gds" / "bias_gen.gds"),
@@ -180,62 +183,3 @@ def test_compare_fails_a_garbled_or_empty_top(tmp_path):
     assert compare_cells.main([str(empty), str(tmp_path)]) == 1
     assert compare_cells.main([str(empty)]) == 2
 
-
-# netlist
-
-SCHEMATIC = """v {xschem version=3.4.7 file_version=1.2}
-C {iopin.sym} -400 -560 0 0 {name=p1 lab=vdd}
-C {mirror_bias_start.sym} 200 200 0 0 {name=xstart}
-C {lab_pin.sym} 100 200 0 0 {name=l33 sig_type=std_logic lab=start}
-C {resarray_bias.sym} 920 -360 0 0 {name=xresistor}
-"""
-NETLIST = """** sch_path: bias_gen.sch
-.subckt bias_gen vdd vss
-xstart start pmos_gate vss vss mirror_bias_start
-xresistor resistor vss replica_source vss vss resarray_bias
-.ends
-"""
-
-
-def spice_folder(tmp_path, cells=("mirror_bias_start", "resarray_bias")):
-    folder = tmp_path / "spice"
-    folder.mkdir()
-    for cell in cells:
-        (folder / f"{cell}.spice").write_text(f".subckt {cell} a b\nR1 a b 1k\n.ends {cell}\n")
-    return folder
-
-
-def test_netlist_appends_each_cell_once(tmp_path):
-    wanted = netlist.schematic_instances(SCHEMATIC)
-    assert wanted == [("xstart", "mirror_bias_start"), ("xresistor", "resarray_bias")]
-    text = netlist.assemble(NETLIST, wanted, str(spice_folder(tmp_path)))
-    assert re.findall(r"^\.subckt (\S+)", text, re.M) == ["bias_gen", "mirror_bias_start",
-                                                          "resarray_bias"]
-
-
-def test_netlist_fails_a_missing_symbol(tmp_path):
-    missing = NETLIST.replace("xresistor resistor vss replica_source vss vss resarray_bias",
-                              "*  xresistor -  resarray_bias  IS MISSING !!!!")
-    with pytest.raises(netlist.NetlistError, match=r"no symbol for resarray_bias \(xresistor\)"):
-        netlist.assemble(missing, netlist.schematic_instances(SCHEMATIC), str(spice_folder(tmp_path)))
-
-
-def test_netlist_fails_a_missing_or_garbled_cell(tmp_path):
-    wanted = netlist.schematic_instances(SCHEMATIC)
-    folder = spice_folder(tmp_path, cells=("mirror_bias_start",))
-    with pytest.raises(netlist.NetlistError, match="resarray_bias.spice"):
-        netlist.assemble(NETLIST, wanted, str(folder))
-    (folder / "resarray_bias.spice").write_text("R1 a b 1k\n")
-    with pytest.raises(netlist.NetlistError, match="no whole .subckt resarray_bias"):
-        netlist.assemble(NETLIST, wanted, str(folder))
-
-
-def test_netlist_fails_a_wrong_or_absent_line(tmp_path):
-    wanted = netlist.schematic_instances(SCHEMATIC)
-    folder = str(spice_folder(tmp_path))
-    with pytest.raises(netlist.NetlistError, match="no line for xstart"):
-        netlist.assemble(NETLIST.replace("vss mirror_bias_start", "vss mirror_bias_kick"), wanted, folder)
-    with pytest.raises(netlist.NetlistError, match="no .subckt bias_gen"):
-        netlist.assemble(NETLIST.replace(".subckt bias_gen", "*.subckt bias_gen"), wanted, folder)
-    with pytest.raises(netlist.NetlistError, match="places no library cell"):
-        netlist.schematic_instances("v {xschem version=3.4.7 file_version=1.2}\n")

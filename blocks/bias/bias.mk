@@ -5,9 +5,9 @@ BIAS_CELLS = build/stamp/mirror build/stamp/resarray
 .PHONY: bias
 bias: build/spice/bias_gen.spice build/gds/bias_gen.gds
 
-build/spice/bias_gen.spice: blocks/bias/bias_gen.sch blocks/bias/xschemrc blocks/bias/netlist.py \
-		$(BIAS_CELLS)
-	$(PYTHON) blocks/bias/netlist.py build/spice $@
+build/spice/bias_gen.spice: blocks/bias/bias_gen.sch blocks/bias/bias_gen.sym blocks/bias/xschemrc \
+		blocks/netlist.py $(BIAS_CELLS)
+	$(PYTHON) blocks/netlist.py $< blocks/bias/xschemrc build/spice $@
 
 build/gds/bias_gen.gds: blocks/bias/layout.tcl blocks/bias/compare_cells.py $(LIBRARY) $(BIAS_CELLS)
 	@mkdir -p build/log

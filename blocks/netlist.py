@@ -5,10 +5,6 @@ import subprocess
 import sys
 import tempfile
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-CELL = "bias_gen"
-SCHEMATIC = os.path.join(ROOT, "blocks", "bias", f"{CELL}.sch")
-RCFILE = os.path.join(ROOT, "blocks", "bias", "xschemrc")
 # xschem's own port and label symbols, which make no instance
 DRAWING_SYMBOLS = {"iopin.sym", "ipin.sym", "opin.sym", "lab_pin.sym"}
 
@@ -29,22 +25,23 @@ def schematic_instances(text):
     return found
 
 
-def netlist_instances(netlist, wanted):
-    """Checks that xschem wrote a line for every placed cell, and returns the
-    cells in the order of their first use."""
+def netlist_instances(netlist, wanted, cell):
+    """Checks that xschem wrote the subcircuit of the block and a line for
+    every placed cell, and returns the cells in the order of their first use."""
     if re.search(r"IS MISSING", netlist):
         missing = re.findall(r"^\*\s+(\S+)\s+-\s+(\S+)\s+IS MISSING", netlist, re.M)
-        names = ", ".join(f"{cell} ({instance})" for instance, cell in missing) or "a symbol"
+        names = ", ".join(f"{symbol} ({instance})" for instance, symbol in missing) or "a symbol"
         raise NetlistError(f"xschem found no symbol for {names}: run make cells")
-    if not re.search(rf"^\.subckt {CELL} ", netlist, re.M) or not re.search(r"^\.ends\b", netlist, re.M):
-        raise NetlistError(f"xschem wrote no .subckt {CELL} ... .ends")
+    if not re.search(rf"^\.subckt {re.escape(cell)} ", netlist, re.M) \
+            or not re.search(r"^\.ends\b", netlist, re.M):
+        raise NetlistError(f"xschem wrote no .subckt {cell} ... .ends")
     cells = []
-    for instance, cell in wanted:
+    for instance, used in wanted:
         match = re.search(rf"^{re.escape(instance)} (.*)$", netlist, re.M)
-        if not match or match.group(1).split()[-1] != cell:
-            raise NetlistError(f"xschem wrote no line for {instance} of {cell}")
-        if cell not in cells:
-            cells.append(cell)
+        if not match or match.group(1).split()[-1] != used:
+            raise NetlistError(f"xschem wrote no line for {instance} of {used}")
+        if used not in cells:
+            cells.append(used)
     return cells
 
 
@@ -56,24 +53,24 @@ def cell_text(folder, cell):
     except (OSError, UnicodeDecodeError) as error:
         raise NetlistError(f"cannot read {path}: {error}; run make cells") from None
     if not re.search(rf"^\.subckt {re.escape(cell)}\s", text, re.M) \
-            or not re.search(rf"^\.ends\b", text, re.M):
+            or not re.search(r"^\.ends\b", text, re.M):
         raise NetlistError(f"{path} holds no whole .subckt {cell}")
     return text
 
 
-def assemble(netlist, wanted, folder):
-    cells = netlist_instances(netlist, wanted)
+def assemble(netlist, wanted, folder, cell):
+    cells = netlist_instances(netlist, wanted, cell)
     parts = [netlist.rstrip("\n") + "\n"]
-    for cell in cells:
-        parts.append(cell_text(folder, cell).rstrip("\n") + "\n")
+    for used in cells:
+        parts.append(cell_text(folder, used).rstrip("\n") + "\n")
     return "\n".join(parts)
 
 
-def run_xschem(schematic, scratch, symbols):
+def run_xschem(schematic, rcfile, scratch, symbols):
     # xschem wants a folder of its own in HOME, so it gets a scratch one
     home = os.path.join(scratch, "home")
     os.makedirs(os.path.join(home, ".xschem"))
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", RCFILE,
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", rcfile,
                "--tcl", "set undo_type memory; set top_is_subckt 1; set lvs_netlist 1",
                "-o", scratch, schematic]
     try:
@@ -81,29 +78,48 @@ def run_xschem(schematic, scratch, symbols):
                              env=dict(os.environ, HOME=home, ELAPRIM_SYMBOLS=symbols))
     except (OSError, subprocess.TimeoutExpired) as error:
         raise NetlistError(f"xschem did not run: {error}") from None
-    path = os.path.join(scratch, f"{CELL}.spice")
+    cell = os.path.splitext(os.path.basename(schematic))[0]
+    path = os.path.join(scratch, f"{cell}.spice")
     if run.returncode != 0 or not os.path.isfile(path):
-        raise NetlistError(f"xschem failed:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    with open(path, encoding="ascii") as handle:
-        return handle.read()
+        raise NetlistError(f"xschem failed on {schematic}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    try:
+        with open(path, encoding="ascii") as handle:
+            return handle.read()
+    except UnicodeDecodeError as error:
+        raise NetlistError(f"xschem wrote a netlist of {schematic} that is not ASCII: {error}") from None
+
+
+def read_schematic(schematic):
+    if not schematic.endswith(".sch"):
+        raise NetlistError(f"{schematic} is not an xschem schematic (.sch)")
+    try:
+        with open(schematic, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"cannot read {schematic}: {error}") from None
+    if not text.startswith("v {xschem version="):
+        raise NetlistError(f"{schematic} is not an xschem schematic: no version line")
+    return text
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: netlist.py SPICE_FOLDER OUTPUT", file=sys.stderr)
+    if len(arguments) != 4:
+        print("usage: netlist.py SCHEMATIC RCFILE SPICE_FOLDER OUTPUT", file=sys.stderr)
         return 2
-    folder, output = arguments
-    scratch = tempfile.mkdtemp(prefix="bias_netlist_")
+    schematic, rcfile, folder, output = (os.path.abspath(argument) for argument in arguments)
+    scratch = tempfile.mkdtemp(prefix="netlist_")
     try:
-        with open(SCHEMATIC, encoding="utf-8") as handle:
-            wanted = schematic_instances(handle.read())
+        wanted = schematic_instances(read_schematic(schematic))
+        if not os.path.isfile(rcfile):
+            raise NetlistError(f"no xschem rc file {rcfile}")
         # the symbols lie beside the subcircuits, in build/xschem
-        symbols = os.path.join(os.path.dirname(os.path.abspath(folder)), "xschem")
+        symbols = os.path.join(os.path.dirname(folder), "xschem")
         if not os.path.isdir(symbols):
             raise NetlistError(f"no symbol folder {symbols}: run make cells")
-        text = assemble(run_xschem(SCHEMATIC, scratch, symbols), wanted, folder)
+        cell = os.path.splitext(os.path.basename(schematic))[0]
+        text = assemble(run_xschem(schematic, rcfile, scratch, symbols), wanted, folder, cell)
         # written beside the output and renamed, so that no run leaves half a file
-        os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+        os.makedirs(os.path.dirname(output), exist_ok=True)
         partial = f"{output}.partial"
         try:
             with open(partial, "w", encoding="ascii") as handle:

@@ -1,0 +1,106 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "blocks"))
+
+import netlist  # noqa: E402
+
+# the generator tests write the library cells here (make test-tcl)
+BUILT = ROOT / "build" / "test"
+BIAS = ROOT / "blocks" / "bias"
+
+
+def run_netlist(schematic, rcfile, output, folder=BUILT / "spice"):
+    return netlist.main([str(schematic), str(rcfile), str(folder), str(output)])
+
+
+# arguments
+
+def test_bad_arguments_are_named(tmp_path, capsys):
+    schematic = BIAS / "bias_gen.sch"
+    rcfile = BIAS / "xschemrc"
+    output = tmp_path / "out.spice"
+    assert netlist.main([str(schematic)]) == 2
+    assert "usage: netlist.py SCHEMATIC RCFILE SPICE_FOLDER OUTPUT" in capsys.readouterr().err
+    assert run_netlist(tmp_path / "absent.sch", rcfile, output) == 1
+    assert f"cannot read {tmp_path / 'absent.sch'}" in capsys.readouterr().err
+    assert run_netlist(BIAS / "bias_gen.sym", rcfile, output) == 1
+    assert "bias_gen.sym is not an xschem schematic (.sch)" in capsys.readouterr().err
+    garbled = tmp_path / "garbled.sch"
+    garbled.write_text("C {resarray_bias.sym} 0 0 0 0 {name=x1}\n")
+    assert run_netlist(garbled, rcfile, output) == 1
+    assert "garbled.sch is not an xschem schematic: no version line" in capsys.readouterr().err
+    assert run_netlist(schematic, tmp_path / "xschemrc", output) == 1
+    assert f"no xschem rc file {tmp_path / 'xschemrc'}" in capsys.readouterr().err
+    assert run_netlist(schematic, rcfile, output, folder=tmp_path / "cells" / "spice") == 1
+    assert f"no symbol folder {tmp_path / 'cells' / 'xschem'}: run make cells" in capsys.readouterr().err
+    assert not output.exists()
+
+
+# assembly, on small made-up inputs
+
+SCHEMATIC = """v {xschem version=3.4.7 file_version=1.2}
+C {iopin.sym} -400 -560 0 0 {name=p1 lab=vdd}
+C {mirror_bias_start.sym} 200 200 0 0 {name=xstart}
+C {lab_pin.sym} 100 200 0 0 {name=l33 sig_type=std_logic lab=start}
+C {resarray_bias.sym} 920 -360 0 0 {name=xresistor}
+"""
+NETLIST = """** sch_path: bias_gen.sch
+.subckt bias_gen vdd vss
+xstart start pmos_gate vss vss mirror_bias_start
+xresistor resistor vss replica_source vss vss resarray_bias
+.ends
+"""
+
+
+def spice_folder(tmp_path, cells=("mirror_bias_start", "resarray_bias")):
+    folder = tmp_path / "spice"
+    folder.mkdir()
+    for cell in cells:
+        (folder / f"{cell}.spice").write_text(f".subckt {cell} a b\nR1 a b 1k\n.ends {cell}\n")
+    return folder
+
+
+def test_netlist_appends_each_cell_once(tmp_path):
+    wanted = netlist.schematic_instances(SCHEMATIC)
+    assert wanted == [("xstart", "mirror_bias_start"), ("xresistor", "resarray_bias")]
+    text = netlist.assemble(NETLIST, wanted, str(spice_folder(tmp_path)), "bias_gen")
+    assert re.findall(r"^\.subckt (\S+)", text, re.M) == ["bias_gen", "mirror_bias_start",
+                                                          "resarray_bias"]
+
+
+def test_netlist_fails_a_missing_symbol(tmp_path):
+    missing = NETLIST.replace("xresistor resistor vss replica_source vss vss resarray_bias",
+                              "*  xresistor -  resarray_bias  IS MISSING !!!!")
+    with pytest.raises(netlist.NetlistError, match=r"no symbol for resarray_bias \(xresistor\)"):
+        netlist.assemble(missing, netlist.schematic_instances(SCHEMATIC), str(spice_folder(tmp_path)),
+                         "bias_gen")
+
+
+def test_netlist_fails_a_missing_or_garbled_cell(tmp_path):
+    wanted = netlist.schematic_instances(SCHEMATIC)
+    folder = spice_folder(tmp_path, cells=("mirror_bias_start",))
+    with pytest.raises(netlist.NetlistError, match="resarray_bias.spice"):
+        netlist.assemble(NETLIST, wanted, str(folder), "bias_gen")
+    (folder / "resarray_bias.spice").write_text("R1 a b 1k\n")
+    with pytest.raises(netlist.NetlistError, match="no whole .subckt resarray_bias"):
+        netlist.assemble(NETLIST, wanted, str(folder), "bias_gen")
+
+
+def test_netlist_fails_a_wrong_or_absent_line(tmp_path):
+    wanted = netlist.schematic_instances(SCHEMATIC)
+    folder = str(spice_folder(tmp_path))
+    with pytest.raises(netlist.NetlistError, match="no line for xstart"):
+        netlist.assemble(NETLIST.replace("vss mirror_bias_start", "vss mirror_bias_kick"), wanted,
+                         folder, "bias_gen")
+    with pytest.raises(netlist.NetlistError, match="no .subckt bias_gen"):
+        netlist.assemble(NETLIST.replace(".subckt bias_gen", "*.subckt bias_gen"), wanted, folder,
+                         "bias_gen")
+    with pytest.raises(netlist.NetlistError, match="no .subckt wien_res"):
+        netlist.assemble(NETLIST, wanted, folder, "wien_res")
+    with pytest.raises(netlist.NetlistError, match="places no library cell"):
+        netlist.schematic_instances("v {xschem version=3.4.7 file_version=1.2}\n")
