@@ -10,7 +10,7 @@ GENERATORS = $(basename $(notdir $(wildcard cells/*.tcl)))
 CONFIGS = prims bias
 
 .PHONY: all cells check test test-tcl test-py check-layout signoff
-all: cells bias
+all: cells bias wien
 
 # parameter sets, one Magic run per file of sets
 cells: $(GENERATORS:%=build/stamp/%)
@@ -55,3 +55,4 @@ signoff: cells bias
 	done
 
 include blocks/bias/bias.mk
+include blocks/wien/wien.mk

@@ -12,10 +12,23 @@ import netlist  # noqa: E402
 # the generator tests write the library cells here (make test-tcl)
 BUILT = ROOT / "build" / "test"
 BIAS = ROOT / "blocks" / "bias"
+WIEN = ROOT / "blocks" / "wien"
+# block, its library cell and the instance that places it
+BLOCKS = [("wien_res", "resarray_wien", "xresistors"), ("wien_cap", "caparray_osc", "xcapacitors")]
+
+
+def symbol_pins(path):
+    return re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\S+) ", path.read_text(), re.M)
 
 
 def run_netlist(schematic, rcfile, output, folder=BUILT / "spice"):
     return netlist.main([str(schematic), str(rcfile), str(folder), str(output)])
+
+
+def built(cell):
+    for path in (BUILT / "spice" / f"{cell}.spice", BUILT / "xschem" / f"{cell}.sym"):
+        if not path.is_file():
+            pytest.fail(f"no {path}: run make test-tcl first")
 
 
 # arguments
@@ -39,6 +52,57 @@ def test_bad_arguments_are_named(tmp_path, capsys):
     assert run_netlist(schematic, rcfile, output, folder=tmp_path / "cells" / "spice") == 1
     assert f"no symbol folder {tmp_path / 'cells' / 'xschem'}: run make cells" in capsys.readouterr().err
     assert not output.exists()
+
+
+# network cells
+
+@pytest.mark.parametrize("block, cell, instance", BLOCKS)
+def test_block_netlists_in_symbol_order_with_one_library_cell(tmp_path, block, cell, instance):
+    built(cell)
+    output = tmp_path / f"{block}.spice"
+    assert run_netlist(WIEN / f"{block}.sch", WIEN / "xschemrc", output) == 0
+    text = output.read_text()
+    ports = re.search(rf"^\.subckt {block} (.*)$", text, re.M).group(1).split()
+    assert ports == symbol_pins(WIEN / f"{block}.sym")
+    body = re.search(rf"^\.subckt {block} .*?^\.ends$", text, re.M | re.S).group(0)
+    lines = [line.split() for line in body.splitlines() if re.match(r"^x", line, re.I)]
+    assert [(line[0], line[-1]) for line in lines] == [(instance, cell)]
+    assert len(re.findall(rf"^\.subckt {cell} ", text, re.M)) == 1
+    # every pin of the library cell is wired to a port of the block
+    cell_ports = re.search(rf"^\.subckt {cell} (.*)$", text, re.M).group(1).split()
+    assert len(lines[0]) == len(cell_ports) + 2
+    assert set(lines[0][1:-1]) == set(ports)
+
+
+def test_network_resistors_join_each_string_to_its_nodes(tmp_path):
+    built("resarray_wien")
+    output = tmp_path / "wien_res.spice"
+    assert run_netlist(WIEN / "wien_res.sch", WIEN / "xschemrc", output) == 0
+    nets = re.search(r"^xresistors (.*) resarray_wien$", output.read_text(), re.M).group(1).split()
+    assert nets == ["xa", "vdd", "na", "vbn", "xb", "vdd", "nb", "vbn",
+                    "sa", "sb", "sa", "ba", "sb", "bb", "vss"]
+
+
+def test_network_capacitors_face_their_bottom_plates_to_n_and_vss(tmp_path):
+    built("caparray_osc")
+    output = tmp_path / "wien_cap.spice"
+    assert run_netlist(WIEN / "wien_cap.sch", WIEN / "xschemrc", output) == 0
+    nets = re.search(r"^xcapacitors (.*) caparray_osc$", output.read_text(), re.M).group(1).split()
+    # caparray_osc puts every group's bottom plates on its n port
+    assert nets == ["xa", "na", "na", "vss", "xb", "nb", "nb", "vss", "vss"]
+
+
+def test_missing_symbol_stops_the_netlist_and_writes_nothing(tmp_path, capsys):
+    built("resarray_wien")
+    schematic = tmp_path / "wien_res.sch"
+    schematic.write_text((WIEN / "wien_res.sch").read_text()
+                         .replace("{resarray_wien.sym}", "{resarray_missing.sym}"))
+    output = tmp_path / "out" / "wien_res.spice"
+    assert run_netlist(schematic, WIEN / "xschemrc", output) == 1
+    assert "xschem found no symbol for resarray_missing (xresistors): run make cells" \
+        in capsys.readouterr().err
+    assert not output.exists()
+    assert not output.with_name("wien_res.spice.partial").exists()
 
 
 # assembly, on small made-up inputs

@@ -1,0 +1,9 @@
+# oscillator network cells: the schematic netlists with their library cells
+WIEN_CELLS = build/stamp/resarray build/stamp/caparray
+
+.PHONY: wien
+wien: build/spice/wien_res.spice build/spice/wien_cap.spice
+
+build/spice/wien_%.spice: blocks/wien/wien_%.sch blocks/wien/wien_%.sym blocks/wien/xschemrc \
+		blocks/netlist.py $(WIEN_CELLS)
+	$(PYTHON) blocks/netlist.py $< blocks/wien/xschemrc build/spice $@

@@ -1,0 +1,10 @@
+# xschem's own devices, and the symbols that make cells writes;
+# blocks/netlist.py names the folder of the cells it netlists against in
+# ELAPRIM_SYMBOLS
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+if {[info exists env(ELAPRIM_SYMBOLS)]} {
+    append XSCHEM_LIBRARY_PATH :$env(ELAPRIM_SYMBOLS)
+} else {
+    append XSCHEM_LIBRARY_PATH :[file normalize [file join [file dirname [info script]] .. .. build xschem]]
+}
