@@ -1,0 +1,812 @@
+namespace eval sizing {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable folder [file join $root build sizing]
+
+    # corners of signoff/wien.limits.toml
+    variable corners {
+        tt {process tt vdd 3.3 res typ cap typ}
+        ss {process ss vdd 3.0 res wcs cap wcs}
+        ff {process ff vdd 3.6 res bcs cap bcs}
+        sf {process sf vdd 3.3 res typ cap typ}
+        fs {process fs vdd 3.3 res typ cap typ}
+    }
+    variable temperatures {-40 27 125}
+
+    # transconductor, decided by its designer
+    variable input {w=20u l=0.5u ng=4}
+    variable cascode {w=8u l=0.5u}
+    variable switch {w=4u l=0.5u}
+    variable sink {w=4u l=2u}
+    variable sink_fingers 5
+    variable reference_current 3e-6
+    variable rppd_unit {w=0.5u l=1.5u b=0}
+    variable rsil_unit {w=0.5u l=10u b=0}
+    variable arm_rppd 42
+    variable arm_rsil 2
+    variable rs_units 25
+    variable segment_units 8
+
+    # ideal gain boosters: 40 dB, one pole at 1 MHz
+    variable booster_gain 100
+    variable booster_pole 1e6
+
+    # signal in regulation
+    variable amplitude 0.275
+    variable frequency 6e6
+    variable low_frequency 1e5
+    variable bridge_step 0.01
+
+    # margins of the level rules; the cascodes' takes 10 mV for the
+    # swings of d and c, which the operating point does not see
+    variable sink_margin 0.1
+    variable input_margin 0.3
+    variable cascode_margin 0.31
+}
+
+# points
+
+proc sizing::parse_point {text} {
+    variable corners
+    variable temperatures
+    if {![regexp {^([^,]+),([^,]+)$} $text -> corner temperature]} {
+        error "bad point \"$text\": give CORNER,TEMPERATURE, for example tt,27"
+    }
+    if {![dict exists $corners $corner]} {
+        error "unknown corner \"$corner\" in \"$text\": the corners are [dict keys $corners]"
+    }
+    if {$temperature ni $temperatures} {
+        error "unknown temperature \"$temperature\" in \"$text\": the temperatures are\
+            [join $temperatures {, }] C"
+    }
+    return [list $corner $temperature]
+}
+
+proc sizing::all_points {} {
+    variable corners
+    variable temperatures
+    set points {}
+    foreach temperature $temperatures {
+        foreach corner [dict keys $corners] {
+            lappend points [list $corner $temperature]
+        }
+    }
+    return $points
+}
+
+proc sizing::point_name {point} {
+    lassign $point corner temperature
+    return "$corner $temperature C"
+}
+
+# ngspice runs
+
+proc sizing::ngspice {} {
+    global env
+    if {[info exists env(WIEN_NGSPICE)]} {
+        return $env(WIEN_NGSPICE)
+    }
+    return ngspice
+}
+
+# one run in its own folder
+proc sizing::run {point analysis deck wanted} {
+    variable folder
+    global env
+    lassign $point corner temperature
+    set run "[point_name $point] $analysis"
+    set kit [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set spiceinit [file join $kit ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $spiceinit]} {
+        error "$run: $spiceinit is missing (set PDK_ROOT)"
+    }
+    set here [file join $folder ${corner}_$temperature $analysis]
+    file delete -force $here
+    file mkdir $here
+    file copy $spiceinit [file join $here .spiceinit]
+    set channel [open [file join $here sizing.sp] w]
+    puts $channel $deck
+    close $channel
+    # .spiceinit finds the compiled models through PDK_ROOT and PDK, and
+    # this machine's own PDK names another kit
+    set saved [array get env PDK*]
+    set env(PDK_ROOT) $kit
+    set env(PDK) ihp-sg13g2
+    set start [pwd]
+    cd $here
+    set status [catch {exec [ngspice] -b sizing.sp < /dev/null > sizing.log 2>@1} failure]
+    cd $start
+    unset env(PDK_ROOT) env(PDK)
+    array set env $saved
+    if {$status} {
+        error "$run: ngspice failed ([string trim $failure]), see [file join $here sizing.log]"
+    }
+    set channel [open [file join $here sizing.log]]
+    set log [read $channel]
+    close $channel
+    return [parse_values $run $log $wanted]
+}
+
+proc sizing::parse_values {run log wanted} {
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp {^(?:\w+\.)?(\w+) = (\S+)$} [string trim $line] -> name number]} {
+            dict set values $name $number
+        }
+    }
+    set number_pattern {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+    foreach name $wanted {
+        if {![dict exists $values $name]} {
+            set first [lsearch -inline -regexp [split $log \n] {(?i)error}]
+            error "$run: no value of $name in the ngspice log[expr {$first eq "" ? "" : ": $first"}]"
+        }
+        set number [dict get $values $name]
+        if {![regexp $number_pattern $number] || abs($number) > 1e300} {
+            error "$run: value of $name is not a number: $number"
+        }
+    }
+    return [dict filter $values key {*}$wanted]
+}
+
+# decks
+
+proc sizing::resistor_string {name from to units} {
+    variable rppd_unit
+    variable rsil_unit
+    set lines {}
+    set count 0
+    foreach {kind number} $units {
+        incr count $number
+    }
+    set node $from
+    set index 0
+    foreach {kind number} $units {
+        set size [expr {$kind eq "rppd" ? $rppd_unit : $rsil_unit}]
+        for {set unit 0} {$unit < $number} {incr unit} {
+            incr index
+            set next [expr {$index == $count ? $to : "${name}_$index"}]
+            lappend lines "x${name}_$index $node $next 0 $kind $size"
+            set node $next
+        }
+    }
+    return $lines
+}
+
+# transconductance, pole and buffer
+proc sizing::booster {name reference source gate} {
+    variable booster_gain
+    variable booster_pole
+    set resistance 1e5
+    set capacitance [expr {1.0 / (2 * acos(-1) * $booster_pole * $resistance)}]
+    return [list \
+        "g$name 0 ${name}_pole $reference $source [expr {$booster_gain / $resistance}]" \
+        "r$name ${name}_pole 0 $resistance" \
+        "c$name ${name}_pole 0 $capacitance" \
+        "e$name $gate 0 ${name}_pole 0 1"]
+}
+
+# The keys of drive say what the bench does: gates (1 V differential AC),
+# outputs (arms, held at x, or driven with 1 V differential) and inject
+# (1 A into the source nodes in antiphase).
+proc sizing::circuit {point levels drive} {
+    variable corners
+    variable sink
+    variable reference_current
+    variable rs_units
+    variable segment_units
+    variable switch
+    lassign $point corner temperature
+    set setting [dict get $corners $corner]
+    set lines [list "wien transconductor sizing, [point_name $point]" \
+        ".lib cornerMOShv.lib mos_[dict get $setting process]" \
+        ".lib cornerRES.lib res_[dict get $setting res]" \
+        ".lib cornerCAP.lib cap_[dict get $setting cap]" \
+        ".temp $temperature" \
+        "vdd vdd 0 [dict get $setting vdd]" \
+        "vbridge bridge 0 [dict get $levels bridge]" \
+        "vdref dref 0 [dict get $levels dref]" \
+        "vcref cref 0 [dict get $levels cref]"]
+    # tail reference from bias_gen
+    lappend lines "ireference vdd tail_gate $reference_current" \
+        "xtail_reference tail_gate tail_gate 0 0 sg13_hv_nmos $sink"
+    foreach half {a b} phase {0 180} {
+        lappend lines {*}[half $half $phase $levels $drive]
+    }
+    # degeneration and bridge
+    lappend lines {*}[resistor_string rs sa sb [list rppd $rs_units]]
+    lappend lines {*}[resistor_string segment_a sa ba [list rppd $segment_units]]
+    lappend lines "xbridge ba bridge bb 0 sg13_hv_nmos $switch"
+    lappend lines {*}[resistor_string segment_b bb sb [list rppd $segment_units]]
+    if {[dict get $drive outputs] eq "arms"} {
+        # probe copies of Rs and a segment
+        set level [dict get $levels s]
+        foreach {name units} [list rs_probe $rs_units segment_probe $segment_units] {
+            lappend lines "v${name}_top ${name}_top 0 [expr {$level + 0.005}]" \
+                "v${name}_bottom ${name}_bottom 0 [expr {$level - 0.005}]"
+            lappend lines {*}[resistor_string $name ${name}_top ${name}_bottom \
+                [list rppd $units]]
+        }
+    }
+    return $lines
+}
+
+# one half with its bench
+proc sizing::half {half phase levels drive} {
+    variable input
+    variable cascode
+    variable sink
+    variable sink_fingers
+    variable arm_rppd
+    variable arm_rsil
+    set lines [list "* half $half" \
+        "xtail_$half tail_$half tail_gate 0 0 sg13_hv_nmos $sink m=$sink_fingers" \
+        "vtail_$half s$half tail_$half 0" \
+        "xinput_$half d$half g$half s$half 0 sg13_hv_nmos $input" \
+        "xlower_$half c$half lower_$half d$half 0 sg13_hv_nmos $cascode" \
+        "xupper_$half x$half upper_$half c$half 0 sg13_hv_nmos $cascode"]
+    lappend lines {*}[booster booster_lower_$half dref d$half lower_$half]
+    lappend lines {*}[booster booster_upper_$half cref c$half upper_$half]
+    set gate "vg$half g$half 0 dc [dict get $levels vbn]"
+    if {[dict get $drive gates]} {
+        append gate " ac 0.5 $phase"
+    }
+    lappend lines $gate
+    switch [dict get $drive outputs] {
+        arms {
+            lappend lines "varm_$half vdd arm_$half 0"
+            lappend lines {*}[resistor_string arm_$half arm_$half x$half \
+                [list rsil $arm_rsil rppd $arm_rppd]]
+        }
+        held {
+            lappend lines "vx$half x$half 0 dc [dict get $levels x]"
+        }
+        driven {
+            lappend lines "vx$half x$half 0 dc [dict get $levels x] ac 0.5 $phase"
+        }
+    }
+    if {[dict get $drive inject]} {
+        lappend lines "iinject_$half 0 s$half dc 0 ac 1 $phase"
+    }
+    return $lines
+}
+
+# let and print each expression
+proc sizing::measure {expressions} {
+    set lines {}
+    dict for {name expression} $expressions {
+        lappend lines "let $name = $expression" "print $name"
+    }
+    return $lines
+}
+
+proc sizing::deck {circuit control} {
+    return [join [concat $circuit [list .control "set num_threads=1"] $control \
+        [list .endc .end]] \n]
+}
+
+# operating point
+
+proc sizing::device {instance parameter} {
+    return "@n.$instance.nsg13_hv_nmos\[$parameter\]"
+}
+
+proc sizing::operating_values {point levels pass} {
+    set expressions [dict create \
+        v_s v(sa) v_d v(da) v_c v(ca) v_x v(xa) v_lower v(lower_a) v_upper v(upper_a) \
+        tail i(vtail_a) arm i(varm_a) \
+        rs_probe "0.01 / i(vrs_probe_bottom)" \
+        segment_probe "0.01 / i(vsegment_probe_bottom)" \
+        input_ids [device xinput_a ids] input_gm [device xinput_a gm] \
+        input_gmb [device xinput_a gmb] input_vgs [device xinput_a vgs] input_vdsat [device xinput_a vdss] \
+        sink_vdsat [device xtail_a vdss] lower_vdsat [device xlower_a vdss] \
+        upper_vdsat [device xupper_a vdss] switch_gds [device xbridge gds]]
+    set deck [deck [circuit $point $levels {gates 0 outputs arms inject 0}] \
+        [concat op [measure $expressions]]]
+    return [run $point op_$pass $deck [dict keys $expressions]]
+}
+
+# |Y| R of the network at x, f0
+proc sizing::network_admittance {} {
+    package require math::complexnumbers
+    set math ::math::complexnumbers
+    set one [${math}::complex 1.0 0.0]
+    set series [${math}::/ $one [${math}::complex 0.0 1.0]]
+    set parallel [${math}::/ $one [${math}::complex 1.0 1.0]]
+    set arm [${math}::/ $one [${math}::+ $series $parallel]]
+    return [${math}::mod [${math}::+ $one $arm]]
+}
+
+# Level rules, from the last operating point:
+#   s: the sink's saturation voltage plus sink_margin plus the source swing,
+#   so that the sink keeps its margin at the trough of s;
+#   vbn: the input device's Vgs at the tail current plus s;
+#   d: vbn, lowered where the two cascodes would keep less than
+#   cascode_margin each at the trough of x, but never below the input
+#   device's saturation voltage plus input_margin at the peak of s;
+#   c: mid-way between d plus the lower cascode's saturation voltage and the
+#   trough of x less the upper cascode's saturation voltage.
+# The source swing here is the quasi-static one at G R = 3; the headroom
+# rows take it from the AC run instead.
+proc sizing::rules {op} {
+    variable amplitude
+    variable sink_margin
+    variable input_margin
+    variable cascode_margin
+    variable booster_gain
+    set resistance [dict get $op resistance]
+    set current [expr {$amplitude * [network_admittance] / $resistance}]
+    set gate_swing [expr {$current * $resistance / 3.0}]
+    set gm [dict get $op input_gm]
+    set swing [expr {($gm * $gate_swing - $current) / ($gm + [dict get $op input_gmb])}]
+    set s [expr {[dict get $op sink_vdsat] + $sink_margin + $swing}]
+    set vbn [expr {[dict get $op input_vgs] + $s}]
+    set trough [expr {[dict get $op v_x] - $amplitude}]
+    set lower [dict get $op lower_vdsat]
+    set upper [dict get $op upper_vdsat]
+    set d [expr {max($s + $swing + [dict get $op input_vdsat] + $input_margin,
+        min($vbn, $trough - $upper - $lower - 2 * $cascode_margin))}]
+    set c [expr {($d + $lower + $trough - $upper) / 2.0}]
+    # the boosters' finite gain leaves each node below its reference by the
+    # cascode gate over the gain, so the references are raised by that much
+    return [dict create s $s vbn $vbn \
+        dref [expr {$d + [dict get $op v_lower] / $booster_gain}] \
+        cref [expr {$c + [dict get $op v_upper] / $booster_gain}]]
+}
+
+# Operating points are repeated until the levels settle. The bridge is
+# fully on here, so that the switch's conductance is that of start-up.
+proc sizing::operating {point} {
+    variable corners
+    set vdd [dict get $corners [lindex $point 0] vdd]
+    set levels [dict create s 0.3 vbn 1.1 dref 1.1 cref [expr {(0.5 + $vdd) / 2.0}] \
+        bridge $vdd]
+    for {set pass 1} {$pass <= 10} {incr pass} {
+        set op [operating_values $point $levels $pass]
+        dict set op resistance [expr {($vdd - [dict get $op v_x]) / [dict get $op arm]}]
+        set next [rules $op]
+        set change 0.0
+        dict for {name value} $next {
+            set change [expr {max($change, abs($value - [dict get $levels $name]))}]
+        }
+        if {$change < 2e-4} {
+            return [dict merge $op $levels [dict create x [dict get $op v_x]]]
+        }
+        set levels [dict merge $levels $next]
+    }
+    error "[point_name $point] op: the levels did not settle in 10 passes"
+}
+
+# AC runs, all with x held by a source at its level
+
+proc sizing::differential_current {} {
+    return "i(vxb) - i(vxa)"
+}
+
+# G, bridge off and fully on
+proc sizing::gain {point op} {
+    variable corners
+    variable low_frequency
+    set control {}
+    foreach {state gate} [list off 0 on [dict get $corners [lindex $point 0] vdd]] {
+        lappend control "alter vbridge dc = $gate" "ac lin 1 $low_frequency $low_frequency"
+        lappend control {*}[measure [dict create \
+            g_${state}_real "real([differential_current])" \
+            g_${state}_imag "imag([differential_current])"]]
+    }
+    set deck [deck [circuit $point $op {gates 1 outputs held inject 0}] $control]
+    return [run $point gain $deck {g_off_real g_off_imag g_on_real g_on_imag}]
+}
+
+# G at f0 per bridge gate
+proc sizing::bridge_sweep {point op analysis gates} {
+    variable frequency
+    set control {}
+    set names {}
+    foreach gate $gates {
+        set name g_[llength $names]
+        lappend control "alter vbridge dc = $gate" "ac lin 1 $frequency $frequency"
+        lappend control {*}[measure [dict create $name "mag([differential_current])"]]
+        lappend names $name
+    }
+    set deck [deck [circuit $point $op {gates 1 outputs held inject 0}] $control]
+    set values [run $point $analysis $deck $names]
+    set sweep {}
+    foreach gate $gates name $names {
+        lappend sweep $gate [dict get $values $name]
+    }
+    return $sweep
+}
+
+# interpolated crossing of target
+proc sizing::crossing {sweep target} {
+    lassign $sweep gate_before before
+    if {$before >= $target} {
+        return -code error "G R is [format %.3f [expr {3.0 * $before / $target}]] at the\
+            first gate, $gate_before V, not below 3"
+    }
+    foreach {gate after} [lrange $sweep 2 end] {
+        if {$after >= $target} {
+            set fraction [expr {($target - $before) / ($after - $before)}]
+            return [list $gate_before $gate [expr {$gate_before + $fraction * ($gate - $gate_before)}]]
+        }
+        set gate_before $gate
+        set before $after
+    }
+    return -code error "G R stays below 3 up to a gate of $gate_before V"
+}
+
+# The gate is stepped by 0.1 V over the whole range and then by
+# bridge_step across the crossing, since each AC point costs its own
+# operating point and a fine sweep of the whole range took 9 s a point.
+proc sizing::regulated_gate {point op} {
+    variable corners
+    variable bridge_step
+    set vdd [dict get $corners [lindex $point 0] vdd]
+    set target [expr {3.0 / [dict get $op resistance]}]
+    set gates {}
+    for {set step 0} {$step * 0.1 < $vdd + 1e-9} {incr step} {
+        lappend gates [format %.3f [expr {$step * 0.1}]]
+    }
+    set steps [expr {int(round(0.1 / $bridge_step))}]
+    foreach analysis {bridge bridge_fine} {
+        set sweep [bridge_sweep $point $op $analysis $gates]
+        if {[catch {crossing $sweep $target} found]} {
+            error "[point_name $point] $analysis: $found"
+        }
+        lassign $found low high gate
+        set gates {}
+        for {set step 0} {$step <= $steps} {incr step} {
+            lappend gates [format %.4f [expr {$low + $step * $bridge_step}]]
+        }
+    }
+    return $gate
+}
+
+# G and node swings in regulation
+proc sizing::regulation {point op gate} {
+    variable frequency
+    set expressions [dict create \
+        g_real "real([differential_current])" g_imag "imag([differential_current])" \
+        current_real "real(-i(vxa))" current_imag "imag(-i(vxa))"]
+    foreach node {sa da ca} {
+        dict set expressions ${node}_real "real(v($node))"
+        dict set expressions ${node}_imag "imag(v($node))"
+    }
+    set control [concat [list "ac lin 1 $frequency $frequency"] [measure $expressions]]
+    set deck [deck [circuit $point [dict replace $op bridge $gate] \
+        {gates 1 outputs held inject 0}] $control]
+    return [run $point regulation $deck [dict keys $expressions]]
+}
+
+# output admittance, outputs driven
+proc sizing::output {point op gate} {
+    variable frequency
+    variable low_frequency
+    set control {}
+    foreach {band value} [list low $low_frequency f0 $frequency] {
+        lappend control "ac lin 1 $value $value"
+        lappend control {*}[measure [dict create output_${band}_real "real(-i(vxa) / 0.5)"]]
+    }
+    set deck [deck [circuit $point [dict replace $op bridge $gate] \
+        {gates 0 outputs driven inject 0}] $control]
+    return [run $point output $deck {output_low_real output_f0_real}]
+}
+
+# Capacitance of each source node, as Im(Y)/omega with a current injected
+# into both nodes in antiphase, so that the middle of Rs is AC ground.
+proc sizing::source_capacitance {point op gate} {
+    variable frequency
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set control [concat [list "ac lin 1 $frequency $frequency"] [measure [dict create \
+        capacitance_a "imag(1 / v(sa)) / $omega" capacitance_b "imag(-1 / v(sb)) / $omega"]]]
+    set deck [deck [circuit $point [dict replace $op bridge $gate] \
+        {gates 0 outputs held inject 1}] $control]
+    return [run $point nodecap $deck {capacitance_a capacitance_b}]
+}
+
+# figures of one point
+
+proc sizing::point {point} {
+    set op [operating $point]
+    set gain [gain $point $op]
+    set gate [regulated_gate $point $op]
+    set regulation [regulation $point $op $gate]
+    set output [output $point $op $gate]
+    set capacitance [source_capacitance $point $op $gate]
+    return [dict merge [gain_figures $point $op $gain $output] \
+        [signal_figures $op $gate $regulation] \
+        [dict create capacitance_a [expr {[dict get $capacitance capacitance_a] * 1e15}] \
+            capacitance_b [expr {[dict get $capacitance capacitance_b] * 1e15}]]]
+}
+
+# levels, resistors, the input device, G and the output resistance
+proc sizing::gain_figures {point op gain output} {
+    variable corners
+    set resistance [dict get $op resistance]
+    set rs [dict get $op rs_probe]
+    set segment [dict get $op segment_probe]
+    set gm [dict get $op input_gm]
+    set gmb [dict get $op input_gmb]
+    set switch [expr {1.0 / [dict get $op switch_gds]}]
+    set branch [expr {2 * $segment + $switch}]
+    set effective [expr {$rs * $branch / ($rs + $branch)}]
+    set g_off [dict get $gain g_off_real]
+    set g_on [dict get $gain g_on_real]
+    return [dict create \
+        vdd [dict get $corners [lindex $point 0] vdd] \
+        resistance [expr {$resistance / 1e3}] rs [expr {$rs / 1e3}] \
+        segment [expr {$segment / 1e3}] switch [expr {$switch / 1e3}] \
+        effective [expr {$effective / 2e3}] tail [expr {[dict get $op tail] * 1e6}] \
+        s [dict get $op v_s] vbn [dict get $op vbn] dref [dict get $op dref] \
+        d [dict get $op v_d] cref [dict get $op cref] c [dict get $op v_c] \
+        x [dict get $op v_x] gm [expr {$gm * 1e6}] gmb [expr {$gmb * 1e6}] \
+        gm_id [expr {$gm / [dict get $op input_ids]}] \
+        gm_r [expr {$gm * $resistance}] gm_rs [expr {$gm * $rs / 2}] \
+        g_off [expr {$g_off * 1e6}] g_off_r [expr {$g_off * $resistance}] \
+        g_on [expr {$g_on * 1e6}] \
+        g_formula [expr {1e6 * $gm / (1 + ($gm + $gmb) * $effective / 2)}] \
+        startup [expr {$g_on * $resistance / 3}] \
+        rout_low [expr {1.0 / ([dict get $output output_low_real] * $resistance)}] \
+        rout_f0 [expr {1.0 / ([dict get $output output_f0_real] * $resistance)}]]
+}
+
+# phase, current peak and headroom in regulation
+proc sizing::signal_figures {op gate regulation} {
+    variable amplitude
+    set peak [expr {$amplitude * [network_admittance] / [dict get $op resistance]}]
+    # swings at the signal peak
+    set scale [expr {$peak / [magnitude $regulation current]}]
+    set source [expr {$scale * [magnitude $regulation sa]}]
+    set input [expr {$scale * [difference $regulation da sa]}]
+    set lower [expr {$scale * [difference $regulation ca da]}]
+    # x is not in the AC run, so its swing is added to that of c in the
+    # worst phase
+    set upper [expr {$amplitude + $scale * [magnitude $regulation ca]}]
+    set v_s [dict get $op v_s]
+    set v_d [dict get $op v_d]
+    set v_c [dict get $op v_c]
+    set phase [expr {atan2([dict get $regulation g_imag], [dict get $regulation g_real])}]
+    return [dict create \
+        peak_tail [expr {$peak / [dict get $op tail]}] gate $gate \
+        phase [expr {$phase * 180 / acos(-1)}] source_swing [expr {$source * 1e3}] \
+        sink_trough [expr {$v_s - $source}] \
+        sink_headroom [expr {$v_s - $source - [dict get $op sink_vdsat]}] \
+        input_headroom [expr {$v_d - $v_s - $input - [dict get $op input_vdsat]}] \
+        lower_headroom [expr {$v_c - $v_d - $lower - [dict get $op lower_vdsat]}] \
+        upper_headroom [expr {[dict get $op v_x] - $v_c - $upper - [dict get $op upper_vdsat]}]]
+}
+
+proc sizing::magnitude {values node} {
+    return [expr {hypot([dict get $values ${node}_real], [dict get $values ${node}_imag])}]
+}
+
+proc sizing::difference {values first second} {
+    return [expr {hypot([dict get $values ${first}_real] - [dict get $values ${second}_real],
+        [dict get $values ${first}_imag] - [dict get $values ${second}_imag])}]
+}
+
+# table
+
+namespace eval sizing {
+    # key, label and target, format
+    variable rows {
+        vdd "vdd, V" %.2f
+        resistance "R, kOhm" %.2f
+        rs "Rs, kOhm" %.2f
+        segment "bridge segment, kOhm" %.2f
+        switch "switch on, kOhm" %.3f
+        effective "Reff/2 on, kOhm [about 4.9]" %.2f
+        tail "tail, uA [15, 5% of 27 C]" %.2f
+        s "s, V" %.3f
+        vbn "vbn, V" %.3f
+        dref "dref, V" %.3f
+        d "d, V" %.3f
+        cref "cref, V" %.3f
+        c "c, V" %.3f
+        x "x, V [vdd - 0.6]" %.3f
+        gm "gm, uS [about 200]" %.1f
+        gmb "gmb, uS" %.1f
+        gm_id "gm/Id, 1/V" %.2f
+        gm_r "gm R" %.2f
+        gm_rs "gm Rs/2 [about 3]" %.2f
+        g_off "G off, uS" %.1f
+        g_off_r "G off R [at most 2.4]" %.3f
+        g_on "G on, uS" %.1f
+        g_formula "G on by formula, uS" %.1f
+        startup "GR/3 on [1.2 to 1.6]" %.3f
+        peak_tail "peak/tail [at most 0.75]" %.3f
+        rout_low "rout/R, 100 kHz [at least 1000]" %.3g
+        rout_f0 "rout/R, 6 MHz [size at least 1000]" %.3g
+        gate "bridge gate at GR = 3, V" %.3f
+        phase "phase at 6 MHz, deg [spread 0.15]" %.3f
+        source_swing "s swing, mV" %.1f
+        sink_trough "sink Vds at trough, V [at least 0.3]" %.3f
+        sink_headroom "sink headroom, V [at least 0.1]" %.3f
+        input_headroom "input headroom, V [above 0]" %.3f
+        lower_headroom "lower cascode headroom, V [0.3]" %.3f
+        upper_headroom "upper cascode headroom, V [0.3]" %.3f
+        capacitance_a "sa, fF [at most 50]" %.1f
+        capacitance_b "sb, fF [at most 50]" %.1f
+    }
+    variable label_width 36
+    variable column_width 10
+}
+
+# one block of columns per temperature
+proc sizing::table {results} {
+    variable rows
+    variable label_width
+    variable column_width
+    set lines {}
+    foreach temperature [lsort -unique -integer [lmap point [dict keys $results] {lindex $point 1}]] {
+        set points [lsearch -all -inline -index 1 [dict keys $results] $temperature]
+        set header [format %-*s $label_width "$temperature C"]
+        foreach point $points {
+            append header [format %*s $column_width [lindex $point 0]]
+        }
+        lappend lines $header [string repeat - [string length $header]]
+        foreach {key label form} $rows {
+            set line [format %-*s $label_width $label]
+            foreach point $points {
+                append line [format %*s $column_width [format $form [dict get $results $point $key]]]
+            }
+            lappend lines $line
+        }
+        lappend lines ""
+    }
+    return [join [concat $lines [summary $results]] \n]
+}
+
+# summary
+
+namespace eval sizing {
+    # key, words of the plan, lowest, highest
+    # At f0 the boosters' pole turns the real part of the output admittance
+    # negative, so that row is judged by its size beside 1/R.
+    variable targets {
+        g_off_r "G off R at most 2.4" {} 2.4
+        startup "GR/3 fully on 1.2 to 1.6" 1.2 1.6
+        peak_tail "AC current peak to tail at most 0.75" {} 0.75
+        rout_low "rout/R at least 1000, 100 kHz" 1000 {}
+        rout_f0 "|rout/R| at least 1000, 6 MHz" magnitude 1000
+        sink_trough "sink drain at least 0.3 V at the trough" 0.3 {}
+        sink_headroom "sink saturation voltage plus 0.1 V at the trough" 0.1 {}
+        input_headroom "input device saturated at the trough" 0.0 {}
+        lower_headroom "lower cascode headroom at least 0.3 V" 0.3 {}
+        upper_headroom "upper cascode headroom at least 0.3 V" 0.3 {}
+        capacitance_a "source node sa at most 50 fF" {} 50
+        capacitance_b "source node sb at most 50 fF" {} 50
+    }
+    variable phase_spread 0.15
+    variable tail_spread 0.05
+}
+
+# margin, negative when missed
+proc sizing::margin {value low high} {
+    if {$low eq "magnitude"} {
+        return [expr {abs($value) - $high}]
+    }
+    set margins {}
+    if {$low ne ""} {
+        lappend margins [expr {$value - $low}]
+    }
+    if {$high ne ""} {
+        lappend margins [expr {$high - $value}]
+    }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
+proc sizing::verdict {words misses count worst value} {
+    set state [expr {$misses ? "not met at $misses of $count points" : "met at $count of $count points"}]
+    return "$words: $state; worst [point_name $worst], $value"
+}
+
+proc sizing::summary {results} {
+    variable rows
+    variable targets
+    variable phase_spread
+    set points [dict keys $results]
+    set count [llength $points]
+    set forms {}
+    foreach {key label form} $rows {
+        dict set forms $key $form
+    }
+    set lines {}
+    foreach {key words low high} $targets {
+        set misses 0
+        set worst ""
+        foreach point $points {
+            set margin [margin [dict get $results $point $key] $low $high]
+            if {$margin < 0} {
+                incr misses
+            }
+            if {$worst eq "" || $margin < $least} {
+                set least $margin
+                set worst $point
+            }
+        }
+        lappend lines [verdict $words $misses $count $worst \
+            [format [dict get $forms $key] [dict get $results $worst $key]]]
+    }
+    set ordered [lsort -real -index 1 [lmap point $points {
+        list $point [dict get $results $point phase]}]]
+    lassign [lindex $ordered 0] lowest low
+    lassign [lindex $ordered end] highest high
+    set spread [expr {$high - $low}]
+    set state [expr {$spread <= $phase_spread ? "met" : "not met"}]
+    lappend lines [format "phase spread at most %.2f deg: %s, %.3f deg over %d points;\
+        lowest %s, highest %s" $phase_spread $state $spread $count \
+        [point_name $lowest] [point_name $highest]]
+    lappend lines [tail_verdict $results]
+    return $lines
+}
+
+# tail against its 27 C value
+proc sizing::tail_verdict {results} {
+    variable tail_spread
+    set words "tail within [expr {round($tail_spread * 100)}]% of 27 C from -40 to 125 C"
+    set misses 0
+    set judged 0
+    set worst ""
+    set unjudged 0
+    foreach point [dict keys $results] {
+        set reference [list [lindex $point 0] 27]
+        if {![dict exists $results $reference]} {
+            incr unjudged
+            continue
+        }
+        incr judged
+        set change [expr {[dict get $results $point tail] / [dict get $results $reference tail] - 1}]
+        if {abs($change) > $tail_spread} {
+            incr misses
+        }
+        if {$worst eq "" || abs($change) > abs($largest)} {
+            set largest $change
+            set worst $point
+        }
+    }
+    if {$unjudged} {
+        return "$words: not judged at $unjudged points, whose corner has no 27 C run"
+    }
+    return [verdict $words $misses $judged $worst [format %+.2f%% [expr {100 * $largest}]]]
+}
+
+# command line
+
+proc sizing::main {arguments} {
+    variable folder
+    set points {}
+    set status [catch {
+        foreach {option value} $arguments {
+            if {$option ne "--point" || $value eq ""} {
+                error "usage: sizing.tcl \[--point CORNER,TEMPERATURE\]..."
+            }
+            lappend points [parse_point $value]
+        }
+        set whole [expr {[llength $points] == 0}]
+        if {$whole} {
+            set points [all_points]
+        }
+        set results {}
+        foreach point $points {
+            puts stderr "sizing: [point_name $point]"
+            dict set results $point [point $point]
+        }
+    } message]
+    if {$status} {
+        puts stderr "sizing: $message"
+        return 1
+    }
+    set text [join [list "wien transconductor, hand sizing: one column per point, the\
+        plan's targets in brackets" "" [table $results]] \n]
+    puts $text
+    if {$whole} {
+        set channel [open [file join $folder table.txt] w]
+        puts $channel $text
+        close $channel
+    }
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [sizing::main $argv]
+}
