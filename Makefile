@@ -55,3 +55,4 @@ signoff: cells bias
 	done
 
 include blocks/bias/bias.mk
+include blocks/wien/wien.mk
