@@ -7,3 +7,9 @@ wien: build/spice/wien_res.spice build/spice/wien_cap.spice
 build/spice/wien_%.spice: blocks/wien/wien_%.sch blocks/wien/wien_%.sym blocks/wien/xschemrc \
 		blocks/netlist.py $(WIEN_CELLS)
 	$(PYTHON) blocks/netlist.py $< blocks/wien/xschemrc build/spice $@
+
+# hand sizing of the transconductor at every corner and temperature
+.PHONY: sizing
+sizing:
+	@mkdir -p build/sizing
+	tclsh blocks/wien/sizing.tcl
