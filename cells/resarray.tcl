@@ -41,17 +41,16 @@ elaprim::define resarray osc {
 }
 
 # oscillator network of wien_res, the successor of osc: the four arms of osc,
-# Rs of 25 units and two bridge segments of 8 units. Rows must divide every
-# count, and 25 and 42 share no factor, so the array is one row, a palindrome
-# with the middle unit of Rs at the centre. Each n end runs the length of the
-# row to the port column (40 to 100 fF extracted), so wien_res puts vdd, vbn,
-# sb and the bridge nodes on the n ends: p1 xa, n1 vdd, p2 na, n2 vbn, p3 xb,
-# n3 vdd, p4 nb, n4 vbn, p5 sa, n5 sb, p6 sa, n6 ba, p7 sb, n7 bb, sub vss
+# Rs of 26 units and two bridge segments of 8 units, in two rows. Each n end
+# runs along the row to the port column (40 to 100 fF extracted), so wien_res
+# puts vdd, vbn, sb and the bridge nodes on the n ends: p1 xa, n1 vdd, p2 na,
+# n2 vbn, p3 xb, n3 vdd, p4 nb, n4 vbn, p5 sa, n5 sb, p6 sa, n6 ba, p7 sb,
+# n7 bb, sub vss
 elaprim::define resarray wien {
-    units {{rppd 42 rsil 2} {rppd 42 rsil 2} {rppd 42 rsil 2} {rppd 42 rsil 2} {rppd 25} {rppd 8} {rppd 8}}
+    units {{rppd 42 rsil 2} {rppd 42 rsil 2} {rppd 42 rsil 2} {rppd 42 rsil 2} {rppd 26} {rppd 8} {rppd 8}}
     unit_rppd {0.5 1.5}
     unit_rsil {0.5 10.0}
-    rows 1
+    rows 2
     ring ptap
 }
 

@@ -58,7 +58,8 @@ test sizing-gm-id {gm/Id agrees with a difference of the kit's drain currents} -
 
 test sizing-levels {the levels follow the stated rules at tt, 27 C} -body {
     set room [sizing_test::room]
-    list [expr {abs([dict get $room sink_headroom] - $sizing::sink_margin) < 0.005}] \
+    list [expr {abs(min([dict get $room sink_headroom] - $sizing::sink_margin,
+                        [dict get $room sink_trough] - $sizing::sink_trough)) < 0.005}] \
         [expr {abs([dict get $room d] - [dict get $room vbn]) < 0.002}] \
         [expr {abs([dict get $room x] - 2.7) < 0.1}] \
         [expr {abs([dict get $room startup] - [dict get $room g_on] * [dict get $room resistance] / 3e3) < 1e-9}]
@@ -166,11 +167,27 @@ test sizing-summary-worst {the worst point is found whichever order the points c
         foreach {point figures} $order {
             dict set results $point $figures
         }
-        lappend lines [lindex [sizing::summary $results] 1] [lindex [sizing::summary $results] end-1]
+        set summary [sizing::summary $results]
+        lappend lines [lindex $summary 1] [lindex $summary end-2] [lindex $summary end-1]
     }
     lsort -unique $lines
 } -result [list \
     {GR/3 fully on 1.2 to 1.6: not met at 1 of 2 points; worst ss 125 C, 1.190} \
-    {phase spread at most 0.15 deg: met, 0.100 deg over 2 points; lowest tt 27 C, highest ss 125 C}]
+    {phase spread at most 0.15 deg: met, 0.100 deg over 2 points; lowest tt 27 C, highest ss 125 C} \
+    {phase within 0.15 deg of tt 27 C: met at 2 of 2 points; worst ss 125 C, +0.100}]
+
+foreach {name phase verdict} {
+    inside  -0.449 {met at 2 of 2 points; worst ss 125 C, -0.149}
+    past    -0.451 {not met at 1 of 2 points; worst ss 125 C, -0.151}
+    none    -0.300 {met at 2 of 2 points; worst tt 27 C, +0.000}
+} {
+    test sizing-phase-$name "phase $phase against -0.3 at tt 27 C" -body {
+        sizing::phase_verdict [dict create {tt 27} {phase -0.3} {ss 125} [list phase $phase]]
+    } -result "phase within 0.15 deg of tt 27 C: $verdict"
+}
+
+test sizing-phase-no-reference {without tt 27 C the phase is not judged} -body {
+    sizing::phase_verdict [dict create {ss 125} {phase -0.3}]
+} -result {phase within 0.15 deg of tt 27 C: not judged, no tt 27 C run}
 
 cleanupTests

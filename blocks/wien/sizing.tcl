@@ -14,16 +14,20 @@ namespace eval sizing {
 
     # transconductor, decided by its designer
     variable input {w=20u l=0.5u ng=4}
-    variable cascode {w=8u l=0.5u}
+    variable lower_cascode {w=6u l=0.5u ng=2}
+    variable upper_cascode {w=8u l=0.5u ng=2}
     variable switch {w=4u l=0.5u}
-    variable sink {w=4u l=2u}
-    variable sink_fingers 5
-    variable reference_current 3e-6
+    # local tail mirror: two reference fingers take 2 uA of the 3 uA from
+    # bias_gen, the boosters' third finger the rest
+    variable sink {w=0.75u l=1.5u}
+    variable sink_fingers 16
+    variable reference_fingers 2
+    variable reference_current 2e-6
     variable rppd_unit {w=0.5u l=1.5u b=0}
     variable rsil_unit {w=0.5u l=10u b=0}
     variable arm_rppd 42
     variable arm_rsil 2
-    variable rs_units 25
+    variable rs_units 26
     variable segment_units 8
 
     # ideal gain boosters: 40 dB, one pole at 1 MHz
@@ -39,6 +43,7 @@ namespace eval sizing {
     # margins of the level rules; the cascodes' takes 10 mV for the
     # swings of d and c, which the operating point does not see
     variable sink_margin 0.1
+    variable sink_trough 0.3
     variable input_margin 0.3
     variable cascode_margin 0.31
 }
@@ -190,6 +195,7 @@ proc sizing::booster {name reference source gate} {
 proc sizing::circuit {point levels drive} {
     variable corners
     variable sink
+    variable reference_fingers
     variable reference_current
     variable rs_units
     variable segment_units
@@ -207,7 +213,7 @@ proc sizing::circuit {point levels drive} {
         "vcref cref 0 [dict get $levels cref]"]
     # tail reference from bias_gen
     lappend lines "ireference vdd tail_gate $reference_current" \
-        "xtail_reference tail_gate tail_gate 0 0 sg13_hv_nmos $sink"
+        "xtail_reference tail_gate tail_gate 0 0 sg13_hv_nmos $sink m=$reference_fingers"
     foreach half {a b} phase {0 180} {
         lappend lines {*}[half $half $phase $levels $drive]
     }
@@ -232,7 +238,8 @@ proc sizing::circuit {point levels drive} {
 # one half with its bench
 proc sizing::half {half phase levels drive} {
     variable input
-    variable cascode
+    variable lower_cascode
+    variable upper_cascode
     variable sink
     variable sink_fingers
     variable arm_rppd
@@ -241,8 +248,8 @@ proc sizing::half {half phase levels drive} {
         "xtail_$half tail_$half tail_gate 0 0 sg13_hv_nmos $sink m=$sink_fingers" \
         "vtail_$half s$half tail_$half 0" \
         "xinput_$half d$half g$half s$half 0 sg13_hv_nmos $input" \
-        "xlower_$half c$half lower_$half d$half 0 sg13_hv_nmos $cascode" \
-        "xupper_$half x$half upper_$half c$half 0 sg13_hv_nmos $cascode"]
+        "xlower_$half c$half lower_$half d$half 0 sg13_hv_nmos $lower_cascode" \
+        "xupper_$half x$half upper_$half c$half 0 sg13_hv_nmos $upper_cascode"]
     lappend lines {*}[booster booster_lower_$half dref d$half lower_$half]
     lappend lines {*}[booster booster_upper_$half cref c$half upper_$half]
     set gate "vg$half g$half 0 dc [dict get $levels vbn]"
@@ -316,8 +323,9 @@ proc sizing::network_admittance {} {
 }
 
 # Level rules, from the last operating point:
-#   s: the sink's saturation voltage plus sink_margin plus the source swing,
-#   so that the sink keeps its margin at the trough of s;
+#   s: the larger of the sink's saturation voltage plus sink_margin and
+#   sink_trough, plus the source swing, so that the sink keeps both at the
+#   trough of s;
 #   vbn: the input device's Vgs at the tail current plus s;
 #   d: vbn, lowered where the two cascodes would keep less than
 #   cascode_margin each at the trough of x, but never below the input
@@ -329,6 +337,7 @@ proc sizing::network_admittance {} {
 proc sizing::rules {op} {
     variable amplitude
     variable sink_margin
+    variable sink_trough
     variable input_margin
     variable cascode_margin
     variable booster_gain
@@ -337,7 +346,7 @@ proc sizing::rules {op} {
     set gate_swing [expr {$current * $resistance / 3.0}]
     set gm [dict get $op input_gm]
     set swing [expr {($gm * $gate_swing - $current) / ($gm + [dict get $op input_gmb])}]
-    set s [expr {[dict get $op sink_vdsat] + $sink_margin + $swing}]
+    set s [expr {max([dict get $op sink_vdsat] + $sink_margin, $sink_trough) + $swing}]
     set vbn [expr {[dict get $op input_vgs] + $s}]
     set trough [expr {[dict get $op v_x] - $amplitude}]
     set lower [dict get $op lower_vdsat]
@@ -736,8 +745,32 @@ proc sizing::summary {results} {
     lappend lines [format "phase spread at most %.2f deg: %s, %.3f deg over %d points;\
         lowest %s, highest %s" $phase_spread $state $spread $count \
         [point_name $lowest] [point_name $highest]]
+    lappend lines [phase_verdict $results]
     lappend lines [tail_verdict $results]
     return $lines
+}
+
+# phase against its value at tt 27 C, which the trim absorbs (row amp_phase)
+proc sizing::phase_verdict {results} {
+    variable phase_spread
+    set words [format "phase within %.2f deg of tt 27 C" $phase_spread]
+    if {![dict exists $results {tt 27}]} {
+        return "$words: not judged, no tt 27 C run"
+    }
+    set reference [dict get $results {tt 27} phase]
+    set misses 0
+    set worst ""
+    foreach point [dict keys $results] {
+        set change [expr {[dict get $results $point phase] - $reference}]
+        if {abs($change) > $phase_spread} {
+            incr misses
+        }
+        if {$worst eq "" || abs($change) > abs($largest)} {
+            set largest $change
+            set worst $point
+        }
+    }
+    return [verdict $words $misses [dict size $results] $worst [format %+.3f $largest]]
 }
 
 # tail against its 27 C value
