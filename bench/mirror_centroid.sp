@@ -83,6 +83,30 @@ v3_cc_bias out3_cc_bias hold3_cc_bias 0
 e4_cc_bias hold4_cc_bias 0 in_cc_bias 0 1
 v4_cc_bias out4_cc_bias hold4_cc_bias 0
 
+* wien_tail, 2 uA reference, outputs at ratios 8 and 8
+xwien_tail in_wien_tail out1_wien_tail out2_wien_tail 0 0 mirror_wien_tail
+iref_wien_tail 0 in_wien_tail 2u
+e1_wien_tail hold1_wien_tail 0 in_wien_tail 0 1
+v1_wien_tail hold1_wien_tail out1_wien_tail 0
+e2_wien_tail hold2_wien_tail 0 in_wien_tail 0 1
+v2_wien_tail hold2_wien_tail out2_wien_tail 0
+
+* wien_boost_load_low, 1 uA reference, outputs at ratios 1 and 1
+xwien_boost_load_low in_wien_boost_load_low out1_wien_boost_load_low out2_wien_boost_load_low vdd vdd mirror_wien_boost_load_low
+iref_wien_boost_load_low in_wien_boost_load_low 0 1u
+e1_wien_boost_load_low hold1_wien_boost_load_low 0 in_wien_boost_load_low 0 1
+v1_wien_boost_load_low out1_wien_boost_load_low hold1_wien_boost_load_low 0
+e2_wien_boost_load_low hold2_wien_boost_load_low 0 in_wien_boost_load_low 0 1
+v2_wien_boost_load_low out2_wien_boost_load_low hold2_wien_boost_load_low 0
+
+* wien_boost_load_high, 1 uA reference, outputs at ratios 1 and 1
+xwien_boost_load_high in_wien_boost_load_high out1_wien_boost_load_high out2_wien_boost_load_high vdd vdd mirror_wien_boost_load_high
+iref_wien_boost_load_high in_wien_boost_load_high 0 1u
+e1_wien_boost_load_high hold1_wien_boost_load_high 0 in_wien_boost_load_high 0 1
+v1_wien_boost_load_high out1_wien_boost_load_high hold1_wien_boost_load_high 0
+e2_wien_boost_load_high hold2_wien_boost_load_high 0 in_wien_boost_load_high 0 1
+v2_wien_boost_load_high out2_wien_boost_load_high hold2_wien_boost_load_high 0
+
 .control
 op
 * Each output's error in % from its ratio times the reference. A set
@@ -125,5 +149,17 @@ let err_pct_cc_bias = 100 * (i(v3_cc_bias) / (3 * 2u) - 1)
 print err_pct_cc_bias
 let err_pct_cc_bias = 100 * (i(v4_cc_bias) / (4 * 2u) - 1)
 print err_pct_cc_bias
+let err_pct_wien_tail = 100 * (i(v1_wien_tail) / (8 * 2u) - 1)
+print err_pct_wien_tail
+let err_pct_wien_tail = 100 * (i(v2_wien_tail) / (8 * 2u) - 1)
+print err_pct_wien_tail
+let err_pct_wien_boost_load_low = 100 * (i(v1_wien_boost_load_low) / (1 * 1u) - 1)
+print err_pct_wien_boost_load_low
+let err_pct_wien_boost_load_low = 100 * (i(v2_wien_boost_load_low) / (1 * 1u) - 1)
+print err_pct_wien_boost_load_low
+let err_pct_wien_boost_load_high = 100 * (i(v1_wien_boost_load_high) / (1 * 1u) - 1)
+print err_pct_wien_boost_load_high
+let err_pct_wien_boost_load_high = 100 * (i(v2_wien_boost_load_high) / (1 * 1u) - 1)
+print err_pct_wien_boost_load_high
 .endc
 .end

@@ -73,6 +73,14 @@ v3_id_bias out3_id_bias hold3_id_bias 0
 e4_id_bias hold4_id_bias 0 in_id_bias 0 1
 v4_id_bias out4_id_bias hold4_id_bias 0
 
+* wien_boost_tail, 1 uA reference, outputs at ratios 2 and 2
+xwien_boost_tail in_wien_boost_tail out1_wien_boost_tail out2_wien_boost_tail 0 0 mirror_wien_boost_tail
+iref_wien_boost_tail 0 in_wien_boost_tail 1u
+e1_wien_boost_tail hold1_wien_boost_tail 0 in_wien_boost_tail 0 1
+v1_wien_boost_tail hold1_wien_boost_tail out1_wien_boost_tail 0
+e2_wien_boost_tail hold2_wien_boost_tail 0 in_wien_boost_tail 0 1
+v2_wien_boost_tail hold2_wien_boost_tail out2_wien_boost_tail 0
+
 .control
 op
 * Each output's error in % from its ratio times the reference. A set
@@ -113,5 +121,9 @@ let err_pct_id_bias = 100 * (i(v3_id_bias) / (3 * 2u) - 1)
 print err_pct_id_bias
 let err_pct_id_bias = 100 * (i(v4_id_bias) / (4 * 2u) - 1)
 print err_pct_id_bias
+let err_pct_wien_boost_tail = 100 * (i(v1_wien_boost_tail) / (2 * 1u) - 1)
+print err_pct_wien_boost_tail
+let err_pct_wien_boost_tail = 100 * (i(v2_wien_boost_tail) / (2 * 1u) - 1)
+print err_pct_wien_boost_tail
 .endc
 .end

@@ -10,6 +10,39 @@ elaprim::define diffpair osc {
     ring ptap
 }
 
+# wien_amp cascodes: the lower pair drains ca/cb, gates g1a/g1b, sources
+# da/db; the upper pair drains xa/xb, gates g2a/g2b, sources ca/cb
+elaprim::define diffpair wien_cascode_low {
+    type nmos
+    w 3.0
+    l 0.5
+    fingers 2
+    dummies 1
+    tail none
+    ring ptap
+}
+elaprim::define diffpair wien_cascode_high {
+    type nmos
+    w 4.0
+    l 0.5
+    fingers 2
+    dummies 1
+    tail none
+    ring ptap
+}
+
+# wien_amp booster pair, placed twice: the lower senses da/db and drives
+# g1a/g1b from tail t1, the upper senses ca/cb and drives g2a/g2b from t2
+elaprim::define diffpair wien_boost_pair {
+    type nmos
+    w 2.0
+    l 1.0
+    fingers 2
+    dummies 1
+    tail shared
+    ring ptap
+}
+
 # minimum devices, no dummies, no ring
 elaprim::define diffpair min_n {
     type nmos

@@ -101,6 +101,41 @@ elaprim::define mirror cc_bias {
     ring ntap
 }
 
+# wien_amp tail sinks from itail: in itail, out1 sa, out2 sb, s vss, b vss
+elaprim::define mirror wien_tail {
+    type nmos
+    w 0.75
+    l 1.5
+    fingers 2
+    ratio {8 8}
+    dummies 1
+    style centroid
+    ring ptap
+}
+
+# wien_amp booster loads, one per booster: in p1, out1 g1a, out2 g1b, s vdd,
+# b vdd for the lower one, and p2, g2a, g2b for the upper
+elaprim::define mirror wien_boost_load_low {
+    type pmos
+    w 1.0
+    l 2.0
+    fingers 2
+    ratio {1 1}
+    dummies 1
+    style centroid
+    ring ntap
+}
+elaprim::define mirror wien_boost_load_high {
+    type pmos
+    w 2.0
+    l 2.0
+    fingers 2
+    ratio {1 1}
+    dummies 1
+    style centroid
+    ring ntap
+}
+
 # interdigitated style, one row
 
 elaprim::define mirror id_n1_minimum {
@@ -279,4 +314,17 @@ elaprim::define mirror bias_kick {
     dummies 0
     style interdigitated
     ring ntap
+}
+
+# wien_amp booster tails, a second diode on itail: in itail, out1 t1,
+# out2 t2, s vss, b vss
+elaprim::define mirror wien_boost_tail {
+    type nmos
+    w 0.75
+    l 1.5
+    fingers 1
+    ratio {2 2}
+    dummies 1
+    style interdigitated
+    ring ptap
 }
