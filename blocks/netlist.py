@@ -6,7 +6,12 @@ import sys
 import tempfile
 
 # xschem's own port and label symbols, which make no instance
-DRAWING_SYMBOLS = {"iopin.sym", "ipin.sym", "opin.sym", "lab_pin.sym"}
+DRAWING_SYMBOLS = {"iopin.sym", "ipin.sym", "opin.sym", "lab_pin.sym", "lab_wire.sym"}
+# The kit's devices are placed from its xschem library and its models define
+# them, so no subcircuit is appended for them. Each placed device carries its
+# own lvs_format, the kit's X line without m=, since the kit's LVS format
+# writes M and C lines that ngspice cannot run against the kit's models.
+KIT_LIBRARY = "sg13g2_pr"
 
 
 class NetlistError(RuntimeError):
@@ -14,20 +19,24 @@ class NetlistError(RuntimeError):
 
 
 def schematic_instances(text):
-    """Instance name and cell of every library symbol placed in the schematic."""
+    """Instance name, cell and kit flag of every symbol placed in the
+    schematic that makes an instance."""
     found = []
     for line in text.splitlines():
-        match = re.match(r"^C \{([^}]+)\} \S+ \S+ \S+ \S+ \{name=(\S+?)[\s}]", line)
+        match = re.match(r"^C \{([^}]+)\} \S+ \S+ \S+ \S+ \{name=(\S+?)(?:[\s}]|$)", line)
         if match and match.group(1) not in DRAWING_SYMBOLS:
-            found.append((match.group(2), os.path.splitext(os.path.basename(match.group(1)))[0]))
-    if not found:
+            symbol = match.group(1)
+            kit = os.path.dirname(symbol) == KIT_LIBRARY
+            found.append((match.group(2), os.path.splitext(os.path.basename(symbol))[0], kit))
+    if all(kit for _, _, kit in found):
         raise NetlistError("the schematic places no library cell")
     return found
 
 
 def netlist_instances(netlist, wanted, cell):
     """Checks that xschem wrote the subcircuit of the block and a line for
-    every placed cell, and returns the cells in the order of their first use."""
+    every placed cell, and returns the library cells in the order of their
+    first use."""
     if re.search(r"IS MISSING", netlist):
         missing = re.findall(r"^\*\s+(\S+)\s+-\s+(\S+)\s+IS MISSING", netlist, re.M)
         names = ", ".join(f"{symbol} ({instance})" for instance, symbol in missing) or "a symbol"
@@ -36,11 +45,23 @@ def netlist_instances(netlist, wanted, cell):
             or not re.search(r"^\.ends\b", netlist, re.M):
         raise NetlistError(f"xschem wrote no .subckt {cell} ... .ends")
     cells = []
-    for instance, used in wanted:
+    for instance, used, kit in wanted:
         match = re.search(rf"^{re.escape(instance)} (.*)$", netlist, re.M)
-        if not match or match.group(1).split()[-1] != used:
+        words = match.group(1).split() if match else []
+        nets = [word for word in words if "=" not in word]
+        if not nets or nets[-1] != used:
             raise NetlistError(f"xschem wrote no line for {instance} of {used}")
-        if used not in cells:
+        # a kit symbol that xschem cannot find still takes the instance's
+        # lvs_format, and its line then lists no net
+        if len(nets) == 1:
+            raise NetlistError(f"xschem found no symbol for {used} ({instance}): "
+                               f"is the kit's xschem library under PDK_ROOT?")
+        if not kit and len(nets) != len(words):
+            raise NetlistError(f"xschem wrote parameters on {instance} of {used}, a subcircuit of the project")
+        multipliers = [word for word in words if word.startswith("m=") and word != "m=1"]
+        if multipliers:
+            raise NetlistError(f"xschem wrote {multipliers[0]} on {instance} of {used}: repeat the instance")
+        if not kit and used not in cells:
             cells.append(used)
     return cells
 

@@ -131,7 +131,7 @@ def spice_folder(tmp_path, cells=("mirror_bias_start", "resarray_bias")):
 
 def test_netlist_appends_each_cell_once(tmp_path):
     wanted = netlist.schematic_instances(SCHEMATIC)
-    assert wanted == [("xstart", "mirror_bias_start"), ("xresistor", "resarray_bias")]
+    assert wanted == [("xstart", "mirror_bias_start", False), ("xresistor", "resarray_bias", False)]
     text = netlist.assemble(NETLIST, wanted, str(spice_folder(tmp_path)), "bias_gen")
     assert re.findall(r"^\.subckt (\S+)", text, re.M) == ["bias_gen", "mirror_bias_start",
                                                           "resarray_bias"]
@@ -168,3 +168,42 @@ def test_netlist_fails_a_wrong_or_absent_line(tmp_path):
         netlist.assemble(NETLIST, wanted, folder, "wien_res")
     with pytest.raises(netlist.NetlistError, match="places no library cell"):
         netlist.schematic_instances("v {xschem version=3.4.7 file_version=1.2}\n")
+
+
+# kit devices beside the library cells
+
+KIT_SCHEMATIC = SCHEMATIC + """C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=xswitch
+lvs_format="@name @pinlist @model w=@w l=@l ng=@ng" w=4u l=0.5u ng=1 model=sg13_hv_nmos}
+"""
+KIT_NETLIST = NETLIST.replace(".ends", "xswitch a g b vss sg13_hv_nmos w=4u l=0.5u ng=1\n.ends")
+
+
+def test_netlist_keeps_kit_devices_and_appends_no_cell_for_them(tmp_path):
+    wanted = netlist.schematic_instances(KIT_SCHEMATIC)
+    assert wanted[-1] == ("xswitch", "sg13_hv_nmos", True)
+    text = netlist.assemble(KIT_NETLIST, wanted, str(spice_folder(tmp_path)), "bias_gen")
+    assert "xswitch a g b vss sg13_hv_nmos w=4u l=0.5u ng=1" in text
+    assert re.findall(r"^\.subckt (\S+)", text, re.M) == ["bias_gen", "mirror_bias_start",
+                                                          "resarray_bias"]
+
+
+def test_netlist_fails_a_kit_device_without_its_symbol(tmp_path):
+    wanted = netlist.schematic_instances(KIT_SCHEMATIC)
+    missing = KIT_NETLIST.replace("xswitch a g b vss sg13_hv_nmos", "xswitch sg13_hv_nmos")
+    with pytest.raises(netlist.NetlistError, match=r"no symbol for sg13_hv_nmos \(xswitch\): is the kit"):
+        netlist.assemble(missing, wanted, str(spice_folder(tmp_path)), "bias_gen")
+
+
+def test_netlist_fails_multipliers_and_parameters_on_cells(tmp_path):
+    wanted = netlist.schematic_instances(KIT_SCHEMATIC)
+    folder = str(spice_folder(tmp_path))
+    with pytest.raises(netlist.NetlistError, match="m=2 on xswitch of sg13_hv_nmos: repeat the instance"):
+        netlist.assemble(KIT_NETLIST.replace("ng=1\n", "ng=1 m=2\n"), wanted, folder, "bias_gen")
+    assert "ng=1 m=1" in netlist.assemble(KIT_NETLIST.replace("ng=1\n", "ng=1 m=1\n"), wanted,
+                                          folder, "bias_gen")
+    with pytest.raises(netlist.NetlistError, match="parameters on xstart of mirror_bias_start"):
+        netlist.assemble(KIT_NETLIST.replace("vss mirror_bias_start", "vss mirror_bias_start m=2"),
+                         wanted, folder, "bias_gen")
+    with pytest.raises(netlist.NetlistError, match="parameters on xresistor of resarray_bias"):
+        netlist.assemble(KIT_NETLIST.replace("vss resarray_bias", "vss resarray_bias w=1u"),
+                         wanted, folder, "bias_gen")
