@@ -1,8 +1,11 @@
-# oscillator network cells: the schematic netlists with their library cells
+# oscillator cells: the schematic netlists with their library cells
 WIEN_CELLS = build/stamp/resarray build/stamp/caparray
 
 .PHONY: wien
-wien: build/spice/wien_res.spice build/spice/wien_cap.spice
+wien: build/spice/wien_res.spice build/spice/wien_cap.spice build/spice/wien_amp.spice
+
+# the transconductor also places mirrors and pairs
+build/spice/wien_amp.spice: build/stamp/mirror build/stamp/diffpair
 
 build/spice/wien_%.spice: blocks/wien/wien_%.sch blocks/wien/wien_%.sym blocks/wien/xschemrc \
 		blocks/netlist.py $(WIEN_CELLS)
