@@ -10,7 +10,7 @@ if __package__ in (None, ""):
 from spec.ramp import BAND, DESIGN
 from spec.waves import post
 
-CURRENTS = ("tail1", "tail2", "clock", "boost1", "boost2", "regulator")
+CURRENTS = ("tail", "clock", "regulator")
 SUPPLIES = (3.0, 3.3, 3.6)
 DATA_FILE = "biasline.dat"
 # a sweep point counts as a supply when it lies this close, in V

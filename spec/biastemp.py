@@ -10,7 +10,8 @@ if __package__ in (None, ""):
 from spec.ramp import BAND, DESIGN
 from spec.waves import post
 
-TAILS = ("tail1", "tail2")
+# itail, which sets the tails of the oscillator
+TAILS = ("tail",)
 LOW = -40.0
 HIGH = 125.0
 REFERENCE = 27.0

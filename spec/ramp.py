@@ -9,15 +9,13 @@ if __package__ in (None, ""):
 
 from spec.waves import WaveError, data_path, read_table
 
-# design value of each output of bias_gen, currents in A and vbn in V
+# design value of each output of bias_gen, currents in A and vbn and cref in V
 DESIGN = {
-    "tail1": 15e-6,
-    "tail2": 15e-6,
+    "tail": 3e-6,
     "clock": 1.5e-6,
-    "boost1": 2e-6,
-    "boost2": 2e-6,
     "regulator": 3e-6,
-    "vbn": 1.05,
+    "vbn": 1.19,
+    "cref": 1.44,
 }
 RAMPS = ("fast", "slow")
 DATA_FILE = "ramp.dat"

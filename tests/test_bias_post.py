@@ -88,7 +88,7 @@ def test_ramp_clean(tmp_path, capsys):
 @pytest.mark.parametrize("factor, expected", [(1.29, 1), (1.31, 0), (0.71, 1), (0.69, 0)])
 @pytest.mark.parametrize("ramp_name, end", [("fast", FAST_END), ("slow", SLOW_END)])
 def test_ramp_band_edges(tmp_path, capsys, factor, expected, ramp_name, end):
-    shapes = {f"tail1_{ramp_name}": scaled_in_window(factor, end)}
+    shapes = {f"tail_{ramp_name}": scaled_in_window(factor, end)}
     status, figures, err = run(ramp, capsys, ramp_file(tmp_path / "ramp.dat", shapes))
     assert figures["started"] == expected
     assert status == 0, err
@@ -125,7 +125,7 @@ def test_ramp_hold_end(tmp_path, capsys, leave, expected):
     # drops out just after or just before the hold ends
     def shape(time, values):
         return numpy.where(time >= SLOW_END + leave, values * 0.5, values)
-    path = ramp_file(tmp_path / "ramp.dat", {"boost2_slow": shape},
+    path = ramp_file(tmp_path / "ramp.dat", {"cref_slow": shape},
                      time=times([SLOW_END + leave]))
     status, figures, _ = run(ramp, capsys, path)
     assert figures["started"] == expected
@@ -234,17 +234,17 @@ def test_line_spread(tmp_path, capsys):
 
 @pytest.mark.parametrize("first, second", [(0.01, 0.03), (0.03, 0.01)])
 def test_line_takes_the_largest(tmp_path, capsys, first, second):
-    path = line_file(tmp_path / "line.dat", {"tail1": first, "regulator": -second})
+    path = line_file(tmp_path / "line.dat", {"tail": first, "regulator": -second})
     status, figures, err = run(biasline, capsys, path)
     assert status == 0, err
     assert figures["spread_pct"] == pytest.approx(100 * max(first, second), rel=1e-6)
 
 
 def test_line_dead_block(tmp_path, capsys):
-    path = line_file(tmp_path / "line.dat", reference={"boost1": 1e-12})
+    path = line_file(tmp_path / "line.dat", reference={"clock": 1e-12})
     status, figures, err = run(biasline, capsys, path)
     assert status == 1 and figures == {}
-    assert "boost1" in err
+    assert "clock" in err
 
 
 def test_line_missing_supply(tmp_path, capsys):
@@ -271,27 +271,26 @@ def test_line_garbled_file(tmp_path, capsys):
 
 # biastemp bench
 
-def temperature_file(path, tail1=(0.0, 0.0), tail2=(0.0, 0.0), low=-40.0, high=125.0, scale=1.0):
-    """Each tail deviates linearly to (cold, hot) percent at -40 and 125 C."""
+def temperature_file(path, tail=(0.0, 0.0), low=-40.0, high=125.0, scale=1.0):
+    """The tail deviates linearly to (cold, hot) percent at -40 and 125 C."""
     temperature = numpy.arange(low, high + 0.5, 1.0)
-    columns = {}
-    for name, (cold, hot) in (("tail1", tail1), ("tail2", tail2)):
-        deviation = numpy.where(temperature < 27.0, cold * (27.0 - temperature) / 67.0,
-                                hot * (temperature - 27.0) / 98.0)
-        columns[name] = scale * ramp.DESIGN[name] * (1.0 + deviation / 100.0)
+    cold, hot = tail
+    deviation = numpy.where(temperature < 27.0, cold * (27.0 - temperature) / 67.0,
+                            hot * (temperature - 27.0) / 98.0)
+    columns = {"tail": scale * ramp.DESIGN["tail"] * (1.0 + deviation / 100.0)}
     return write_table(path, "temp-sweep", temperature, columns)
 
 
-@pytest.mark.parametrize("tail1, tail2, expected", [
-    ((-4.0, 3.0), (0.0, 0.0), -4.0),
-    ((-3.0, 4.0), (0.0, 0.0), 4.0),
-    ((1.0, 2.0), (-2.5, 0.5), -2.5),
-    ((-2.5, 0.5), (1.0, 2.0), -2.5),
-    ((4.9, 0.0), (0.0, 5.1), 5.1),
-    ((0.0, 5.1), (4.9, 0.0), 5.1),
+@pytest.mark.parametrize("tail, expected", [
+    ((-4.0, 3.0), -4.0),
+    ((-3.0, 4.0), 4.0),
+    ((1.0, -2.5), -2.5),
+    ((-2.5, 1.0), -2.5),
+    ((4.9, 5.1), 5.1),
+    ((5.1, 4.9), 5.1),
 ])
-def test_temperature_worst_signed(tmp_path, capsys, tail1, tail2, expected):
-    path = temperature_file(tmp_path / "temp.dat", tail1, tail2)
+def test_temperature_worst_signed(tmp_path, capsys, tail, expected):
+    path = temperature_file(tmp_path / "temp.dat", tail)
     status, figures, err = run(biastemp, capsys, path)
     assert status == 0, err
     assert figures["tail_dev_pct"] == pytest.approx(expected, abs=1e-6)
