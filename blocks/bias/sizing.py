@@ -5,23 +5,31 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 # the design values of the outputs are those that the benches judge
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+sys.path.insert(0, ROOT)
 from spec.ramp import DESIGN  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "models")
 SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+LIMITS = os.path.join(ROOT, "signoff", "bias.limits.toml")
+TEMPERATURES = (-40, 27, 125)
 
 # targets
-TAIL_A = DESIGN["tail1"]
-HEADROOM_V = 0.3
-VDD = 3.3
+TAIL_A = DESIGN["tail"]
+# The input device's source must sit 0.38 V up at every corner and
+# temperature: the tail sink's 0.3 V at the signal trough and the source
+# swing of about 0.08 V (finding DR15).
+SOURCE_LEVEL_V = 0.38
 
 # The replica copies the oscillator's input device, four fingers of
-# 5/0.5 um at the tail current, with its source 0.3 V above vss.
+# 5/0.5 um at its 15 uA tail current.
 INPUT_DEVICE = "w=20u l=0.5u ng=4"
+INPUT_A = 15e-6
 
 # units, um
 NMOS = (10.0, 2.0)
@@ -33,18 +41,49 @@ RSIL = (0.5, 50.0)
 RPPD = (0.5, 50.0)
 
 # fingers of each mirror branch
-SINK = {"reference": 2, "itail1": 40, "itail2": 40, "iclk": 4, "pulldown": 2}
+SINK = {"reference": 2, "iclk": 4, "pulldown": 2}
 CORE = {"reference": 4, "multiplier": 16}
 CASCODE = {"reference": 1, "output": 16}
-SOURCE = {"reference": 2, "gate": 2, "iboost1": 4, "iboost2": 4, "ireg": 6, "replica": 2}
+SOURCE = {"reference": 2, "gate": 2, "itail": 6, "ireg": 6, "replica": 2}
 START_FINGERS = {"reference": 1, "injector": 4}
 # two fingers a branch, so that both branches of each set centre
 REPLICA_FINGERS = 4
 KICK_FINGERS = 4
+# cref sits about 0.25 V over vbn for the upper booster of wien_amp
+CREF_UNITS = 10
+
+# loads, V
+TAIL_LOAD = 0.8
+CLOCK_LOAD = 0.5
+REGULATOR_DROP = 0.6
 
 
 class SizingError(RuntimeError):
     pass
+
+
+def corners():
+    """Corners of the bias limits, each with its process, supply and resistor corner."""
+    try:
+        with open(LIMITS, "rb") as handle:
+            entries = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{LIMITS}: {error}") from None
+    result = []
+    for entry in entries:
+        try:
+            result.append({"name": entry["name"], "process": entry["process"],
+                           "vdd": float(entry["vdd"]), "res": entry.get("res", "typ")})
+        except (KeyError, TypeError, ValueError):
+            raise SizingError(f"{LIMITS}: corner {entry.get('name', '?')} lacks a process"
+                              " or a supply") from None
+    if not any(corner["name"] == "tt" for corner in result):
+        raise SizingError(f"{LIMITS}: no corner tt")
+    return result
+
+
+def typical():
+    return next(corner for corner in corners() if corner["name"] == "tt")
 
 
 def ngspice(deck, folder):
@@ -89,8 +128,6 @@ def block(core_units, replica_units):
         # sink mirror, source at vss
         mos("sink_reference", "n", "reference_drain", "nmos_gate", "0", "0", NMOS, SINK["reference"]),
         "vsink nmos_gate reference_drain 0",
-        mos("sink_tail1", "n", "tail1", "nmos_gate", "0", "0", NMOS, SINK["itail1"]),
-        mos("sink_tail2", "n", "tail2", "nmos_gate", "0", "0", NMOS, SINK["itail2"]),
         mos("sink_clock", "n", "clock", "nmos_gate", "0", "0", NMOS, SINK["iclk"]),
         mos("sink_pulldown", "n", "start", "nmos_gate", "0", "0", NMOS, SINK["pulldown"]),
         # multiplier, source on the resistor
@@ -105,12 +142,11 @@ def block(core_units, replica_units):
         "vbranch source_drain pmos_gate 0",
         mos("source_gate", "p", "gate_feed", "pmos_gate", "vdd", "vdd", PMOS, SOURCE["gate"]),
         "vgate gate_feed nmos_gate 0",
-        mos("source_boost1", "p", "boost1", "pmos_gate", "vdd", "vdd", PMOS, SOURCE["iboost1"]),
-        mos("source_boost2", "p", "boost2", "pmos_gate", "vdd", "vdd", PMOS, SOURCE["iboost2"]),
+        mos("source_tail", "p", "tail", "pmos_gate", "vdd", "vdd", PMOS, SOURCE["itail"]),
         mos("source_regulator", "p", "regulator", "pmos_gate", "vdd", "vdd", PMOS, SOURCE["ireg"]),
         mos("source_replica", "p", "replica_feed", "pmos_gate", "vdd", "vdd", PMOS, SOURCE["replica"]),
-        "vreplica replica_feed vbn 0",
-        # replica of the input device
+        "vreplica replica_feed cref 0",
+        # replica of the input device, under the cref string
         mos("replica", "n", "vbn", "vbn", "replica_source", "0", REPLICA, REPLICA_FINGERS),
         # start-up
         mos("start_reference", "n", "start", "start", "0", "0", START, START_FINGERS["reference"]),
@@ -120,88 +156,131 @@ def block(core_units, replica_units):
     ]
     lines += string("core", "rsil", RSIL, core_units, "resistor", "0")
     lines += string("replica", "rppd", RPPD, replica_units, "replica_source", "0")
+    lines += string("cref", "rppd", RPPD, CREF_UNITS, "cref", "vbn")
     return lines
 
 
 def bench(core_units, replica_units, corner, temperatures):
-    res = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}[corner]
+    supply = corner["vdd"]
     lines = ["bias block sizing",
-             f".lib {MODELS}/cornerMOShv.lib mos_{corner}",
-             f".lib {MODELS}/cornerRES.lib res_{res}",
-             f"vdd vdd 0 {VDD}",
-             "* loads, sinks at 0.5 V and sources at vdd - 0.6 V",
-             "vtail1 tail1 0 0.5", "vtail2 tail2 0 0.5", "vclock clock 0 0.5",
-             f"vboost1 boost1 0 {VDD - 0.6}", f"vboost2 boost2 0 {VDD - 0.6}",
-             f"vregulator regulator 0 {VDD - 0.6}",
-             "* input device at the tail current, source 0.3 V up",
-             f"iinput 0 input_gate {TAIL_A}",
+             f".lib {MODELS}/cornerMOShv.lib mos_{corner['process']}",
+             f".lib {MODELS}/cornerRES.lib res_{corner['res']}",
+             f"vdd vdd 0 {supply}",
+             "* loads as in the benches",
+             f"vtail tail 0 {TAIL_LOAD}", f"vclock clock 0 {CLOCK_LOAD}",
+             f"vregulator regulator 0 {supply - REGULATOR_DROP}",
+             "* input device at its tail current, source at the wanted level",
+             f"iinput 0 input_gate {INPUT_A}",
              f"xinput input_gate input_gate input_source 0 sg13_hv_nmos {INPUT_DEVICE}",
-             f"vinput input_source 0 {HEADROOM_V}",
+             f"vinput input_source 0 {SOURCE_LEVEL_V}",
              "* one unit of each resistor at 1 V",
              f"xunit_rsil rsil_probe 0 0 rsil w={RSIL[0]}u l={RSIL[1]}u b=0",
              "vunit_rsil rsil_probe 0 1",
              f"xunit_rppd rppd_probe 0 0 rppd w={RPPD[0]}u l={RPPD[1]}u b=0",
              "vunit_rppd rppd_probe 0 1"]
     lines += block(core_units, replica_units)
-    lines += [".nodeset v(nmos_gate)=0.6 v(pmos_gate)=2.5 v(vbn)=1",
+    lines += [".nodeset v(nmos_gate)=0.6 v(pmos_gate)=2.5 v(vbn)=1 v(cref)=1.3",
               ".control", "set num_threads=1"]
+    # Each temperature starts from a reset. An op that starts from the last
+    # temperature's solution reads the start-up leakage up to fifty times high.
     for index, temperature in enumerate(temperatures):
-        lines += [f"option temp={temperature}", "op",
-                  f"let itail1_{index} = -i(vtail1)", f"let itail2_{index} = -i(vtail2)",
-                  f"let iclk_{index} = -i(vclock)", f"let iboost1_{index} = i(vboost1)",
-                  f"let iboost2_{index} = i(vboost2)", f"let ireg_{index} = i(vregulator)",
+        lines += ["reset", f"option temp={temperature}", "op",
+                  f"let itail_{index} = i(vtail)", f"let iclk_{index} = -i(vclock)",
+                  f"let ireg_{index} = i(vregulator)",
                   f"let branch_{index} = i(vbranch)", f"let gate_{index} = i(vgate)",
                   f"let replica_{index} = i(vreplica)", f"let start_{index} = i(vstart)",
                   f"let sinkreference_{index} = i(vsink)", f"let corereference_{index} = i(vcore)",
-                  f"let vbn_{index} = v(vbn)", f"let inputgate_{index} = v(input_gate)",
+                  f"let vbn_{index} = v(vbn)", f"let cref_{index} = v(cref)",
+                  f"let inputgate_{index} = v(input_gate)",
                   f"let resistor_{index} = v(resistor)",
                   f"let replicasource_{index} = v(replica_source)",
                   f"let rsilunit_{index} = -1 / i(vunit_rsil)",
                   f"let rppdunit_{index} = -1 / i(vunit_rppd)",
-                  f"print itail1_{index} itail2_{index} iclk_{index} iboost1_{index} iboost2_{index}"
-                  f" ireg_{index} branch_{index} gate_{index} replica_{index} start_{index}"
-                  f" sinkreference_{index} corereference_{index} vbn_{index} inputgate_{index}"
-                  f" resistor_{index} replicasource_{index} rsilunit_{index} rppdunit_{index}"]
+                  f"print itail_{index} iclk_{index} ireg_{index} branch_{index} gate_{index}"
+                  f" replica_{index} start_{index} sinkreference_{index} corereference_{index}"
+                  f" vbn_{index} cref_{index} inputgate_{index} resistor_{index}"
+                  f" replicasource_{index} rsilunit_{index} rppdunit_{index}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def solve(folder, corner="tt", temperatures=(27,), core_units=54, replica_units=13):
+def solve(folder, corner, temperatures, core_units, replica_units):
     values = ngspice(bench(core_units, replica_units, corner, temperatures), folder)
     rows = []
     for index, temperature in enumerate(temperatures):
-        row = {"temp": temperature}
+        row = {"corner": corner["name"], "temp": temperature}
         for key, value in values.items():
             name, _, suffix = key.rpartition("_")
             if suffix == str(index):
                 row[name] = value
-        if "itail1" not in row:
-            raise SizingError(f"no operating point at {corner}, {temperature} C")
+        if "itail" not in row:
+            raise SizingError(f"no operating point at {corner['name']}, {temperature} C")
+        # the input device's source with its gate on vbn at its tail current
+        row["source"] = row["vbn"] - row["inputgate"] + SOURCE_LEVEL_V
         rows.append(row)
     return rows
 
 
-def size(folder):
-    """Core string for the tail current, then replica string for the headroom.
+def every_point(folder, core, replica):
+    rows = []
+    for corner in corners():
+        rows += solve(folder, corner, TEMPERATURES, core, replica)
+    return rows
 
-    In weak inversion the multiplier's voltage hardly moves with current, so
-    the current goes as 1/R and the unit count converges in a few steps. The
-    replica count is rounded up, so that the headroom is at least its target.
-    """
+
+def worst(rows):
+    return min(rows, key=lambda row: row["source"])
+
+
+def size_core(folder, core, replica):
+    """Core string for itail at tt and 27 C. In weak inversion the multiplier's
+    voltage hardly moves with current, so the current goes as 1/R and the unit
+    count converges in a few steps."""
+    for _ in range(8):
+        row = solve(folder, typical(), (27,), core, replica)[0]
+        better = max(1, round(core * row["itail"] / TAIL_A))
+        if better == core:
+            return core
+        core = better
+    raise SizingError(f"core unit count did not settle ({core})")
+
+
+def size_replica(folder, core, replica):
+    """Fewest replica units that put the input device's source at least
+    SOURCE_LEVEL_V up at every corner and temperature."""
+    row = worst(every_point(folder, core, replica))
+    # the replica's source level goes as its unit count, its current being fixed
+    wanted = row["replicasource"] + SOURCE_LEVEL_V - row["source"]
+    replica = max(1, math.ceil(replica * wanted / row["replicasource"] - 1e-3))
+    while worst(every_point(folder, core, replica))["source"] < SOURCE_LEVEL_V:
+        replica += 1
+    while replica > 1 and worst(every_point(folder, core, replica - 1))["source"] >= SOURCE_LEVEL_V:
+        replica -= 1
+    return replica
+
+
+def size(folder):
+    """Core string for the tail current, then replica string for the source level."""
     core, replica = 50, 12
     for _ in range(8):
-        row = solve(folder, core_units=core, replica_units=replica)[0]
-        better = max(1, round(core * row["itail1"] / TAIL_A))
-        target = row["inputgate"] - (row["vbn"] - row["replicasource"])
-        again = max(1, math.ceil(replica * target / row["replicasource"] - 1e-3))
+        better = size_core(folder, core, replica)
+        again = size_replica(folder, better, replica)
         if (better, again) == (core, replica):
             return core, replica
         core, replica = better, again
     raise SizingError(f"unit counts did not settle (core {core}, replica {replica})")
 
 
+def print_table(header, lines):
+    width = max(len(name) for name, _ in lines + [header])
+    print(f"{header[0]:<{width}}  {header[1]}")
+    print(f"{'-' * width}  {'-' * 30}")
+    for name, value in lines:
+        print(f"{name:<{width}}  {value}")
+
+
 def table(folder, core, replica):
-    rows = solve(folder, temperatures=(-40, 27, 125), core_units=core, replica_units=replica)
+    rows = solve(folder, typical(), TEMPERATURES, core, replica)
     cold, room, hot = rows
     # each multiplier finger carries what a reference finger of its set does
     per_reference = room["sinkreference"] / SINK["reference"]
@@ -220,14 +299,13 @@ def table(folder, core, replica):
         ("core R", f"{core} rsil units, {resistance / 1e3:.2f} kOhm"),
         ("rsil share of core R", "100 %"),
         ("replica R", f"{replica} rppd units, {replica * room['rppdunit'] / 1e3:.0f} kOhm"),
+        ("cref R", f"{CREF_UNITS} rppd units, {CREF_UNITS * room['rppdunit'] / 1e3:.0f} kOhm"),
         ("core current (two branches)", f"{1e6 * (room['branch'] + room['gate']):.2f} uA"),
         ("replica current", f"{1e6 * room['replica']:.2f} uA"),
         ("start-up current in operation, 27 / 125 C",
          f"{1e12 * room['start']:.3g} / {1e12 * hot['start']:.3g} pA"),
     ]
-    ports = {"itail1": ("tail1", SINK), "itail2": ("tail2", SINK), "iclk": ("clock", SINK),
-             "iboost1": ("boost1", SOURCE), "iboost2": ("boost2", SOURCE),
-             "ireg": ("regulator", SOURCE)}
+    ports = {"itail": ("tail", SOURCE), "iclk": ("clock", SINK), "ireg": ("regulator", SOURCE)}
     for name, (output, mirror) in ports.items():
         current = DESIGN[output]
         lines.append((f"{name}, {mirror[name]} to {mirror['reference']} fingers,"
@@ -235,18 +313,28 @@ def table(folder, core, replica):
                       f"{1e6 * room[name]:.2f} uA ({100 * (room[name] / current - 1):+.1f} %)"))
     lines += [
         ("vbn", f"{room['vbn']:.3f} V"),
-        ("input gate at 15 uA, source 0.3 V", f"{room['inputgate']:.3f} V"),
-        ("tail headroom vbn - Vgs(input)",
-         f"{room['vbn'] - room['inputgate'] + HEADROOM_V:.3f} V"),
-        ("itail1 at -40 / 125 C against 27 C",
-         f"{100 * (cold['itail1'] / room['itail1'] - 1):+.2f} / "
-         f"{100 * (hot['itail1'] / room['itail1'] - 1):+.2f} %"),
+        ("cref", f"{room['cref']:.3f} V, {room['cref'] - room['vbn']:.3f} V over vbn"),
+        (f"input gate at {1e6 * INPUT_A:g} uA, source {SOURCE_LEVEL_V:g} V",
+         f"{room['inputgate']:.3f} V"),
+        ("input source level, vbn - Vgs(input)", f"{room['source']:.3f} V"),
+        ("itail at -40 / 125 C against 27 C",
+         f"{100 * (cold['itail'] / room['itail'] - 1):+.2f} / "
+         f"{100 * (hot['itail'] / room['itail'] - 1):+.2f} %"),
     ]
-    width = max(len(name) for name, _ in lines)
-    print(f"{'quantity':<{width}}  value")
-    print(f"{'-' * width}  {'-' * 30}")
-    for name, value in lines:
-        print(f"{name:<{width}}  {value}")
+    print_table(("quantity", "value"), lines)
+
+    # the replica's rule at every corner and temperature
+    points = every_point(folder, core, replica)
+    print()
+    print_table(("corner, temperature", "vbn, cref, input source level, itail"), [
+        (f"{row['corner']}, {row['temp']} C",
+         f"{row['vbn']:.3f} V, {row['cref']:.3f} V, {row['source']:.3f} V,"
+         f" {1e6 * row['itail']:.3f} uA") for row in points])
+    low = worst(points)
+    print(f"\nlowest source level {low['source']:.3f} V at {low['corner']}, {low['temp']} C,"
+          f" {1e3 * (low['source'] - SOURCE_LEVEL_V):.1f} mV over {SOURCE_LEVEL_V:g} V;"
+          f" with {replica - 1} units "
+          f"{worst(every_point(folder, core, replica - 1))['source']:.3f} V")
 
 
 def main(arguments):
