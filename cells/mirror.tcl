@@ -194,14 +194,13 @@ elaprim::define mirror id_bias {
 # bias block, sizes from blocks/bias/sizing.py; the comment of each set
 # names the bias_gen net on each port
 
-# sink mirror: in nmos_gate, out1 itail1, out2 itail2, out3 iclk,
-# out4 start, s vss, b vss
+# sink mirror: in nmos_gate, out1 iclk, out2 start, s vss, b vss
 elaprim::define mirror bias_sink {
     type nmos
     w 10.0
     l 2.0
     fingers 2
-    ratio {20 20 2 1}
+    ratio {2 1}
     dummies 1
     style centroid
     ring ptap
@@ -231,14 +230,14 @@ elaprim::define mirror bias_cascode {
     ring ptap
 }
 
-# source mirror: in pmos_gate, out1 nmos_gate, out2 iboost1, out3 iboost2,
-# out4 ireg, out5 vbn, s vdd, b vdd
+# source mirror: in pmos_gate, out1 nmos_gate, out2 itail, out3 ireg,
+# out4 cref, s vdd, b vdd
 elaprim::define mirror bias_source {
     type pmos
     w 8.0
     l 4.0
     fingers 2
-    ratio {1 2 2 3 1}
+    ratio {1 3 3 1}
     dummies 1
     style centroid
     ring ntap

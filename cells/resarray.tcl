@@ -82,10 +82,10 @@ elaprim::define resarray ordered {
     order {1 2 1 2 1}
 }
 
-# bias block, sizes from blocks/bias/sizing.py: core resistor p1 to n1 and
-# replica resistor p2 to n2
+# bias block, sizes from blocks/bias/sizing.py: core resistor p1 to n1,
+# replica resistor p2 to n2 and cref resistor p3 to n3
 elaprim::define resarray bias {
-    units {{rsil 54} {rppd 13}}
+    units {{rsil 56} {rppd 18} {rppd 10}}
     unit_rsil {0.5 50.0}
     unit_rppd {0.5 50.0}
     dummies 1
