@@ -6,13 +6,11 @@ S {}
 E {}
 C {iopin.sym} -400 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -530 0 0 {name=p2 lab=vss}
-C {opin.sym} -400 -500 0 0 {name=p3 lab=itail1}
-C {opin.sym} -400 -470 0 0 {name=p4 lab=itail2}
-C {opin.sym} -400 -440 0 0 {name=p5 lab=iclk}
-C {opin.sym} -400 -410 0 0 {name=p6 lab=iboost1}
-C {opin.sym} -400 -380 0 0 {name=p7 lab=iboost2}
-C {opin.sym} -400 -350 0 0 {name=p8 lab=ireg}
-C {opin.sym} -400 -320 0 0 {name=p9 lab=vbn}
+C {opin.sym} -400 -500 0 0 {name=p3 lab=itail}
+C {opin.sym} -400 -470 0 0 {name=p4 lab=iclk}
+C {opin.sym} -400 -440 0 0 {name=p5 lab=ireg}
+C {opin.sym} -400 -410 0 0 {name=p6 lab=vbn}
+C {opin.sym} -400 -380 0 0 {name=p7 lab=cref}
 T {ports} -420 -620 0 0 0.4 0.4 {}
 T {source mirror} 80 -720 0 0 0.4 0.4 {}
 C {mirror_bias_source.sym} 200 -640 0 0 {name=xsource}
@@ -20,19 +18,17 @@ N 120 -640 100 -640 {lab=pmos_gate}
 C {lab_pin.sym} 100 -640 0 0 {name=l1 sig_type=std_logic lab=pmos_gate}
 N 280 -640 300 -640 {lab=nmos_gate}
 C {lab_pin.sym} 300 -640 0 1 {name=l2 sig_type=std_logic lab=nmos_gate}
-N 280 -620 300 -620 {lab=iboost1}
-C {lab_pin.sym} 300 -620 0 1 {name=l3 sig_type=std_logic lab=iboost1}
-N 280 -600 300 -600 {lab=iboost2}
-C {lab_pin.sym} 300 -600 0 1 {name=l4 sig_type=std_logic lab=iboost2}
-N 280 -580 300 -580 {lab=ireg}
-C {lab_pin.sym} 300 -580 0 1 {name=l5 sig_type=std_logic lab=ireg}
-N 280 -560 300 -560 {lab=vbn}
-C {lab_pin.sym} 300 -560 0 1 {name=l6 sig_type=std_logic lab=vbn}
+N 280 -620 300 -620 {lab=itail}
+C {lab_pin.sym} 300 -620 0 1 {name=l3 sig_type=std_logic lab=itail}
+N 280 -600 300 -600 {lab=ireg}
+C {lab_pin.sym} 300 -600 0 1 {name=l4 sig_type=std_logic lab=ireg}
+N 280 -580 300 -580 {lab=cref}
+C {lab_pin.sym} 300 -580 0 1 {name=l5 sig_type=std_logic lab=cref}
 N 120 -620 100 -620 {lab=vdd}
 C {lab_pin.sym} 100 -620 0 0 {name=l7 sig_type=std_logic lab=vdd}
 N 120 -600 100 -600 {lab=vdd}
 C {lab_pin.sym} 100 -600 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {multiplier, cascode and core resistor} 80 -440 0 0 0.4 0.4 {}
+T {multiplier, cascode and resistors} 80 -440 0 0 0.4 0.4 {}
 C {mirror_bias_cascode.sym} 200 -360 0 0 {name=xcascode}
 N 120 -360 100 -360 {lab=vbn}
 C {lab_pin.sym} 100 -360 0 0 {name=l9 sig_type=std_logic lab=vbn}
@@ -60,20 +56,20 @@ N 840 -320 820 -320 {lab=replica_source}
 C {lab_pin.sym} 820 -320 0 0 {name=l19 sig_type=std_logic lab=replica_source}
 N 840 -300 820 -300 {lab=vss}
 C {lab_pin.sym} 820 -300 0 0 {name=l20 sig_type=std_logic lab=vss}
-N 840 -280 820 -280 {lab=vss}
-C {lab_pin.sym} 820 -280 0 0 {name=l21 sig_type=std_logic lab=vss}
+N 840 -280 820 -280 {lab=cref}
+C {lab_pin.sym} 820 -280 0 0 {name=l21 sig_type=std_logic lab=cref}
+N 840 -260 820 -260 {lab=vbn}
+C {lab_pin.sym} 820 -260 0 0 {name=l6 sig_type=std_logic lab=vbn}
+N 840 -240 820 -240 {lab=vss}
+C {lab_pin.sym} 820 -240 0 0 {name=l23 sig_type=std_logic lab=vss}
 T {sink mirror and replica of the input device} 80 -160 0 0 0.4 0.4 {}
 C {mirror_bias_sink.sym} 200 -80 0 0 {name=xsink}
 N 120 -80 100 -80 {lab=nmos_gate}
 C {lab_pin.sym} 100 -80 0 0 {name=l22 sig_type=std_logic lab=nmos_gate}
-N 280 -80 300 -80 {lab=itail1}
-C {lab_pin.sym} 300 -80 0 1 {name=l23 sig_type=std_logic lab=itail1}
-N 280 -60 300 -60 {lab=itail2}
-C {lab_pin.sym} 300 -60 0 1 {name=l24 sig_type=std_logic lab=itail2}
-N 280 -40 300 -40 {lab=iclk}
-C {lab_pin.sym} 300 -40 0 1 {name=l25 sig_type=std_logic lab=iclk}
-N 280 -20 300 -20 {lab=start}
-C {lab_pin.sym} 300 -20 0 1 {name=l26 sig_type=std_logic lab=start}
+N 280 -80 300 -80 {lab=iclk}
+C {lab_pin.sym} 300 -80 0 1 {name=l24 sig_type=std_logic lab=iclk}
+N 280 -60 300 -60 {lab=start}
+C {lab_pin.sym} 300 -60 0 1 {name=l25 sig_type=std_logic lab=start}
 N 120 -60 100 -60 {lab=vss}
 C {lab_pin.sym} 100 -60 0 0 {name=l27 sig_type=std_logic lab=vss}
 N 120 -40 100 -40 {lab=vss}

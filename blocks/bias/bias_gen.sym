@@ -17,26 +17,20 @@ T {vdd} -95 -86 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=vss dir=inout}
 L 4 -120 120 -100 120 {}
 T {vss} -95 114 0 0 0.2 0.2 {}
-B 5 117.5 -82.5 122.5 -77.5 {name=itail1 dir=out}
+B 5 117.5 -82.5 122.5 -77.5 {name=itail dir=out}
 L 4 100 -80 120 -80 {}
-T {itail1} 95 -86 0 1 0.2 0.2 {}
-B 5 117.5 -52.5 122.5 -47.5 {name=itail2 dir=out}
+T {itail} 95 -86 0 1 0.2 0.2 {}
+B 5 117.5 -52.5 122.5 -47.5 {name=iclk dir=out}
 L 4 100 -50 120 -50 {}
-T {itail2} 95 -56 0 1 0.2 0.2 {}
-B 5 117.5 -22.5 122.5 -17.5 {name=iclk dir=out}
+T {iclk} 95 -56 0 1 0.2 0.2 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=ireg dir=out}
 L 4 100 -20 120 -20 {}
-T {iclk} 95 -26 0 1 0.2 0.2 {}
-B 5 117.5 7.5 122.5 12.5 {name=iboost1 dir=out}
+T {ireg} 95 -26 0 1 0.2 0.2 {}
+B 5 117.5 7.5 122.5 12.5 {name=vbn dir=out}
 L 4 100 10 120 10 {}
-T {iboost1} 95 4 0 1 0.2 0.2 {}
-B 5 117.5 37.5 122.5 42.5 {name=iboost2 dir=out}
+T {vbn} 95 4 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=cref dir=out}
 L 4 100 40 120 40 {}
-T {iboost2} 95 34 0 1 0.2 0.2 {}
-B 5 117.5 67.5 122.5 72.5 {name=ireg dir=out}
-L 4 100 70 120 70 {}
-T {ireg} 95 64 0 1 0.2 0.2 {}
-B 5 117.5 97.5 122.5 102.5 {name=vbn dir=out}
-L 4 100 100 120 100 {}
-T {vbn} 95 94 0 1 0.2 0.2 {}
+T {cref} 95 34 0 1 0.2 0.2 {}
 T {@symname} -60 -150 0 0 0.3 0.3 {}
 T {@name} 105 -150 0 0 0.2 0.2 {}

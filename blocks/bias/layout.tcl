@@ -22,12 +22,12 @@ namespace eval bias {
     # cell.
     variable columns {
         left {
-            {xsink mirror_bias_sink inverted {in nmos_gate out1 itail1 out2 itail2 out3 iclk out4 start s vss b vss}}
-            {xresistor resarray_bias upright {p1 resistor n1 vss p2 replica_source n2 vss sub vss}}
+            {xsink mirror_bias_sink inverted {in nmos_gate out1 iclk out2 start s vss b vss}}
+            {xresistor resarray_bias upright {p1 resistor n1 vss p2 replica_source n2 vss p3 cref n3 vbn sub vss}}
             {xstart mirror_bias_start upright {in start out1 pmos_gate s vss b vss}}
         }
         right {
-            {xsource mirror_bias_source upright {in pmos_gate out1 nmos_gate out2 iboost1 out3 iboost2 out4 ireg out5 vbn s vdd b vdd}}
+            {xsource mirror_bias_source upright {in pmos_gate out1 nmos_gate out2 itail out3 ireg out4 cref s vdd b vdd}}
             {xcore mirror_bias_core upright {in nmos_gate out1 multiplier_drain s resistor b vss}}
             {xcascode mirror_bias_cascode upright {in vbn out1 pmos_gate s multiplier_drain b vss}}
             {xreplica mirror_bias_replica upright {in vbn out1 vbn s replica_source b vss}}
@@ -35,8 +35,7 @@ namespace eval bias {
         }
     }
     # ports in subcircuit order, the rails first
-    variable ports {vdd inout vss inout itail1 out itail2 out iclk out iboost1 out iboost2 out
-        ireg out vbn out}
+    variable ports {vdd inout vss inout itail out iclk out ireg out vbn out cref out}
     variable rails {vss left vdd right}
     variable probes {nmos_gate pmos_gate start}
     variable ring_nets {ptap vss ntap vdd}
