@@ -2,10 +2,10 @@ import sys
 
 # set, type, reference current, output ratios
 SETS = [
-    ("bias_sink", "nmos", "0.75u", [20, 20, 2, 1]),
+    ("bias_sink", "nmos", "0.75u", [2, 1]),
     ("bias_core", "nmos", "1u", [4]),
     ("bias_cascode", "nmos", "0.5u", [16]),
-    ("bias_source", "pmos", "1u", [1, 2, 2, 3, 1]),
+    ("bias_source", "pmos", "1u", [1, 3, 3, 1]),
     ("bias_replica", "nmos", "1u", [1]),
     ("bias_start", "nmos", "1u", [4]),
     ("bias_kick", "pmos", "1u", [1]),

@@ -8,16 +8,12 @@ output currents of the bias block's mirror sets, drains held at the in node
 vdd vdd 0 {vdd}
 
 * bias_sink, 0.75u reference
-xbias_sink in_bias_sink out1_bias_sink out2_bias_sink out3_bias_sink out4_bias_sink 0 0 mirror_bias_sink
+xbias_sink in_bias_sink out1_bias_sink out2_bias_sink 0 0 mirror_bias_sink
 iref_bias_sink 0 in_bias_sink 0.75u
 e1_bias_sink hold1_bias_sink 0 in_bias_sink 0 1
 v1_bias_sink hold1_bias_sink out1_bias_sink 0
 e2_bias_sink hold2_bias_sink 0 in_bias_sink 0 1
 v2_bias_sink hold2_bias_sink out2_bias_sink 0
-e3_bias_sink hold3_bias_sink 0 in_bias_sink 0 1
-v3_bias_sink hold3_bias_sink out3_bias_sink 0
-e4_bias_sink hold4_bias_sink 0 in_bias_sink 0 1
-v4_bias_sink hold4_bias_sink out4_bias_sink 0
 
 * bias_core, 1u reference
 xbias_core in_bias_core out1_bias_core 0 0 mirror_bias_core
@@ -32,7 +28,7 @@ e1_bias_cascode hold1_bias_cascode 0 in_bias_cascode 0 1
 v1_bias_cascode hold1_bias_cascode out1_bias_cascode 0
 
 * bias_source, 1u reference
-xbias_source in_bias_source out1_bias_source out2_bias_source out3_bias_source out4_bias_source out5_bias_source vdd vdd mirror_bias_source
+xbias_source in_bias_source out1_bias_source out2_bias_source out3_bias_source out4_bias_source vdd vdd mirror_bias_source
 iref_bias_source in_bias_source 0 1u
 e1_bias_source hold1_bias_source 0 in_bias_source 0 1
 v1_bias_source out1_bias_source hold1_bias_source 0
@@ -42,8 +38,6 @@ e3_bias_source hold3_bias_source 0 in_bias_source 0 1
 v3_bias_source out3_bias_source hold3_bias_source 0
 e4_bias_source hold4_bias_source 0 in_bias_source 0 1
 v4_bias_source out4_bias_source hold4_bias_source 0
-e5_bias_source hold5_bias_source 0 in_bias_source 0 1
-v5_bias_source out5_bias_source hold5_bias_source 0
 
 * bias_replica, 1u reference
 xbias_replica in_bias_replica out1_bias_replica 0 0 mirror_bias_replica
@@ -65,22 +59,14 @@ v1_bias_kick out1_bias_kick hold1_bias_kick 0
 
 .control
 op
-let err_pct_bias_sink = 100 * (i(v1_bias_sink) / (20 * 0.75u) - 1)
+let err_pct_bias_sink = 100 * (i(v1_bias_sink) / (2 * 0.75u) - 1)
 print err_pct_bias_sink
 let err_pct_bias_sink_out1 = err_pct_bias_sink
 print err_pct_bias_sink_out1
-let err_pct_bias_sink = 100 * (i(v2_bias_sink) / (20 * 0.75u) - 1)
+let err_pct_bias_sink = 100 * (i(v2_bias_sink) / (1 * 0.75u) - 1)
 print err_pct_bias_sink
 let err_pct_bias_sink_out2 = err_pct_bias_sink
 print err_pct_bias_sink_out2
-let err_pct_bias_sink = 100 * (i(v3_bias_sink) / (2 * 0.75u) - 1)
-print err_pct_bias_sink
-let err_pct_bias_sink_out3 = err_pct_bias_sink
-print err_pct_bias_sink_out3
-let err_pct_bias_sink = 100 * (i(v4_bias_sink) / (1 * 0.75u) - 1)
-print err_pct_bias_sink
-let err_pct_bias_sink_out4 = err_pct_bias_sink
-print err_pct_bias_sink_out4
 let err_pct_bias_core = 100 * (i(v1_bias_core) / (4 * 1u) - 1)
 print err_pct_bias_core
 let err_pct_bias_core_out1 = err_pct_bias_core
@@ -93,22 +79,18 @@ let err_pct_bias_source = 100 * (i(v1_bias_source) / (1 * 1u) - 1)
 print err_pct_bias_source
 let err_pct_bias_source_out1 = err_pct_bias_source
 print err_pct_bias_source_out1
-let err_pct_bias_source = 100 * (i(v2_bias_source) / (2 * 1u) - 1)
+let err_pct_bias_source = 100 * (i(v2_bias_source) / (3 * 1u) - 1)
 print err_pct_bias_source
 let err_pct_bias_source_out2 = err_pct_bias_source
 print err_pct_bias_source_out2
-let err_pct_bias_source = 100 * (i(v3_bias_source) / (2 * 1u) - 1)
+let err_pct_bias_source = 100 * (i(v3_bias_source) / (3 * 1u) - 1)
 print err_pct_bias_source
 let err_pct_bias_source_out3 = err_pct_bias_source
 print err_pct_bias_source_out3
-let err_pct_bias_source = 100 * (i(v4_bias_source) / (3 * 1u) - 1)
+let err_pct_bias_source = 100 * (i(v4_bias_source) / (1 * 1u) - 1)
 print err_pct_bias_source
 let err_pct_bias_source_out4 = err_pct_bias_source
 print err_pct_bias_source_out4
-let err_pct_bias_source = 100 * (i(v5_bias_source) / (1 * 1u) - 1)
-print err_pct_bias_source
-let err_pct_bias_source_out5 = err_pct_bias_source
-print err_pct_bias_source_out5
 let err_pct_bias_replica = 100 * (i(v1_bias_replica) / (1 * 1u) - 1)
 print err_pct_bias_replica
 let err_pct_bias_replica_out1 = err_pct_bias_replica

@@ -27,14 +27,11 @@ HIGH = 1.6
 Row = namedtuple("Row", "kind bench cell compared")
 ROWS = {
     "mirror_bias_sink_out1_sigma": Row("mirror", "mirror_bias", "mirror_bias_sink", "out1"),
-    "mirror_bias_sink_out2_sigma": Row("mirror", "mirror_bias", "mirror_bias_sink", "out2"),
-    "mirror_bias_sink_out3_sigma": Row("mirror", "mirror_bias", "mirror_bias_sink", "out3"),
     "mirror_bias_core_out1_sigma": Row("mirror", "mirror_bias", "mirror_bias_core", "out1"),
     "mirror_bias_source_out1_sigma": Row("mirror", "mirror_bias", "mirror_bias_source", "out1"),
     "mirror_bias_source_out2_sigma": Row("mirror", "mirror_bias", "mirror_bias_source", "out2"),
     "mirror_bias_source_out3_sigma": Row("mirror", "mirror_bias", "mirror_bias_source", "out3"),
     "mirror_bias_source_out4_sigma": Row("mirror", "mirror_bias", "mirror_bias_source", "out4"),
-    "mirror_bias_source_out5_sigma": Row("mirror", "mirror_bias", "mirror_bias_source", "out5"),
     "mirror_cc_tail_out1_sigma": Row("mirror", "mirror_centroid", "mirror_cc_tail", "out1"),
     "mirror_cc_tail_out2_sigma": Row("mirror", "mirror_centroid", "mirror_cc_tail", "out2"),
     "mirror_id_tail_out1_sigma": Row("mirror", "mirror_interdigitated", "mirror_id_tail", "out1"),
