@@ -37,7 +37,7 @@ Figures
 
 A figure that a deck prints several times under one name pools all its values over the samples, so a mirror's one sigma would mix outputs of different sizes. ``bench/mirror_bias.sp`` (written by ``bench/mirror_bias.py``) therefore prints each output's error a second time under its own name, ``err_pct_SET_outK``. ``bench/mirror_centroid.sp`` and ``bench/mirror_interdigitated.sp`` do the same for ``cc_tail`` and ``id_tail``. The nominal rows keep the shared name. The offset benches of the pairs and the ratio benches of the arrays print each figure once already.
 
-The rows cover the outputs of the bias block's mirrors that set a current in ``bias_gen``. The sink's fourth output, which pulls the start-up node down, and the sets ``mirror_bias_cascode``, ``mirror_bias_start``, ``mirror_bias_replica`` and ``mirror_bias_kick`` have no sigma row, since no current of the block depends on their ratio. The replica's output is tied to its input, and the capacitor set carries no current. ``mirror_cc_tail`` and ``mirror_id_tail`` are the two styles of the same tail mirror.
+The rows cover the outputs of the bias block's mirrors that set a current in ``bias_gen``. The sink's second output, which pulls the start-up node down, and the sets ``mirror_bias_cascode``, ``mirror_bias_start``, ``mirror_bias_replica`` and ``mirror_bias_kick`` have no sigma row, since no current of the block depends on their ratio. The replica's output is tied to its input, and the capacitor set carries no current. ``mirror_cc_tail`` and ``mirror_id_tail`` are the two styles of the same tail mirror.
 
 Hand figures
 ------------
@@ -77,80 +77,59 @@ The hand sigmas come from ``python3 spec/mismatch.py --hand``. The areas and the
      - Limit
    * - ``mirror_bias_sink_out1_sigma``
      - ``mirror_bias_sink``
-     - 5,255
-     - 2.60 %
-     - 2.29 %
-     - 2.53 %
-     - 4.0 %
-   * - ``mirror_bias_sink_out2_sigma``
-     - ``mirror_bias_sink``
-     - 5,255
-     - 2.60 %
-     - 2.28 %
-     - 2.59 %
-     - 4.0 %
-   * - ``mirror_bias_sink_out3_sigma``
-     - ``mirror_bias_sink``
-     - 5,255
+     - 830
      - 3.11 %
-     - 2.64 %
-     - 3.09 %
+     - 3.74 %
+     - 3.25 %
      - 4.7 %
    * - ``mirror_bias_core_out1_sigma``
      - ``mirror_bias_core``
      - 1,352
      - 2.14 %
-     - 2.06 %
-     - 2.01 %
+     - 2.20 %
+     - 2.23 %
      - 3.3 %
    * - ``mirror_bias_source_out1_sigma``
      - ``mirror_bias_source``
-     - 2,416
+     - 2,139
      - 0.954 %
-     - 0.798 %
-     - 0.931 %
+     - 1.18 %
+     - 0.959 %
      - 1.5 %
    * - ``mirror_bias_source_out2_sigma``
      - ``mirror_bias_source``
-     - 2,416
-     - 0.826 %
-     - 0.648 %
-     - 0.829 %
-     - 1.3 %
+     - 2,139
+     - 0.779 %
+     - 0.765 %
+     - 0.767 %
+     - 1.2 %
    * - ``mirror_bias_source_out3_sigma``
      - ``mirror_bias_source``
-     - 2,416
-     - 0.826 %
-     - 0.633 %
-     - 0.823 %
-     - 1.3 %
+     - 2,139
+     - 0.779 %
+     - 0.782 %
+     - 0.767 %
+     - 1.2 %
    * - ``mirror_bias_source_out4_sigma``
      - ``mirror_bias_source``
-     - 2,416
-     - 0.779 %
-     - 0.531 %
-     - 0.770 %
-     - 1.2 %
-   * - ``mirror_bias_source_out5_sigma``
-     - ``mirror_bias_source``
-     - 2,416
+     - 2,139
      - 0.954 %
-     - 0.858 %
-     - 0.977 %
+     - 1.03 %
+     - 1.01 %
      - 1.5 %
    * - ``mirror_cc_tail_out1_sigma``
      - ``mirror_cc_tail``
      - 987
      - 1.88 %
-     - 1.71 %
-     - 1.88 %
+     - 1.89 %
+     - 1.70 %
      - 2.9 %
    * - ``mirror_cc_tail_out2_sigma``
      - ``mirror_cc_tail``
      - 987
      - 1.88 %
-     - 1.48 %
-     - 1.77 %
+     - 1.82 %
+     - 1.81 %
      - 2.9 %
    * - ``mirror_id_tail_out1_sigma``
      - ``mirror_id_tail``
@@ -216,13 +195,13 @@ The hand sigmas come from ``python3 spec/mismatch.py --hand``. The areas and the
      - 0.063 %
      - 0.11 %
 
-The hand figures use ``gm/Id`` of 22.9 /V in the sink, 24.4 /V in the core, 11.9 /V in the source mirror, 13.1 /V in the tail mirrors, 22.6 /V in ``diffpair_osc`` and 8.2 /V in ``diffpair_large_p``. The 200-sample sigmas lie within 0.92 to 1.09 times the hand figures. By the formulas above, most of the sigma of the two tails of ``mirror_bias_sink`` comes from its two-finger reference, whose share of the variance is 1/2 against 1/40 for each tail's 40 fingers. The two tails share that error and move together.
+The hand figures use ``gm/Id`` of 22.9 /V in the sink, 24.4 /V in the core, 11.9 /V in the source mirror, 13.1 /V in the tail mirrors, 22.6 /V in ``diffpair_osc`` and 8.2 /V in ``diffpair_large_p``. The 200-sample sigmas lie within 0.90 to 1.09 times the hand figures. By the formulas above, most of the sigma of ``itail`` (``mirror_bias_source`` out2) comes from the source mirror's two-finger reference, whose share of the variance is 1/2 against 1/6 for the six fingers of ``itail``. ``itail`` and ``ireg`` share that error and move together.
 
 The samples add 140 runs to ``signoff run signoff/prims.toml``. On the 8-core machine where both were timed, the whole run took 23 s before the rows were added and 30 s with them, and its spec check 16 s and 25 s.
 
 Hand comparison
 ---------------
 
-``make check-mismatch`` runs ``python3 spec/mismatch.py`` after ``make signoff``. It reads the sigma of every row with samples from ``build/signoff/prims/report.json`` and checks that the report gives it as the sigma of the row's samples. It then compares each sigma with the hand figure, prints one line per row, and fails when a ratio of simulated to hand sigma lies outside 0.6 to 1.6, a band that a factor of two leaves at either end. A missing or garbled report, or a row missing from it, fails before any ngspice run. On the run of the table, every row lies within the band, the widest being ``mirror_bias_source_out4_sigma`` at 0.68.
+``make check-mismatch`` runs ``python3 spec/mismatch.py`` after ``make signoff``. It reads the sigma of every row with samples from ``build/signoff/prims/report.json`` and checks that the report gives it as the sigma of the row's samples. It then compares each sigma with the hand figure, prints one line per row, and fails when a ratio of simulated to hand sigma lies outside 0.6 to 1.6, a band that a factor of two leaves at either end. A missing or garbled report, or a row missing from it, fails before any ngspice run. On the run of the table, every row lies within the band, the widest being ``caparray_osc_ratio_sigma`` at 1.30.
 
 ``tests/test_mismatch.py`` tests the script on inputs in ``tests/cases``: model files with made-up round spreads and cells with known hand answers, a garbled and a missing parameter and model file, an operating point in weak and strong inversion against the range of ``1/(n UT)``, a failed ngspice run, good, garbled and incomplete reports, ratios just inside and just past each end of the band, and the widest row with the values in both orders.
