@@ -1,7 +1,7 @@
 Bias block
 ==========
 
-``bias_gen`` supplies the currents and the bias voltage of ``wien_osc``. It holds the two 15 µA tail currents of the input pair within a few percent of their 27 °C value from -40 to 125 °C, which the frequency deviation budget of the oscillator needs (finding DR3 of the design review). It also sets the gate bias ``vbn`` of the input pair from a replica (finding DR8). The block uses only 3.3 V devices, ``sg13_hv_nmos``, ``sg13_hv_pmos``, ``rsil`` and ``rppd``. It is built from eight library cells, seven sets of the ``mirror`` generator and one of ``resarray``, and holds no device of its own.
+``bias_gen`` supplies the bias currents and voltages of ``wien_osc``. Its output ``itail`` feeds a small nmos mirror beside the input pair of the transconductor ``wien_amp``, which sets the two 15 µA tails of the pair and the tails of its gain boosters. ``itail`` stays within a few percent of its 27 °C value from -40 to 125 °C, which the frequency deviation budget of the oscillator needs (finding DR3 of the design review). The block also sets the gate bias ``vbn`` of the input pair from a replica (findings DR8 and DR15), and the reference ``cref`` for the common mode of the upper gain booster. The block uses only 3.3 V devices, ``sg13_hv_nmos``, ``sg13_hv_pmos``, ``rsil`` and ``rppd``. It is built from eight library cells, seven sets of the ``mirror`` generator and one of ``resarray``, and holds no device of its own.
 
 Design
 ------
@@ -11,28 +11,32 @@ Core
 
 The core is a beta multiplier in weak inversion. The reference device is the two-finger reference of the sink mirror, with its gate and drain on ``nmos_gate`` and its source on ``vss``. The multiplier device has 16 fingers of the same size with its gate on ``nmos_gate`` and its source on the core resistor. The source mirror returns the multiplier's current to ``nmos_gate``, and the loop settles where the voltage across the resistor equals the difference of the two gate-source voltages, ``n UT ln(D)``, with ``D`` the ratio of the current densities.
 
-A mirror set always has a diode-connected reference. The multiplier set therefore carries four reference fingers between ``nmos_gate`` and the resistor, beside its 16 output fingers. They take a quarter of the multiplier's current from ``nmos_gate`` and pass it through the resistor as well. The finger ratio ``K`` of the multiplier to the reference is 8, and the density ratio ``D`` comes to 5.5.
+A mirror set always has a diode-connected reference. The multiplier set therefore carries four reference fingers between ``nmos_gate`` and the resistor, beside its 16 output fingers. They take a quarter of the multiplier's current from ``nmos_gate`` and pass it through the resistor as well. The finger ratio ``K`` of the multiplier to the reference is 8, and the density ratio ``D`` comes to 5.6.
 
 The multiplier's drain is held by a cascode whose gate sits on ``vbn``. Without it the multiplier's drain would follow ``vdd``, and drain-induced barrier lowering would move the core current with the supply and add a supply-dependent offset to the voltage across the resistor. The cascode set also has a one-finger reference, which draws about 6% of the replica current from ``vbn`` into the multiplier's drain.
 
 Temperature
 ~~~~~~~~~~~
 
-The core current is ``n UT ln(D) / R``. ``UT`` rises by 3333 ppm/°C at 27 °C, and ``rsil`` rises by 3100 ppm/°C with 0.3 ppm/°C², so a resistor of ``rsil`` alone nearly cancels the slope of the numerator. The resistor is therefore all ``rsil``, more than the three quarters that the architecture asks for. ``rppd`` would lower the resistor's slope and tilt the current upwards with temperature. What remains of the slope, together with the curvature, keeps the tails within 2% of their 27 °C value at every corner.
+The core current is ``n UT ln(D) / R``. ``UT`` rises by 3333 ppm/°C at 27 °C, and ``rsil`` rises by 3100 ppm/°C with 0.3 ppm/°C², so a resistor of ``rsil`` alone nearly cancels the slope of the numerator. The resistor is therefore all ``rsil``, more than the three quarters that the architecture asks for. ``rppd`` would lower the resistor's slope and tilt the current upwards with temperature. What remains of the slope, together with the curvature, keeps ``itail`` within the ±5% of the row ``tail_temperature`` at every corner, as the results below show.
 
 Outputs
 ~~~~~~~
 
-The sink mirror copies the reference device into the two tail sinks, the clock buffer sink and the pull-down of the start-up. The source mirror copies the core current into ``nmos_gate``, the two booster sources, the regulator source and the replica. The tail sinks are in weak inversion, so they keep their current down to a small drain voltage.
+The sink mirror copies the reference device into the clock buffer sink ``iclk`` and the pull-down of the start-up. The source mirror copies the core current into ``nmos_gate``, the tail source ``itail``, the regulator source ``ireg`` and the replica branch. ``itail`` feeds the three diode fingers of the local tail mirror in ``wien_amp``, which hold it near 0.8 V.
 
-``vbn`` is the gate voltage of a replica of the input device. The replica carries the 1 µA of its source mirror output at the current density of the input device at 15 µA, and its source sits on 13 ``rppd`` units to ``vss``, which put it near 0.3 V. ``vbn`` is therefore the input device's gate-source voltage at the tail current plus about 0.3 V. The results below give this headroom at every corner and temperature. The replica is sized for an input device of four fingers of 5/0.5 µm. ``INPUT_DEVICE`` in ``blocks/bias/sizing.py`` names it, and the replica string is sized again when the input device changes.
+The tails of the input pair and of the gain boosters come from that local mirror, not from ``bias_gen``. The 40-finger sinks of 10/2 µm that the block had for the two tails put about 370 fF on each source node of the input pair, and with the degeneration that capacitance moves the transconductor's phase at 6 MHz by more than the phase allowance over temperature (finding DR13). Small sinks beside the input devices keep the source nodes light, and ``bias_gen`` sends them one reference current.
+
+``vbn`` is the gate voltage of a replica of the input device. The replica carries the 1 µA of its source mirror output at the current density of the input device at 15 µA, and its source sits on 18 ``rppd`` units to ``vss``. ``vbn`` is therefore the input device's gate-source voltage at the tail current plus the voltage across that string. The input device's source must sit at least 0.38 V above ``vss`` at every corner and temperature, the tail sink's 0.3 V at the signal trough and a source swing of about 0.08 V (finding DR15). The first version had 13 units for 0.3 V at DC, which left the tail sinks 0.23 to 0.26 V at the trough. The replica is sized for an input device of four fingers of 5/0.5 µm. ``INPUT_DEVICE`` in ``blocks/bias/sizing.py`` names it, and the replica string is sized again when the input device changes.
+
+The replica's current reaches ``vbn`` through a string of 10 ``rppd`` units from the source mirror's output, and that output is the port ``cref``. The 1 µA drops about 0.25 V across the string, so ``cref`` sits that much above ``vbn`` and follows it over process and temperature. ``wien_amp`` takes ``cref`` as the common-mode reference of its upper gain booster. The replica stays diode-connected at ``vbn``, and neither ``vbn`` nor ``cref`` may carry a DC load.
 
 Start-up
 ~~~~~~~~
 
 The start-up branch has no static current. The node ``start`` is tied by a pmos capacitor of four fingers to ``vdd`` (set ``bias_kick``, gate, source and drain on ``start``, well on ``vdd``), so it follows the supply while it ramps. When it passes the threshold of the start-up reference (set ``bias_start``), the injector pulls ``pmos_gate`` down by four times that current, and the core turns on. The sink mirror's pull-down output then holds ``start`` at ``vss``, and the start-up devices carry only leakage. The sizing script gives 0.05 pA at 27 °C and 31 pA at 125 °C at tt.
 
-The start-up acts while the supply rises. If the core were stopped by a disturbance of ``nmos_gate`` with the supply held, it would restart only at the next supply ramp.
+The start-up acts while the supply rises. If the core were stopped by a disturbance of ``nmos_gate`` with the supply held, it would restart only at the next supply ramp, except at high temperature, where leakage alone starts it within tens of microseconds (see the fault ``no_startup`` under Results).
 
 Ports
 -----
@@ -52,33 +56,33 @@ Ports
      - ground
      -
      - ground and substrate
-   * - ``itail1``, ``itail2``
-     - sink
-     - 15 µA each
-     - tails of the input pair, drains of the sink mirror
+   * - ``itail``
+     - source
+     - 3 µA
+     - reference of the local tail mirror in ``wien_amp``, held near 0.8 V by its diodes
    * - ``iclk``
      - sink
      - 1.5 µA
      - clock buffer bias
-   * - ``iboost1``, ``iboost2``
-     - source
-     - 2 µA each
-     - gain booster bias, drains of the source mirror
    * - ``ireg``
      - source
      - 3 µA
      - amplitude regulator bias
    * - ``vbn``
      - voltage
-     - 1.05 V
+     - 1.19 V
      - gate bias of the input pair, from the replica, drawing no DC current
+   * - ``cref``
+     - voltage
+     - 1.44 V
+     - common-mode reference of the upper gain booster, 10 ``rppd`` units above ``vbn``, drawing no DC current
 
 The subcircuit, the symbol ``blocks/bias/bias_gen.sym`` and the layout list the ports in the order of the table. A sink output is the drain of an nmos mirror device, which its load pulls from ``vdd``. A source output is the drain of a pmos mirror device, which feeds its load from ``vdd``. The block draws about 3 µA of its own from ``vdd`` besides the source outputs.
 
 Sizes
 -----
 
-The sets below are the parameter sets of ``mirror`` in ``cells/mirror.tcl`` and of ``resarray`` in ``cells/resarray.tcl`` that ``bias_gen`` uses. ``blocks/bias/cells.txt`` holds the same sets as ``elaprim::define`` text with the net of each port. The replica and the start-up capacitor have two fingers in each branch, so that both branches of each set are centred in its row and the layout check holds them.
+The sets below are the parameter sets of ``mirror`` in ``cells/mirror.tcl`` and of ``resarray`` in ``cells/resarray.tcl`` that ``bias_gen`` uses. ``blocks/bias/cells.txt`` holds the same sets as ``elaprim::define`` text with the net of each port. The replica and the start-up capacitor have two fingers in each branch, so that both branches of each set are centred in its row and the layout check holds them. Every branch of the sink and source mirrors has an even finger count and splits evenly over the two rows of the centroid style. The three strings of ``resarray_bias`` have even unit counts, so its single row is a palindrome that centres each string.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +96,7 @@ The sets below are the parameter sets of ``mirror`` in ``cells/mirror.tcl`` and 
      - hv nmos
      - 10/2
      - 2
-     - 40, 40, 4, 2 (``itail1``, ``itail2``, ``iclk``, ``start``)
+     - 4, 2 (``iclk``, ``start``)
    * - ``mirror_bias_core``
      - hv nmos
      - 10/2
@@ -107,7 +111,7 @@ The sets below are the parameter sets of ``mirror`` in ``cells/mirror.tcl`` and 
      - hv pmos
      - 8/4
      - 2
-     - 2, 4, 4, 6, 2 (``nmos_gate``, ``iboost1``, ``iboost2``, ``ireg``, ``vbn``)
+     - 2, 6, 6, 2 (``nmos_gate``, ``itail``, ``ireg``, ``cref``)
    * - ``mirror_bias_replica``
      - hv nmos
      - 0.33/0.5
@@ -132,15 +136,19 @@ The sets below are the parameter sets of ``mirror`` in ``cells/mirror.tcl`` and 
      - Unit w/l (µm)
      - Resistance at tt, 27 °C
    * - 1, core resistor
-     - 54 ``rsil``
+     - 56 ``rsil``
      - 0.5/50
-     - 37.3 kΩ
+     - 38.7 kΩ
    * - 2, replica resistor
-     - 13 ``rppd``
+     - 18 ``rppd``
      - 0.5/50
-     - 332 kΩ
+     - 460 kΩ
+   * - 3, ``cref`` resistor
+     - 10 ``rppd``
+     - 0.5/50
+     - 255 kΩ
 
-``python3 blocks/bias/sizing.py`` derives the two unit counts and prints the table of sizes and figures. It runs small ngspice operating points of the block at tt, with each set drawn as kit devices with ``m`` for its fingers. The core count is set for 15 µA tails, since the voltage across the resistor hardly moves with current in weak inversion. The replica count is rounded up so that the headroom is at least 0.3 V at tt and 27 °C.
+``python3 blocks/bias/sizing.py`` derives the core and replica unit counts and prints the table of sizes and figures. It runs small ngspice operating points of the block, with each set drawn as kit devices with ``m`` for its fingers and the loads of the benches. The core count is set for 3 µA on ``itail`` at tt and 27 °C, since the voltage across the resistor hardly moves with current in weak inversion. It came to 56 units, two more than the first version, which set the core for the 15 µA sink tails. The replica count is the smallest that puts the input device's source at least 0.38 V above ``vss`` at all 15 points, the five corners of ``signoff/bias.limits.toml`` at their supplies and -40, 27 and 125 °C. The script's run gives 18 units, with the lowest source level, 0.395 V, at ss and 125 °C. With 17 units that level falls to 0.366 V. The 10 units of the ``cref`` string are set by the 0.25 V that ``wien_amp`` asks for and are not derived.
 
 Schematic and netlist
 ---------------------
@@ -169,7 +177,7 @@ Floorplan
 
 The cells of a column lie 1 µm apart. Two cells are turned upside down, which moves their pins from their bottom edge to their top edge, so that few pins of the two columns meet at the same height. A cell of the right column whose pins would still lie within 0.6 µm of a pin of another net on the left is raised in steps of 0.05 µm until they clear. The start-up cells come last in their columns, so removing them moves no other cell.
 
-The layout measures 242.66 by 103.76 µm, and ``signoff`` gives ``bias_gen.area_um2`` = 25,189 µm². The channel is 14.0 µm wide.
+The layout measures 213.60 by 102.46 µm, and ``signoff`` gives ``bias_gen.area_um2`` = 21,895 µm². The channel is 12.2 µm wide. Without the 80 tail fingers the sink mirror shrinks from 5,255 to 830 µm², but the block shrinks only from the 25,189 µm² of the first version. The row of ``resarray_bias``, 134 µm long for its 84 units and dummies, now sets the width of the left column in place of the sink.
 
 Routing
 ~~~~~~~
@@ -183,7 +191,7 @@ The script stops before the placement on a missing sub-cell or a pin that is not
 Verification
 ------------
 
-``signoff/bias.toml`` runs the kit's DRC, LVS with device sizes and extraction on ``build/gds/bias_gen.gds``, against the netlist ``build/spice/bias_gen.spice``. It then runs the benches on the extracted netlist at the five corners of ``signoff/bias.limits.toml``. The loads of every bench are test equipment. The sinks are held at 0.5 V and the sources at ``vdd`` - 0.6 V.
+``signoff/bias.toml`` runs the kit's DRC, LVS with device sizes and extraction on ``build/gds/bias_gen.gds``, against the netlist ``build/spice/bias_gen.spice``. It then runs the benches on the extracted netlist at the five corners of ``signoff/bias.limits.toml``. The loads of every bench are test equipment. ``itail`` is held at 0.8 V, as the diodes of the local tail mirror will hold it, ``iclk`` at 0.5 V and ``ireg`` at ``vdd`` - 0.6 V. ``vbn`` and ``cref`` are probed and not loaded. In ``ramp`` the load of ``itail`` follows the supply while the supply is below 0.8 V, so that it never forward-biases the output's drain into its well.
 
 .. list-table::
    :header-rows: 1
@@ -201,10 +209,10 @@ Verification
      - DC sweep of the temperature from -40 to 125 °C in 1 °C steps
      - ``tail_dev_pct``
    * - ``biasop``
-     - operating point, with the input device of the oscillator at 15 µA for the headroom
-     - each output, ``headroom_v``, ``own_ua``
+     - operating point, with the input device of the oscillator at 15 µA and its source at 0.38 V
+     - each output, ``source_v``, ``own_ua``
 
-``spec/ramp.py`` reads the waveforms of the ``ramp`` bench. ``started`` is 1 only if every output, ``vbn`` included, lies within 30% of its design value from 50 µs to 70 µs after the end of each ramp. ``t_start_us`` is the time after the ramp's end from which every output stays within that band to the end of the record, the larger of the two ramps. The ramp's end is taken from the supply waveform. ``spec/biasline.py`` gives the largest change of an output current from 3.0 to 3.6 V, as a percentage of its value at the corner's supply. ``spec/biastemp.py`` gives the deviation of the tail current that lies furthest from its 27 °C value over the sweep, with its sign.
+``spec/ramp.py`` reads the waveforms of the ``ramp`` bench. ``started`` is 1 only if every output, ``vbn`` and ``cref`` included, lies within 30% of its design value from 50 µs to 70 µs after the end of each ramp. ``t_start_us`` is the time after the ramp's end from which every output stays within that band to the end of the record, the larger of the two ramps. The ramp's end is taken from the supply waveform. ``spec/biasline.py`` gives the largest change of an output current from 3.0 to 3.6 V, as a percentage of its value at the corner's supply. ``spec/biastemp.py`` gives the deviation of ``itail`` that lies furthest from its 27 °C value over the sweep, with its sign. ``biasop`` has no post script. Its ``source_v`` is ``vbn`` less the input device's gate-source voltage at 15 µA, which is the level of the input device's source.
 
 The scripts print no value, and exit with status 1, for a missing, truncated or garbled file or a record that ends too early. ``biasline.py`` and ``biastemp.py`` also refuse a block whose currents at the reference supply or temperature lie outside 30% of their design values. When the block never reaches the band, ``ramp.py`` prints ``started = 0`` and no ``t_start_us``, and exits with status 0, since ``signoff`` discards every figure of a run whose post script fails.
 
@@ -232,166 +240,166 @@ The scripts print no value, and exit with status 1, for a missing, truncated or 
      - -5% to 5%
      - every corner
 
-The fault ``no_startup`` (``tests/faults/no_startup.patch``) removes ``xstart`` and ``xkick`` from the schematic and from the floorplan of ``layout.tcl``, and ``make bias`` remakes the netlist and the layout. The core then stays off and ``spec:bias_startup`` must fail.
+The fault ``no_startup`` (``tests/faults/no_startup.patch``) removes ``xstart`` and ``xkick`` from the schematic and from the floorplan of ``layout.tcl``, and ``make bias`` remakes the netlist and the layout. The core then stays off at -40 and 27 °C, and ``spec:bias_startup`` must fail.
 
 ``tests/test_bias_post.py`` tests the three post scripts on synthetic waveforms. ``tests/test_bias_layout.py`` runs the layout script on copies of the cells that ``make test-tcl`` builds. It checks that a missing sub-cell, a pin off Metal2 and a sub-cell whose GDS differs from its layout each stop the script with status 1 and leave no view, that a good run writes both views with the port labels in subcircuit order, and it tests ``compare_cells.py`` on small made-up inputs. ``tests/test_netlist.py`` tests ``blocks/netlist.py``.
 
 Results
 -------
 
-The figures below come from the layout of 242.66 by 103.76 µm, extracted by ``signoff`` with wiring capacitance (1,754 fF) and no wiring resistance. ``signoff run signoff/bias.toml -v`` gives no DRC violation in the kit's deck, and LVS matches 245 devices and 9 ports.
+The figures below come from the layout of 213.60 by 102.46 µm, extracted by ``signoff`` with wiring capacitance (1,313 fF) and no wiring resistance. ``signoff run signoff/bias.toml -v`` gives no DRC violation in the kit's deck, and LVS matches 180 devices and 7 ports.
 
 .. list-table:: ``signoff sim signoff/bias.toml biasop --at temp=-40,27,125``
    :header-rows: 1
 
    * - Corner
      - Temperature (°C)
-     - ``itail1`` (µA)
+     - ``itail`` (µA)
      - ``iclk`` (µA)
-     - ``iboost1`` (µA)
      - ``ireg`` (µA)
      - ``vbn`` (V)
-     - Headroom (V)
+     - ``cref`` (V)
+     - Input source level (V)
      - Own current (µA)
    * - tt
      - -40
-     - 15.16
-     - 1.516
-     - 2.089
-     - 3.134
-     - 1.103
-     - 0.330
-     - 3.15
-   * - tt
-     - 27
-     - 15.03
-     - 1.503
-     - 2.044
-     - 3.066
-     - 1.061
-     - 0.318
-     - 3.08
-   * - tt
-     - 125
-     - 15.10
-     - 1.510
-     - 2.029
-     - 3.043
-     - 0.994
-     - 0.309
+     - 3.054
+     - 1.475
+     - 3.038
+     - 1.233
+     - 1.490
+     - 0.445
      - 3.05
+   * - tt
+     - 27
+     - 2.982
+     - 1.457
+     - 2.966
+     - 1.190
+     - 1.443
+     - 0.430
+     - 2.98
+   * - tt
+     - 125
+     - 2.955
+     - 1.462
+     - 2.940
+     - 1.125
+     - 1.382
+     - 0.422
+     - 2.95
    * - ss
      - -40
-     - 12.92
-     - 1.292
-     - 1.793
-     - 2.689
-     - 1.144
-     - 0.308
-     - 2.70
+     - 2.618
+     - 1.256
+     - 2.606
+     - 1.267
+     - 1.509
+     - 0.415
+     - 2.61
    * - ss
      - 27
-     - 12.91
-     - 1.292
-     - 1.766
-     - 2.650
-     - 1.103
-     - 0.298
-     - 2.66
+     - 2.575
+     - 1.252
+     - 2.562
+     - 1.226
+     - 1.466
+     - 0.403
+     - 2.57
    * - ss
      - 125
-     - 13.05
-     - 1.305
-     - 1.761
-     - 2.641
-     - 1.036
-     - 0.288
-     - 2.65
+     - 2.563
+     - 1.263
+     - 2.551
+     - 1.161
+     - 1.406
+     - 0.395
+     - 2.56
    * - ff
      - -40
-     - 18.27
-     - 1.827
-     - 2.498
-     - 3.748
-     - 1.071
-     - 0.362
-     - 3.76
-   * - ff
-     - 27
-     - 17.93
-     - 1.793
-     - 2.424
-     - 3.636
-     - 1.026
-     - 0.347
+     - 3.654
+     - 1.779
+     - 3.633
+     - 1.211
+     - 1.488
+     - 0.487
      - 3.65
    * - ff
+     - 27
+     - 3.536
+     - 1.739
+     - 3.516
+     - 1.163
+     - 1.434
+     - 0.468
+     - 3.53
+   * - ff
      - 125
-     - 17.92
-     - 1.792
-     - 2.394
-     - 3.591
-     - 0.960
-     - 0.338
-     - 3.61
+     - 3.487
+     - 1.733
+     - 3.467
+     - 1.099
+     - 1.371
+     - 0.459
+     - 3.48
    * - sf
      - -40
-     - 15.14
-     - 1.514
-     - 2.093
-     - 3.139
-     - 1.138
-     - 0.334
-     - 3.15
-   * - sf
-     - 27
-     - 15.01
-     - 1.501
-     - 2.047
-     - 3.070
-     - 1.096
-     - 0.322
-     - 3.08
-   * - sf
-     - 125
-     - 15.09
-     - 1.509
-     - 2.031
-     - 3.046
-     - 1.029
-     - 0.313
-     - 3.06
-   * - fs
-     - -40
-     - 15.19
-     - 1.519
-     - 2.087
-     - 3.130
-     - 1.067
-     - 0.326
-     - 3.14
-   * - fs
-     - 27
-     - 15.04
-     - 1.504
-     - 2.042
-     - 3.063
-     - 1.025
-     - 0.315
-     - 3.07
-   * - fs
-     - 125
-     - 15.12
-     - 1.512
-     - 2.027
-     - 3.041
-     - 0.958
-     - 0.305
+     - 3.058
+     - 1.473
+     - 3.042
+     - 1.269
+     - 1.527
+     - 0.449
      - 3.05
+   * - sf
+     - 27
+     - 2.985
+     - 1.456
+     - 2.969
+     - 1.225
+     - 1.479
+     - 0.434
+     - 2.98
+   * - sf
+     - 125
+     - 2.958
+     - 1.461
+     - 2.943
+     - 1.161
+     - 1.417
+     - 0.426
+     - 2.95
+   * - fs
+     - -40
+     - 3.050
+     - 1.478
+     - 3.034
+     - 1.198
+     - 1.454
+     - 0.441
+     - 3.04
+   * - fs
+     - 27
+     - 2.979
+     - 1.459
+     - 2.963
+     - 1.154
+     - 1.407
+     - 0.427
+     - 2.97
+   * - fs
+     - 125
+     - 2.953
+     - 1.463
+     - 2.938
+     - 1.090
+     - 1.346
+     - 0.418
+     - 2.95
 
-The tails shift with the ``rsil`` corner, by -14% at ss (``wcs``, 7.98 Ω/sq) and +19% at ff (``bcs``, 6.02 Ω/sq), and ``itail2`` equals ``itail1`` in every run. ``iboost2`` equals ``iboost1``. The ss and ff corners run at 3.0 and 3.6 V. The headroom falls to 0.288 V at ss and 125 °C, and is at least 0.3 V elsewhere except at ss and 27 °C (0.298 V).
+``itail`` shifts with the ``rsil`` corner, by -14% at ss (``wcs``, 7.98 Ω/sq) and +19% at ff (``bcs``, 6.02 Ω/sq). The ss and ff corners run at 3.0 and 3.6 V. ``ireg`` follows ``itail`` within 0.6%. ``iclk`` reads 2.8% under its design value at tt and 27 °C, since the core is set for ``itail``. The input device's source level is lowest at ss and 125 °C, 0.395 V, and meets the 0.38 V of finding DR15 at every point. ``cref`` sits 0.24 to 0.28 V above ``vbn``.
 
-.. list-table:: ``signoff sim signoff/bias.toml ramp``, every run at 3.3 V
+.. list-table:: ``signoff run signoff/bias.toml -v``, row ``bias_startup`` and the stretch row ``bias_start_time``, every run at 3.3 V
    :header-rows: 1
 
    * - Corner
@@ -401,52 +409,59 @@ The tails shift with the ``rsil`` corner, by -14% at ss (``wcs``, 7.98 Ω/sq) an
      - at 125 °C
    * - tt
      - 1, 1, 1
-     - 0.39
-     - 0.40
-     - 0.53
+     - 1.14
+     - 1.08
+     - 0.49
    * - ss
      - 1, 1, 1
-     - 1.42
-     - 1.16
-     - 0.48
+     - 1.72
+     - 1.78
+     - 1.85
    * - ff
      - 1, 1, 1
+     - 0.40
+     - 0.39
      - 0.42
-     - 0.48
-     - 0.70
    * - sf
      - 1, 1, 1
-     - 0.42
-     - 0.42
-     - 0.52
+     - 1.20
+     - 1.17
+     - 0.53
    * - fs
      - 1, 1, 1
-     - 0.37
-     - 0.39
-     - 0.53
+     - 1.10
+     - 0.45
+     - 0.45
 
-On the 100 µs ramp every output is within its band before the ramp ends, so ``t_start_us`` comes from the 1 µs ramp. The longest start-up, 1.42 µs at ss and -40 °C, is well inside the 10 µs stretch target of the architecture.
+On the 100 µs ramp every output is within its band before the ramp ends, so ``t_start_us`` comes from the 1 µs ramp. The longest start-up, 1.85 µs at ss and 125 °C, is well inside the 10 µs stretch target of the architecture.
 
-.. list-table:: ``signoff sim signoff/bias.toml biasline`` and ``signoff sim signoff/bias.toml biastemp``
+.. list-table:: ``signoff run signoff/bias.toml -v``, the stretch row ``bias_spread`` and the row ``tail_temperature``
    :header-rows: 1
 
    * - Corner
      - ``spread_pct`` (%)
      - ``tail_dev_pct`` (%)
    * - tt
-     - 1.06
-     - +0.92
-   * - ss
      - 0.92
-     - +1.05
+     - +2.44
+   * - ss
+     - 0.90
+     - +1.70
    * - ff
-     - 1.10
-     - +1.93
+     - 0.94
+     - +3.35
    * - sf
-     - 1.07
-     - +0.89
+     - 0.92
+     - +2.47
    * - fs
-     - 1.05
-     - +0.96
+     - 0.91
+     - +2.41
 
-Every output changes by at most 1.10% from 3.0 to 3.6 V, within the 3% stretch target of the architecture. The binding rows ``bias_startup`` and ``tail_temperature`` are met at every corner. With the patch of the fault ``no_startup`` applied and the block rebuilt, ``spec:bias_startup`` reads ``started = 0`` in all 15 runs, so the fault is caught.
+Every output changes by at most 0.94% from 3.0 to 3.6 V, within the 3% stretch target of the architecture. ``itail`` lies furthest from its 27 °C value at -40 °C at every corner, by at most +3.35% at ff, within the ±5% of ``tail_temperature``. The binding rows ``bias_startup`` and ``tail_temperature`` are met at every corner, and the run ends ``SIGNOFF PASS``.
+
+With the patch of the fault ``no_startup`` applied and the block rebuilt, the same run reads ``started = 0`` in the 10 runs at -40 and 27 °C, so ``spec:bias_startup`` fails and the fault is caught. In the five runs at 125 °C the core starts from leakage alone, 10 to 35 µs after the end of the ramp, and those runs read ``started = 1``.
+
+Changes from the first version
+------------------------------
+
+The first signed-off version of ``bias_gen`` sank the two tails of the input pair itself, on ``itail1`` and ``itail2``, and sourced the tails of the gain boosters on ``iboost1`` and ``iboost2``. Finding DR13 moved all of these into a local mirror in ``wien_amp``. The sink mirror lost its two 40-finger outputs, and the source mirror lost the booster outputs and gained ``itail``, which feeds the local mirror. Finding DR15 lengthened the replica string, so that the input device's source meets its level at every corner and temperature and not only its old 0.3 V at tt. ``cref`` and its string are new, for the common mode of the upper gain booster. The core string now follows ``itail``. The ports, the loads of the benches, the rows of ``spec/mismatch.py`` and the sigma rows of ``signoff/prims.toml`` changed with them, and ``doc/mismatch.rst`` gives the new rows.
