@@ -7,9 +7,9 @@ MAGIC = magic -dnull -noconsole -rcfile $(KIT_RC)
 PYTHON ?= python3
 LIBRARY = $(filter-out lib/elaprim/check.tcl,$(wildcard lib/elaprim/*.tcl lib/elaprim/*.py))
 GENERATORS = $(basename $(notdir $(wildcard cells/*.tcl)))
-CONFIGS = prims bias
+CONFIGS = prims bias wien
 
-.PHONY: all cells check test test-tcl test-py check-layout signoff check-mismatch
+.PHONY: all cells check test test-tcl test-py check-layout signoff check-mismatch check-sizing
 all: cells bias wien
 
 # parameter sets, one Magic run per file of sets
@@ -22,9 +22,10 @@ build/stamp/%: cells/%.tcl $(LIBRARY)
 	@grep '^elaprim' build/log/$*.log
 	@touch $@
 
-# unit tests, the layout check, sign-off of every configuration and the
-# mismatch rows against their hand figures, each step timed
-CHECK_STEPS = test check-layout signoff check-mismatch
+# unit tests, the layout check, sign-off of every configuration, then the
+# mismatch rows and the start-up gain against their hand figures, each
+# step timed
+CHECK_STEPS = test check-layout signoff check-mismatch check-sizing
 
 check:
 	@for step in $(CHECK_STEPS); do \
@@ -49,7 +50,7 @@ check-layout: cells
 	@$(MAGIC) lib/elaprim/check.tcl > build/log/check-layout.log 2>&1; status=$$?; \
 		grep '^check-layout' build/log/check-layout.log; exit $$status
 
-signoff: cells bias
+signoff: cells bias wien
 	@for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || exit 1; \
 	done
@@ -57,6 +58,11 @@ signoff: cells bias
 # hand mismatch figures against the sigma rows of the last prims sign-off
 check-mismatch: cells
 	@$(PYTHON) spec/mismatch.py
+
+# the sizing's start-up gain at tt 27 C against the loopgain bench of the
+# last wien sign-off
+check-sizing:
+	@$(PYTHON) spec/sizing_check.py
 
 include blocks/bias/bias.mk
 include blocks/wien/wien.mk
