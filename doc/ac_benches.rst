@@ -26,9 +26,9 @@ The decks set ``wr_singlescale`` and ``wr_vecnames`` before ``wrdata``, so that 
    * - ``nodecap``
      - ``nodecap.dat``
      - ``N_re``, ``N_im``, ``N_arm`` for each node ``N``
-     - voltage of node ``N`` in V for 1 A AC into that node alone, one AC run per node, and the capacitance in F of the arms that the bench attaches to it
+     - voltage of node ``N`` in V per ampere of AC into it, and the capacitance in F of the arms that the bench attaches to it
 
-The nodes of ``nodecap`` come in pairs, one for each half of the oscillator. A file holds one, two or all three pairs, and each pair whole.
+The nodes of ``nodecap`` come in pairs, one for each half of the oscillator. A file holds one, two or all three pairs, and each pair whole. The oscillator's deck drives the two nodes of a pair in one AC run with 1 A and -1 A, since the halves swing in antiphase, and writes the b node's voltage negated, per ampere into that node. The kit deck of the measurement test drives each node alone.
 
 .. list-table::
    :header-rows: 1

@@ -27,7 +27,7 @@ Findings of the first review
      - blocks ``startup_gain``
      - ``loopgain`` breaks both cross connections and drives them in antiphase. The sizing uses ``G = gm/(1 + (gm+gmb) Rs/2)``.
      - ``loopgain`` at every corner; ``sizing.tcl`` against ``loopgain``
-     - no
+     - on the schematic: ``loopgain`` under ``startup_gain`` and ``make check-sizing``
    * - DR3
      - A near-PTAT bias leaves too little tail current at -40 °C for the signal peak, and distortion moves the frequency.
      - blocks ``rc_deviation`` at -40 °C and ss
@@ -63,13 +63,13 @@ Findings of the first review
      - blocks amplitude and deviation rows at ss
      - ``vbn`` from a replica, the input device's Vgs at the tail current plus 0.3 V.
      - ``osc`` prints ``tail_vds_min_v``; a sizing row
-     - no
+     - partly: the sizing rows, replica changed by DR15
    * - DR9
      - The input device's gate-drain capacitance adds a phase lag that grows with device size.
      - blocks ``rc_deviation`` with large input devices
      - Input devices of about 20/0.5 um; the trim absorbs the constant lag.
      - an AC bench of ``wien_amp``; ``sizing.tcl`` against it
-     - no
+     - on the schematic: ``ampphase`` under ``amp_phase``, and the phase row of ``make sizing``
    * - DR10
      - Faults could end with no figure: halving the series arm stops the oscillator, and a preset on an unlabelled net is dropped with only a warning.
      - blocks the required faults
@@ -88,6 +88,52 @@ Findings of the first review
      - ``osc`` prints ``amp_drift_pct``; ``startup_ok`` judges settling over 20 us.
      - ``osc`` ``amp_drift_pct``; ``startup_ok``
      - no
+
+Findings of the review of the first landing
+-------------------------------------------
+
+DR13 was read from the extracted ``bias_gen`` and run on a small deck, after the bias block was signed off and before the oscillator was designed. DR14 to DR17 came from a review that hunted faults at limits, errors and mode changes, with small decks of the kit's hv devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - DR13
+     - The 40-finger tail sinks of ``bias_gen`` put about 370 fF on each source node of the input pair. With the degeneration this leads the transconductance by 3.4° at 6 MHz and moves it by 0.67° over temperature.
+     - blocks ``rc_deviation``
+     - A local tail mirror of 16 fingers of 0.75/1.5 µm beside the input pair, fed with 3 µA from ``bias_gen``. Each source node at most 50 fF.
+     - ``nodecap`` under ``source_cap`` and ``ampphase`` under ``amp_phase``
+     - on the schematic; ``amp_phase`` misses at ss and fs at 125 °C
+   * - DR14
+     - The start-up gain rested on the bridge's on-resistance, which changes 2.0 times over temperature, so ``GR/3`` left its band at both ends.
+     - blocks ``startup_gain``
+     - The switch sits between two ``rppd`` segments of ``wien_res``, so that resistors set the fully-on degeneration. ``sizing.tcl`` checks the band at 15 points.
+     - ``make sizing``; ``loopgain`` under ``startup_gain``
+     - on the schematic: 1.236 to 1.549
+   * - DR15
+     - The ``vbn`` replica gave 0.3 V of tail headroom at DC, 0.23 to 0.26 V at the signal trough.
+     - blocks the headroom row
+     - The replica's string sets the input device's source at least 0.38 V above ``vss`` at all 15 points, the sink's 0.3 V at the trough plus the swing. ``bias_gen`` was signed off again.
+     - ``biasop`` in ``signoff/bias.toml``; the sink rows of ``make sizing``
+     - yes; ``osc`` ``tail_vds_min_v`` waits for the oscillator
+   * - DR16
+     - The node-capacitance limits were to be read from the extracted netlist, which holds no device capacitance.
+     - lets ``rc_deviation`` fail unseen
+     - Node capacitance as Im(Y)/ω at 6 MHz at the operating point, devices included, the arms' own admittance removed, tested on a kit MIM capacitor and a kit MOS gate.
+     - ``nodecap``; ``tests/test_nodecap.py``
+     - on the schematic; the extracted oscillator waits for its layout
+   * - DR17
+     - The CI budget came from a deck of about 100 devices, while the oscillator holds 230 to 250.
+     - blocks the CI limit
+     - A timing of the long benches on the extracted ``bias_gen`` with the schematic cells before they are built.
+     - ``.ci/run`` step times under ``taskset -c 0,1``
+     - partly: the AC benches are timed; the transient benches wait for the oscillator
 
 Cases of the second review
 --------------------------

@@ -8,14 +8,16 @@ Two commands build and check everything from source:
 
 ```
 make          # every layout, netlist and view, into build/
-make check    # unit tests, then signoff run on every configuration
+make check    # unit tests, the layout check, signoff run on every configuration
+              # and the hand checks of the mismatch rows and the start-up gain
+make sizing   # the oscillator's hand-sizing table, into build/sizing/
 ```
 
 `.ci/run` installs what the checks use, runs `make check` and prints `signoff/pending`.
 
 ## Tools
 
-The project needs Magic, Netgen, KLayout with its Python module, ngspice, xschem, tclsh with tcltest, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). It also needs `signoff`, the sign-off command of this machine, which runs the kit's DRC, LVS with device sizes, extraction and the benches on the extracted netlists at the corners of the locked limits files. The last line of `signoff run` is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
+The project needs Magic, Netgen, KLayout with its Python module, ngspice, xschem, tclsh with tcltest and tcllib, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). It also needs `signoff`, the sign-off command of this machine, which runs the kit's DRC, LVS with device sizes, extraction and the benches on the extracted netlists at the corners of the locked limits files. The last line of `signoff run` is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
@@ -23,6 +25,7 @@ The project needs Magic, Netgen, KLayout with its Python module, ngspice, xschem
 |---|---|
 | `lib/elaprim/` | the Tcl package `elaprim`: dict checking, drawing helpers, view writers, one file per generator, the layout check |
 | `cells/` | parameter sets, one file per generator |
+| `blocks/` | the blocks' schematics and symbols, their placement and sizing scripts, and the netlister of every block |
 | `bench/` | ngspice decks of the project's benches |
 | `spec/` | Python post scripts that compute the figures from the benches' data |
 | `signoff/` | sign-off configurations, the locked limits files and `pending` |
