@@ -8,13 +8,13 @@ from pathlib import Path
 
 import numpy
 import pytest
+from kit_ngspice import run_deck
 from sweep_files import DAMAGES, complex_columns, damage, figure_lines, log_sweep, run, write_sweep
 
 from spec import nodecap
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 # node: (capacitance, arms), in F
 NODES = {
     "sa": (45e-15, 0.0),
@@ -235,18 +235,9 @@ def hv_nmos_hand(width, length, fingers, current):
 
 @pytest.fixture(scope="module")
 def kit_run(tmp_path_factory):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on the path")
-    spiceinit = KIT / ".spiceinit"
-    if not (KIT / "models" / "cornerMOShv.lib").is_file() or not spiceinit.is_file():
-        pytest.fail(f"kit models not found under {KIT}")
     folder = tmp_path_factory.mktemp("nodecap_kit")
-    shutil.copy(spiceinit, folder / ".spiceinit")
     shutil.copy(CASES / "nodecap_kit.sp", folder)
-    environment = dict(os.environ, PDK_ROOT=str(KIT.parents[2]), PDK="ihp-sg13g2")
-    result = subprocess.run([ngspice, "-b", "nodecap_kit.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
+    result = run_deck(folder, "nodecap_kit.sp", "cornerMOShv.lib")
     if result.returncode != 0 or not (folder / nodecap.DATA_FILE).is_file():
         pytest.fail(f"ngspice failed in {folder}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
     model = dict(re.findall(r"^(cgg_\w+) = (\S+)$", result.stdout, re.MULTILINE))

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from kit_ngspice import run_deck
 from spec import restc
 from spec.boxtc import box_coefficient
 from spec.waves import read_table
@@ -136,7 +137,6 @@ def test_value_not_a_resistance(tmp_path, capsys):
 
 # one kit unit against the model coefficients
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
 def hand_resistance(kind, width, length, temperature):
@@ -167,14 +167,7 @@ UNITS = [
 
 @pytest.fixture(scope="module")
 def kit_sweep(tmp_path_factory):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on the path")
-    spiceinit = KIT / ".spiceinit"
-    if not (KIT / "models" / "cornerRES.lib").is_file() or not spiceinit.is_file():
-        pytest.fail(f"kit models not found under {KIT}")
     folder = tmp_path_factory.mktemp("kit_units")
-    shutil.copy(spiceinit, folder / ".spiceinit")
     deck = ["kit units over temperature", ".lib cornerRES.lib res_typ"]
     for name, kind, width, length in UNITS:
         deck.append(f"x{name} p_{name} 0 0 {kind} w={width}u l={length}u b=0 m=1")
@@ -184,9 +177,7 @@ def kit_sweep(tmp_path_factory):
     deck += ["set wr_singlescale", "set wr_vecnames",
              "wrdata units.dat " + " ".join(f"r_{name}" for name, *_ in UNITS), ".endc", ".end"]
     (folder / "units.sp").write_text("\n".join(deck) + "\n")
-    environment = dict(os.environ, PDK_ROOT=str(KIT.parents[2]), PDK="ihp-sg13g2")
-    result = subprocess.run([ngspice, "-b", "units.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
+    result = run_deck(folder, "units.sp", "cornerRES.lib")
     if result.returncode != 0 or not (folder / "units.dat").is_file():
         pytest.fail(f"ngspice failed in {folder}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
     return read_table(folder / "units.dat", restc.SCALE, [f"r_{name}" for name, *_ in UNITS])

@@ -1,7 +1,5 @@
-import os
 import re
 import shutil
-import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
@@ -12,12 +10,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "blocks"))
 
 import netlist  # noqa: E402
+from kit_ngspice import run_deck  # noqa: E402
 
 # the generator tests write the library cells here (make test-tcl)
 BUILT = ROOT / "build" / "test"
 WIEN = ROOT / "blocks" / "wien"
 CASES = ROOT / "tests" / "cases"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 # instance, the parameter set or kit device it places, and its nets; each
 # booster pair senses the source of a cascode with its gate and drives that
@@ -151,18 +149,9 @@ def test_fingers_match_the_prototype(netlisted):
 # operating point
 
 def test_operating_point_holds_the_prototype(netlisted, tmp_path):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on the path")
-    spiceinit = KIT / ".spiceinit"
-    if not (KIT / "models" / "cornerMOShv.lib").is_file() or not spiceinit.is_file():
-        pytest.fail(f"kit models not found under {KIT}")
-    shutil.copy(spiceinit, tmp_path / ".spiceinit")
     shutil.copy(CASES / "wien_amp_op.sp", tmp_path)
     shutil.copy(netlisted, tmp_path / "wien_amp.spice")
-    environment = dict(os.environ, PDK_ROOT=str(KIT.parents[2]), PDK="ihp-sg13g2")
-    result = subprocess.run([ngspice, "-b", "wien_amp_op.sp"], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=300)
+    result = run_deck(tmp_path, "wien_amp_op.sp", "cornerMOShv.lib")
     voltages = {name: float(value) for name, value in
                 re.findall(r"^v\((\S+)\) = (\S+)$", result.stdout, re.M)}
     if result.returncode != 0 or not set(PROTOTYPE_OP) <= set(voltages):
