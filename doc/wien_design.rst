@@ -341,7 +341,7 @@ The start-up gain lies between 1.236 (ss, 125 °C) and 1.549 (ff, -40 °C), insi
      - -0.620
      - 78.6
 
-The phase lies within 0.15° of its value at tt and 27 °C at 13 of the 15 points. It misses at ss and 125 °C, 0.190° below, and at fs and 125 °C, 0.152° below, so ``amp_phase/schematic`` stays on ``signoff/pending``. The hand sizing puts its own worst point at 0.123° below. The bench differs from the sizing in two ways that both add lag at 125 °C: the tail current from ``bias_gen`` at ss is about 14% lower than at tt, and the real boosters with their compensation are slower than the ideal ones.
+The phase lies within 0.15° of its value at tt and 27 °C at 13 of the 15 points. It misses at ss and 125 °C, 0.190° below, and at fs and 125 °C, 0.152° below, so ``amp_phase/schematic`` stays on ``signoff/pending``. The hand sizing puts its own worst point at 0.123° below. The bench differs from the sizing in two ways that both add lag at 125 °C. The tail current that ``bias_gen`` sets at ss is about 14% below its value at tt, since the sheet resistance of ``rsil`` in its core is 14% higher at that corner, and the real boosters with their compensation are slower than the ideal ones. Copies of the bench's own run folders, with the netlist of ``wien_amp`` edited and the same decks, measured the two. Without the compensation capacitors the deviation at ss and 125 °C is -0.172°. With the local mirror fed from an ideal 2 µA, so that the tails carry 15 µA at every corner, it is -0.118°, and the worst point becomes fs and 125 °C at -0.142°. The miss therefore follows the process spread of the bias current more than the transconductor's own devices.
 
 .. list-table:: ``nodecap`` (fF)
    :header-rows: 1
