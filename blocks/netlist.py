@@ -28,8 +28,8 @@ def schematic_instances(text):
             symbol = match.group(1)
             kit = os.path.dirname(symbol) == KIT_LIBRARY
             found.append((match.group(2), os.path.splitext(os.path.basename(symbol))[0], kit))
-    if all(kit for _, _, kit in found):
-        raise NetlistError("the schematic places no library cell")
+    if not found:
+        raise NetlistError("the schematic places no cell or device")
     return found
 
 
@@ -79,9 +79,20 @@ def cell_text(folder, cell):
     return text
 
 
+def top_subcircuit(netlist, cell):
+    """The netlist up to the .ends of CELL. xschem also expands a placed cell
+    of this project whose schematic it finds, and the cell's own netlist is
+    appended in its place."""
+    start = re.search(rf"^\.subckt {re.escape(cell)} ", netlist, re.M)
+    end = re.compile(r"^\.ends\b.*$", re.M).search(netlist, start.end()) if start else None
+    if not end:
+        raise NetlistError(f"xschem wrote no .subckt {cell} ... .ends")
+    return netlist[:end.end()]
+
+
 def assemble(netlist, wanted, folder, cell):
     cells = netlist_instances(netlist, wanted, cell)
-    parts = [netlist.rstrip("\n") + "\n"]
+    parts = [top_subcircuit(netlist, cell).rstrip("\n") + "\n"]
     for used in cells:
         parts.append(cell_text(folder, used).rstrip("\n") + "\n")
     return "\n".join(parts)

@@ -8,7 +8,7 @@
 elaprim::define caparray osc {
     unit {6.6 6.6}
     groups {10 8 10 8}
-    trim {{} {{5.36 5.36 2}} {} {{5.36 5.36 2}}}
+    trim {{} {{4.52 4.52 2}} {} {{4.52 4.52 2}}}
     bottom {n n n n}
     rows 5
     dummies 1
@@ -63,6 +63,14 @@ elaprim::define caparray trim {
 elaprim::define caparray row {
     unit {12 4}
     groups {3 2}
+    dummies 0
+    ring ptap
+}
+
+# integration capacitor of the amplitude regulator, about 1.9 pF
+elaprim::define caparray reg {
+    unit {17.5 17.5}
+    groups {4}
     dummies 0
     ring ptap
 }

@@ -147,6 +147,31 @@ test sizing-network {|Y| R of the Wien network at x at f0} -body {
     format %.6f [sizing::network_admittance]
 } -result [format %.6f [expr {sqrt(1.8)}]]
 
+# regulator loop by hand: with the zero string alone L = D E Rz / (j w), which
+# crosses unity at D E Rz with 90 deg of margin; with the integrator alone
+# L = -D E / (w^2 C), which crosses at sqrt(D E / C) with none
+test sizing-loop-zero-alone {a loop of the zero string alone crosses at D E Rz} -body {
+    lassign [sizing::crossover 2e-7 5e4 1e3 0.0 3e7] omega margin
+    list [format %.4g $omega] [format %.2f $margin]
+} -result {3e+05 90.00}
+
+test sizing-loop-integrator-alone {a loop of the integrator alone has no margin} -body {
+    lassign [sizing::crossover 3e-7 0.0 2e-12 0.0 6e7] omega margin
+    list [format %.4g $omega] [format %.2f [expr {abs($margin)}]]
+} -result [list [format %.4g [expr {sqrt(3e-7 * 6e7 / 2e-12)}]] 0.00]
+
+test sizing-loop-zero-margin {the zero adds atan(w Rz C) of margin} -body {
+    # at the crossing |L| = D E sqrt(1 + (w Rz C)^2) / (w^2 C) = 1
+    lassign [sizing::crossover 1e-7 1e5 1e-11 0.0 5e7] omega margin
+    set expected [expr {atan($omega * 1e5 * 1e-11) * 180 / acos(-1)}]
+    set size [expr {1e-7 * 5e7 * hypot(1.0, $omega * 1e5 * 1e-11) / ($omega ** 2 * 1e-11)}]
+    list [format %.4f $size] [expr {abs($margin - $expected) < 1e-6}]
+} -result {1.0000 1}
+
+test sizing-loop-no-crossing {a loop below unity everywhere is an error} -body {
+    sizing::crossover 1e-15 1.0 1e-9 0.0 1.0
+} -returnCodes error -result {the regulator loop does not cross unity between 1e2 and 1e9 rad/s}
+
 test sizing-margin {a band's margin is to its nearer edge, negative outside} -body {
     list [sizing::margin 1.25 1.2 1.6] [sizing::margin 1.65 1.2 1.6] \
         [sizing::margin 1.0 1.2 1.6] [sizing::margin -2e5 magnitude 1000] \
@@ -156,10 +181,11 @@ test sizing-margin {a band's margin is to its nearer edge, negative outside} -bo
 
 test sizing-summary-worst {the worst point is found whichever order the points come in} -body {
     set keys {g_off_r startup peak_tail rout_low rout_f0 sink_trough sink_headroom
-        input_headroom lower_headroom upper_headroom capacitance_a capacitance_b phase tail}
+        input_headroom lower_headroom upper_headroom capacitance_a capacitance_b phase tail
+        phase_margin}
     set good [dict create g_off_r 2.0 startup 1.4 peak_tail 0.6 rout_low 1e8 rout_f0 -1e5 \
         sink_trough 0.35 sink_headroom 0.15 input_headroom 0.5 lower_headroom 0.4 \
-        upper_headroom 0.4 capacitance_a 20 capacitance_b 20 phase -0.3 tail 15]
+        upper_headroom 0.4 capacitance_a 20 capacitance_b 20 phase -0.3 tail 15 phase_margin 65]
     set low [dict replace $good startup 1.19 phase -0.2]
     set lines {}
     foreach order [list [list {tt 27} $good {ss 125} $low] [list {ss 125} $low {tt 27} $good]] {

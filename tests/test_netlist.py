@@ -166,7 +166,7 @@ def test_netlist_fails_a_wrong_or_absent_line(tmp_path):
                          "bias_gen")
     with pytest.raises(netlist.NetlistError, match="no .subckt wien_res"):
         netlist.assemble(NETLIST, wanted, folder, "wien_res")
-    with pytest.raises(netlist.NetlistError, match="places no library cell"):
+    with pytest.raises(netlist.NetlistError, match="places no cell or device"):
         netlist.schematic_instances("v {xschem version=3.4.7 file_version=1.2}\n")
 
 

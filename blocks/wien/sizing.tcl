@@ -30,6 +30,19 @@ namespace eval sizing {
     variable rs_units 26
     variable segment_units 8
 
+    # amplitude regulator, as wien_reg draws it
+    variable long_rppd_unit {w=0.5u l=20u b=0}
+    variable replica_units 24
+    variable zero_units 6
+    variable threshold {w=2u l=1u}
+    variable threshold_sink {w=0.5u l=10u}
+    variable pullup {w=1u l=1u}
+    # pull-down 2/2 um against the diode 0.5/2 um of the detector mirror
+    variable mirror_gain 4
+    variable integrator {w=17.5u l=17.5u}
+    variable integrator_units 4
+    variable ripple {w=12u l=12u}
+
     # ideal gain boosters: 40 dB, one pole at 1 MHz
     variable booster_gain 100
     variable booster_pole 1e6
@@ -467,7 +480,10 @@ proc sizing::regulated_gate {point op} {
             lappend gates [format %.4f [expr {$low + $step * $bridge_step}]]
         }
     }
-    return $gate
+    # d(G R)/d(gate) across the crossing, the bridge's part of the loop
+    set slope [expr {([dict get $sweep $high] - [dict get $sweep $low]) / ($high - $low)
+        * [dict get $op resistance]}]
+    return [list $gate $slope]
 }
 
 # G and node swings in regulation
@@ -512,17 +528,143 @@ proc sizing::source_capacitance {point op gate} {
     return [run $point nodecap $deck {capacitance_a capacitance_b}]
 }
 
+# regulator at its settled bridge gate: the pull-up current, which the
+# detectors' average matches through the mirror, the threshold device's
+# gm/Id, the zero string and both capacitors
+proc sizing::regulator_op {point op gate} {
+    variable corners
+    variable sink
+    variable sink_fingers
+    variable long_rppd_unit
+    variable replica_units
+    variable zero_units
+    variable threshold
+    variable threshold_sink
+    variable pullup
+    variable integrator
+    variable integrator_units
+    variable ripple
+    lassign $point corner temperature
+    set setting [dict get $corners $corner]
+    set lines [list "wien regulator sizing, [point_name $point]" \
+        ".lib cornerMOShv.lib mos_[dict get $setting process]" \
+        ".lib cornerRES.lib res_[dict get $setting res]" \
+        ".lib cornerCAP.lib cap_[dict get $setting cap]" \
+        ".temp $temperature" \
+        "vdd vdd 0 [dict get $setting vdd]" \
+        "vbridge bridge 0 $gate" \
+        "iline vdd tail_line [expr {[dict get $op tail] / $sink_fingers}]" \
+        "xline tail_line tail_line 0 0 sg13_hv_nmos $sink" \
+        "xreplica_sink vrep tail_line 0 0 sg13_hv_nmos $sink" \
+        "xthreshold_sink vpk tail_line 0 0 sg13_hv_nmos $threshold_sink" \
+        "xthreshold vpk vpk vrep vdd sg13_hv_pmos $threshold" \
+        "xpullup bridge vpk vrep vdd sg13_hv_pmos $pullup" \
+        "vzero_top zero_top 0 0.01" \
+        "vzero_bottom zero_bottom 0 0" \
+        "vintegrator integrator 0 dc 0 ac 1" \
+        "xintegrator integrator 0 cap_cmim $integrator m=$integrator_units" \
+        "vripple ripple_top 0 dc 0 ac 1" \
+        "xripple ripple_top 0 cap_cmim $ripple"]
+    foreach {name from to count} [list replica vdd vrep $replica_units \
+            zero zero_top zero_bottom $zero_units] {
+        set node $from
+        for {set unit 1} {$unit <= $count} {incr unit} {
+            set next [expr {$unit == $count ? $to : "${name}_$unit"}]
+            lappend lines "x${name}_$unit $node $next 0 rppd $long_rppd_unit"
+            set node $next
+        }
+    }
+    set omega [expr {2 * acos(-1) * 1e5}]
+    set control [concat op [measure [dict create \
+        pullup "i(vbridge)" vrep "v(vrep)" zero "0.01 / -i(vzero_top)" \
+        gm_id "@n.xthreshold.nsg13_hv_pmos\[gm\] / @n.xthreshold.nsg13_hv_pmos\[ids\]"]] \
+        [list "ac lin 1 1e5 1e5"] [measure [dict create \
+        integrator "imag(-i(vintegrator)) / $omega" ripple "imag(-i(vripple)) / $omega"]]]
+    return [run $point regulator [deck $lines $control] \
+        {pullup vrep zero gm_id integrator ripple}]
+}
+
+# The loop, from the detectors' average current to the bridge gate and
+# through the oscillator's envelope back to the peaks, for s = j omega:
+# L = I_u (gm/Id) Z(s) k A omega0 / (2 s), where Z is the zero string in
+# series with the integrator, both beside the ripple capacitor, and the
+# envelope of a Wien loop of gain G R grows at (G R - 3) omega0 / 2.
+proc sizing::loop_gain {omega detector zero integrator ripple envelope} {
+    # Z = 1 / (j w C2 + 1 / (Rz - j / (w C)))
+    set real $zero
+    set imag [expr {-1.0 / ($omega * $integrator)}]
+    set size [expr {$real * $real + $imag * $imag}]
+    set admittance_real [expr {$real / $size}]
+    set admittance_imag [expr {-$imag / $size + $omega * $ripple}]
+    set size [expr {$admittance_real ** 2 + $admittance_imag ** 2}]
+    set z_real [expr {$admittance_real / $size}]
+    set z_imag [expr {-$admittance_imag / $size}]
+    # times detector * envelope / (j omega)
+    set scale [expr {$detector * $envelope / $omega}]
+    return [list [expr {$scale * $z_imag}] [expr {-$scale * $z_real}]]
+}
+
+# crossover in rad/s by bisection in log omega, and the phase margin in degrees
+proc sizing::crossover {detector zero integrator ripple envelope} {
+    set low 1e2
+    set high 1e9
+    foreach bound [list $low $high] want {1 0} {
+        lassign [loop_gain $bound $detector $zero $integrator $ripple $envelope] re im
+        if {(hypot($re, $im) > 1) != $want} {
+            error "the regulator loop does not cross unity between $low and $high rad/s"
+        }
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        lassign [loop_gain $middle $detector $zero $integrator $ripple $envelope] re im
+        if {hypot($re, $im) > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    lassign [loop_gain $low $detector $zero $integrator $ripple $envelope] re im
+    return [list $low [expr {180.0 + atan2($im, $re) * 180 / acos(-1)}]]
+}
+
+proc sizing::regulator_figures {op slope regulator} {
+    variable amplitude
+    variable frequency
+    variable mirror_gain
+    set two_pi [expr {2 * acos(-1)}]
+    set pullup [dict get $regulator pullup]
+    set zero [dict get $regulator zero]
+    set integrator [dict get $regulator integrator]
+    set ripple [dict get $regulator ripple]
+    set detector [expr {$pullup * [dict get $regulator gm_id]}]
+    set envelope [expr {$slope * $amplitude * $two_pi * $frequency / 2}]
+    lassign [crossover $detector $zero $integrator $ripple $envelope] omega margin
+    # narrow pulses at each peak: the fundamental is twice the average
+    set conductance [expr {2 * $pullup / (2 * $mirror_gain) / $amplitude}]
+    return [dict create \
+        bridge_slope $slope pullup [expr {$pullup * 1e9}] vrep [dict get $regulator vrep] \
+        integrator_gain [expr {$detector / $integrator / $two_pi / 1e3}] \
+        envelope_gain [expr {$envelope / $two_pi / 1e3}] \
+        zero [expr {1.0 / ($two_pi * $zero * $integrator) / 1e3}] \
+        ripple_pole [expr {1.0 / ($two_pi * $zero * $ripple) / 1e3}] \
+        crossover [expr {$omega / $two_pi / 1e3}] phase_margin $margin \
+        x_conductance [expr {$conductance * 1e9}] \
+        x_conductance_r [expr {$conductance * [dict get $op resistance]}]]
+}
+
 # figures of one point
 
 proc sizing::point {point} {
     set op [operating $point]
     set gain [gain $point $op]
-    set gate [regulated_gate $point $op]
+    lassign [regulated_gate $point $op] gate slope
     set regulation [regulation $point $op $gate]
     set output [output $point $op $gate]
     set capacitance [source_capacitance $point $op $gate]
+    set regulator [regulator_op $point $op $gate]
     return [dict merge [gain_figures $point $op $gain $output] \
         [signal_figures $op $gate $regulation] \
+        [regulator_figures $op $slope $regulator] \
         [dict create capacitance_a [expr {[dict get $capacitance capacitance_a] * 1e15}] \
             capacitance_b [expr {[dict get $capacitance capacitance_b] * 1e15}]]]
 }
@@ -635,6 +777,17 @@ namespace eval sizing {
         upper_headroom "upper cascode headroom, V [0.3]" %.3f
         capacitance_a "sa, fF [at most 50]" %.1f
         capacitance_b "sb, fF [at most 50]" %.1f
+        bridge_slope "d(G R)/d(gate), 1/V" %.2f
+        pullup "regulator pull-up, nA" %.2f
+        vrep "replica level, V" %.3f
+        integrator_gain "integrator pole at 0, gain, kHz/V" %.1f
+        envelope_gain "envelope pole at 0, gain, kHz/V" %.0f
+        zero "regulator zero, kHz" %.1f
+        ripple_pole "ripple pole, kHz" %.0f
+        crossover "crossover, kHz [near 50]" %.1f
+        phase_margin "phase margin, deg [at least 60]" %.1f
+        x_conductance "regulator conductance at x, nS" %.2f
+        x_conductance_r "... times R" %.5f
     }
     variable label_width 36
     variable column_width 10
@@ -684,6 +837,7 @@ namespace eval sizing {
         upper_headroom "upper cascode headroom at least 0.3 V" 0.3 {}
         capacitance_a "source node sa at most 50 fF" {} 50
         capacitance_b "source node sb at most 50 fF" {} 50
+        phase_margin "regulator phase margin at least 60 deg" 60 {}
     }
     variable phase_spread 0.15
     variable tail_spread 0.05

@@ -13,3 +13,6 @@ if {[info exists env(ELAPRIM_SYMBOLS)]} {
 } else {
     append XSCHEM_LIBRARY_PATH :[file normalize [file join [file dirname [info script]] .. .. build xschem]]
 }
+# the oscillator places the other cells of this folder and bias_gen
+append XSCHEM_LIBRARY_PATH :[file normalize [file dirname [info script]]]
+append XSCHEM_LIBRARY_PATH :[file normalize [file join [file dirname [info script]] .. bias]]
