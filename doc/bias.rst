@@ -23,7 +23,7 @@ The core current is ``n UT ln(D) / R``. ``UT`` rises by 3333 ppm/°C at 27 °C, 
 Outputs
 ~~~~~~~
 
-The sink mirror copies the reference device into the clock buffer sink ``iclk`` and the pull-down of the start-up. The source mirror copies the core current into ``nmos_gate``, the tail source ``itail``, the regulator source ``ireg`` and the replica branch. ``itail`` feeds the three diode fingers of the local tail mirror in ``wien_amp``, which hold it near 0.8 V.
+The sink mirror copies the reference device into the clock buffer sink ``iclk`` and the pull-down of the start-up. The source mirror copies the core current into ``nmos_gate``, the tail source ``itail``, the regulator source ``ireg`` and the replica branch. ``itail`` feeds the three diode fingers of the local tail mirror in ``wien_amp``, which hold it near 0.8 V. The amplitude regulator takes its replica current from that mirror's gate line and not from ``ireg``, since a diode for ``ireg`` would put the oscillator's supply current past 60 µA at ff, so ``ireg`` stays open in ``wien_osc`` and carries no current. ``doc/wien_design.rst`` gives the figures.
 
 The tails of the input pair and of the gain boosters come from that local mirror, not from ``bias_gen``. The 40-finger sinks of 10/2 µm that the block had for the two tails put about 370 fF on each source node of the input pair, and with the degeneration that capacitance moves the transconductor's phase at 6 MHz by more than the phase allowance over temperature (finding DR13). Small sinks beside the input devices keep the source nodes light, and ``bias_gen`` sends them one reference current.
 
@@ -67,7 +67,7 @@ Ports
    * - ``ireg``
      - source
      - 3 µA
-     - amplitude regulator bias
+     - meant for the amplitude regulator, left open in ``wien_osc``
    * - ``vbn``
      - voltage
      - 1.19 V

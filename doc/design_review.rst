@@ -33,7 +33,7 @@ Findings of the first review
      - blocks ``rc_deviation`` at -40 °C and ss
      - Tails of 15 uA from a beta multiplier whose resistor is at least three quarters ``rsil``, flat within ±5% over temperature.
      - bias tail-current row ``tail_temperature`` in ``signoff/bias.toml``; ``osc`` prints ``ratio_peak_tail``
-     - partly
+     - on the schematic: ``tail_temperature`` in ``signoff/bias.toml`` and ``ratio_peak_tail`` of ``osc``, 0.599 to 0.631
    * - DR4
      - The ``regulator_open`` fault left the bridge gate floating, and an open regulator could pass the amplitude row.
      - blocks a required fault
@@ -63,7 +63,7 @@ Findings of the first review
      - blocks amplitude and deviation rows at ss
      - ``vbn`` from a replica, the input device's Vgs at the tail current plus 0.3 V.
      - ``osc`` prints ``tail_vds_min_v``; a sizing row
-     - partly: the sizing rows, replica changed by DR15
+     - on the schematic: ``osc`` ``tail_vds_min_v`` under ``tail_headroom``, 0.346 V at least, and ``tail_margin_v`` under ``tail_saturation``
    * - DR9
      - The input device's gate-drain capacitance adds a phase lag that grows with device size.
      - blocks ``rc_deviation`` with large input devices
@@ -75,19 +75,19 @@ Findings of the first review
      - blocks the required faults
      - ``half_cap_array`` halves the parallel arm. Every preset or probed net is labelled in the top cell. A log with a dropped ``.ic`` is a failed run.
      - the fault ``half_cap_array``; a ``spec/`` test on a log with the warning
-     - no
+     - yes for ``half_cap_array`` and the log test; the top cell names every preset and probed net, and the layout labels wait for step 5
    * - DR11
      - No binding row started the oscillator from a supply ramp, and start-up was not run at 125 °C.
      - blocks every row
      - The row ``startup_ok`` at every corner, -40 and 125 °C. The integrator starts at the high-gain end.
      - ``startup`` under ``startup_ok``
-     - no
+     - partly: the integrator ties to ``vdd``, and supply ramps at three corners started; ``startup`` is step 3
    * - DR12
      - The 20-cycle window of ``osc`` is shorter than a period of the regulation loop, so a ringing regulator reads as settled.
      - degrades every ``osc`` row
      - ``osc`` prints ``amp_drift_pct``; ``startup_ok`` judges settling over 20 us.
      - ``osc`` ``amp_drift_pct``; ``startup_ok``
-     - no
+     - partly: ``osc`` ``amp_drift_pct`` under ``amp_drift``, -0.75% at worst; ``startup_ok`` is step 3
 
 Findings of the review of the first landing
 -------------------------------------------
@@ -115,25 +115,25 @@ DR13 was read from the extracted ``bias_gen`` and run on a small deck, after the
      - blocks ``startup_gain``
      - The switch sits between two ``rppd`` segments of ``wien_res``, so that resistors set the fully-on degeneration. ``sizing.tcl`` checks the band at 15 points.
      - ``make sizing``; ``loopgain`` under ``startup_gain``
-     - on the schematic: 1.236 to 1.549
+     - on the schematic: 1.252 to 1.569
    * - DR15
      - The ``vbn`` replica gave 0.3 V of tail headroom at DC, 0.23 to 0.26 V at the signal trough.
      - blocks the headroom row
      - The replica's string sets the input device's source at least 0.38 V above ``vss`` at all 15 points, the sink's 0.3 V at the trough plus the swing. ``bias_gen`` was signed off again.
      - ``biasop`` in ``signoff/bias.toml``; the sink rows of ``make sizing``
-     - yes; ``osc`` ``tail_vds_min_v`` waits for the oscillator
+     - yes, and ``osc`` ``tail_vds_min_v`` on the schematic
    * - DR16
      - The node-capacitance limits were to be read from the extracted netlist, which holds no device capacitance.
      - lets ``rc_deviation`` fail unseen
      - Node capacitance as Im(Y)/ω at 6 MHz at the operating point, devices included, the arms' own admittance removed, tested on a kit MIM capacitor and a kit MOS gate.
      - ``nodecap``; ``tests/test_nodecap.py``
-     - on the schematic; the extracted oscillator waits for its layout
+     - on ``wien_amp`` on the schematic; ``nodecap`` on ``wien_osc`` is not built, listed as ``brief:wien:node_cap``
    * - DR17
      - The CI budget came from a deck of about 100 devices, while the oscillator holds 230 to 250.
      - blocks the CI limit
      - A timing of the long benches on the extracted ``bias_gen`` with the schematic cells before they are built.
      - ``.ci/run`` step times under ``taskset -c 0,1``
-     - partly: the AC benches are timed; the transient benches wait for the oscillator
+     - partly: ``osc`` and a 60 µs start-up timed, the budget in ``doc/wien_design.rst`` is 20 single-core minutes over for step 3
 
 Cases of the second review
 --------------------------
@@ -153,7 +153,7 @@ A second review read the plan and the specification again and raised two cases, 
      - No bench looks at ``clk``, the only loadable output. A squaring stage with too much offset or too little gain leaves ``clk`` stuck or missing cycles while the sine, and every row computed from it, passes.
      - ``osc.freq_mhz`` is computed from the crossings of ``clk`` through ``vdd/2`` with its 50 fF load, and has no value unless ``clk`` swings to within 10% of both rails in every cycle. ``startup.started`` needs the same.
      - ``osc`` and ``startup`` benches of ``wien_osc``
-     - not built yet, listed as ``brief:wien:clk_check``
+     - ``osc.freq_mhz`` built with ``tests/test_osc.py``; ``startup`` is step 3, listed as ``brief:wien:clk_check``
    * - R2.2
      - ``ramp.started`` was 1 when every output touched one fifth of its design current within 50 us, so a bias that collapses afterwards, or that the start-up branch holds at a quarter of its current, was signed off.
      - ``started`` is 1 only if every output lies within 30% of its design value 50 us after the ramp's end and stays there for a further 20 us, for both ramps.

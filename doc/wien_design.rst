@@ -1,7 +1,7 @@
 Oscillator design
 =================
 
-This page describes the first half of ``wien_osc`` as it stands on the schematic: the transconductor ``wien_amp``, the resistor arms ``wien_res`` and the capacitor arms ``wien_cap``, their hand sizing, and the three AC benches that judge them with ``bias_gen`` at every corner and temperature. The regulator, the clock buffer and the whole oscillator follow in the next steps, and no layout of these three cells is drawn yet.
+This page describes ``wien_osc`` as it stands on the schematic: the transconductor ``wien_amp``, the resistor arms ``wien_res`` and the capacitor arms ``wien_cap``, their hand sizing and the three AC benches that judge them, then the amplitude regulator ``wien_reg``, the clock buffer ``wien_buf``, the top cell and the ``osc`` bench, all with ``bias_gen`` at every corner and temperature. No layout of the oscillator's own cells is drawn yet.
 
 Transconductor
 --------------
@@ -106,7 +106,7 @@ Network
 
 ``wien_res`` places the set ``resarray_wien``: two rows of 3-square ``rppd`` units of w 0.5 µm in a substrate ring. Strings 1 and 3 are the drain arms from ``xa`` and ``xb`` to ``vdd``, and strings 2 and 4 the parallel arms from ``na`` and ``nb`` to ``vbn``, each 42 units and two ``rsil`` units of 0.5/10 µm, as in ``resarray_osc``. String 5 is ``Rs`` from ``sa`` to ``sb``, 26 units, and strings 6 and 7 the bridge segments from ``sa`` to ``ba`` and from ``sb`` to ``bb``, 8 units each. Since ``Rs`` and the segments are units of the same array as the arms, ``G R`` does not move with the resistor corner beyond what ``gm`` adds.
 
-``wien_cap`` places ``caparray_osc``. Groups 1 and 3 are the series arms of ten 6.6 µm units, with their top plates on ``xa`` and ``xb`` and their bottom plates on ``na`` and ``nb``. Groups 2 and 4 are the parallel arms of eight units and two 5.36 µm trim units, with their top plates on ``na`` and ``nb`` and their bottom plates on ``vss``. The trim is set again from the schematic's device capacitances in the next step.
+``wien_cap`` places ``caparray_osc``. Groups 1 and 3 are the series arms of ten 6.6 µm units, with their top plates on ``xa`` and ``xb`` and their bottom plates on ``na`` and ``nb``. Groups 2 and 4 are the parallel arms of eight units and two 4.52 µm trim units, with their top plates on ``na`` and ``nb`` and their bottom plates on ``vss``. The section Trim below gives how the trim size was found.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +229,7 @@ Finding DR13 measured the lead that the capacitance on the source nodes gives th
 Benches on the schematic
 ------------------------
 
-``signoff/wien.toml`` lists ``bias_gen`` with its signed-off layout and the three oscillator cells with no layout yet, so that its rows are judged on their schematic netlists as the items ``ROW/schematic``. The decks are in ``bench/``, their post scripts in ``spec/``, and the data files and figures are described in ``doc/ac_benches.rst``.
+``signoff/wien.toml`` lists ``bias_gen`` with its signed-off layout and the oscillator's cells with no layout yet, so that its rows are judged on their schematic netlists as the items ``ROW/schematic``. The decks are in ``bench/``, their post scripts in ``spec/``, and the data files and figures are described in ``doc/ac_benches.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +277,7 @@ From zero, Newton's method can settle with the bias core off, since the start-up
 
 The figures below come from ``signoff run signoff/wien.toml`` on the committed cells. ``signoff/pending`` lists the rows that need the whole oscillator and the layout item of each row.
 
-.. list-table:: ``loopgain``: ``gain`` and ``freq_mhz`` (MHz)
+.. list-table:: ``loopgain``: ``gain`` and ``freq_mhz`` (MHz), with the trim of 4.52 µm
    :header-rows: 1
 
    * - Corner
@@ -285,27 +285,27 @@ The figures below come from ``signoff run signoff/wien.toml`` on the committed c
      - 27 °C
      - 125 °C
    * - tt
-     - 1.515, 6.24
-     - 1.406, 6.22
-     - 1.258, 6.15
+     - 1.534, 6.36
+     - 1.424, 6.34
+     - 1.275, 6.27
    * - ss
-     - 1.485, 5.26
-     - 1.379, 5.24
-     - 1.236, 5.18
+     - 1.505, 5.36
+     - 1.397, 5.34
+     - 1.252, 5.28
    * - ff
-     - 1.549, 7.52
-     - 1.436, 7.50
-     - 1.287, 7.43
+     - 1.569, 7.67
+     - 1.455, 7.65
+     - 1.303, 7.57
    * - sf
-     - 1.508, 6.24
-     - 1.399, 6.22
-     - 1.254, 6.15
+     - 1.528, 6.36
+     - 1.418, 6.34
+     - 1.270, 6.27
    * - fs
-     - 1.521, 6.24
-     - 1.411, 6.22
-     - 1.263, 6.15
+     - 1.541, 6.36
+     - 1.429, 6.34
+     - 1.280, 6.27
 
-The start-up gain lies between 1.236 (ss, 125 °C) and 1.549 (ff, -40 °C), inside the band at every point. The frequency of the schematic follows the corners of the arms, since nothing has been trimmed yet.
+The start-up gain lies between 1.252 (ss, 125 °C) and 1.569 (ff, -40 °C), inside the band at every point. The frequency of the open loop follows the corners of the arms.
 
 .. list-table:: ``ampphase``: ``phase_deg`` (°), with ``g_us`` at 27 °C
    :header-rows: 1
@@ -361,7 +361,7 @@ The phase lies within 0.15° of its value at tt and 27 °C at 13 of the 15 point
 
 ``cx + cn/2`` of the transconductor is at most 17.8 fF on the schematic, against the plan's 25 fF for the whole extracted oscillator.
 
-The start-up gain of the hand sizing at tt and 27 °C, 1.394, lies 0.8% below the bench's 1.406. ``make check-sizing`` repeats that comparison after every sign-off and fails beyond 5% (finding DR2).
+The start-up gain of the hand sizing at tt and 27 °C, 1.394, lies 2.1% below the bench's 1.424. Before the trim of the parallel arms was set, the bench gave 1.406. ``make check-sizing`` repeats that comparison after every sign-off and fails beyond 5% (finding DR2).
 
 Phase spread at 125 °C
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -385,3 +385,327 @@ Three changes were tried to bring the lag at 125 °C within the window. They wer
      - deviation at ss and 125 °C from -0.163° to -0.142°
 
 The third change was not taken, since the boosters' extra 4 µA would bring the supply current at ff to about 61 µA, past the 60 µA row, once the regulator and the clock buffer are added. A cascode that shields the tail sink does not fit the headroom: with its gate on ``cref`` it needs a threshold above the input device's gate-source voltage less 0.25 V and a saturation voltage that the source node cannot spare. With ideal tails the deviation falls to -0.106°, so the tail sinks' capacitance remains the largest single term.
+
+Amplitude regulator
+-------------------
+
+``wien_reg`` follows Section V of the Wien-bridge paper. Two peak detectors compare the peaks of ``outp`` and ``outn`` with a reference from a replica of the output branch, and their current discharges the integrator on the bridge gate, against a small pull-up current, so that the bridge settles where the peaks just reach the reference.
+
+The replica is string 1 of ``resarray_reg``, 24 ``rppd`` units of 0.5/20 µm from ``vdd`` to ``vrep``, which carries the current of one finger of the tail sink, 0.75/1.5 µm with its gate on the tail mirror's line ``itail``. It therefore drops a fixed fraction of ``I_tail R``, so the amplitude follows the tail current and the arms, and the ratio of the current peak to the tail stays put (finding DR3). A pmos of 2/1 µm, diode-connected from ``vrep`` to ``vpk``, carries the current of a 0.5/10 µm sink on the same line and sets the gates of the detectors and of the pull-up a threshold below ``vrep``.
+
+Each detector is a pmos of 1/1 µm with its source on an output, its gate on ``vpk`` and its drain on an nmos diode of 0.5/2 µm. The pull-down of 2/2 µm mirrors the detectors' current into the bridge gate four times over. The pull-up is a third pmos of 1/1 µm from ``vrep`` with its gate on ``vpk``, which carries what a detector would carry with its source at ``vrep``. In regulation the detectors' average current is a quarter of the pull-up's, which puts the peaks of ``x`` near ``vrep``. The bridge gate is the integrator node. String 2 of ``resarray_reg``, 6 units, runs from the bridge gate to the port ``integrator``, and ``caparray_reg``, four units of 17.5 µm, about 1.84 pF, ties that node to ``vdd``, so the string is the proportional path in series with the integrator. A 12 µm ``cap_cmim`` of about 0.22 pF from the bridge gate to ``vdd`` takes the ripple of the detectors' pulses.
+
+Both capacitors return to ``vdd``, so at power-up the bridge gate rises with the supply and the oscillator starts at the high-gain end (finding DR11). While the tails are off, ``x`` sits at ``vdd`` and the replica carries no current either, so ``vrep`` also sits at ``vdd`` and the detectors see no peak above their reference. The supply ramps were run on a deck outside the repository that places ``build/spice/wien_osc.spice`` with 50 fF on ``clk`` and ramps ``vdd`` from 0 V in 1 µs, for 30 µs, at tt and 27 °C, ss and 125 °C, and ff and -40 °C. While the supply passes about 1.8 V the replica comes up before the tails pull ``x`` down, the detectors conduct, and the proportional path pulls the bridge gate down to 0.28 V at tt, 0.34 V at ss and 0.72 V at ff for a few tenths of a microsecond. By the end of the ramp the bridge gate is back at 1.6 V or more, the oscillation grows, and the amplitude settles at 0.531, 0.482 and 0.611 V. The ``startup`` bench of the next step makes this a row at every corner.
+
+.. list-table:: ports of ``wien_reg``
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - ``xa``, ``xb``
+     - outputs of the transconductor, the sources of the peak detectors
+   * - ``bridge``
+     - the bridge gate, the integrator's output
+   * - ``integrator``
+     - the node between the zero string and the integration capacitor, which the ``osc`` bench presets
+   * - ``itail``
+     - the tail mirror's gate line from ``bias_gen`` and ``wien_amp``, which biases the replica and the threshold
+   * - ``vdd``, ``vss``
+     - supply and substrate
+
+``bias_gen``'s output ``ireg`` is left open in ``wien_osc``. A diode for it would draw its 3 µA, and at ff, 3.6 V and -40 °C that would put the supply current at about 61 µA, past the 60 µA row. The replica takes its current from the tail line instead, which also follows the tails more closely than a separate output. The open ``ireg`` output carries no current, and the next revision of ``bias_gen`` can drop it.
+
+Clock buffer
+------------
+
+``wien_buf`` squares the two outputs into ``clk``. An nmos pair of 2/1 µm senses ``xa`` and ``xb`` with its sources on ``iclk``, the 1.5 µA sink of ``bias_gen``, into pmos diodes of 1/1 µm. A pmos mirror from the b diode pulls the node ``o`` up, and a second pmos mirror from the a diode feeds an nmos diode whose mirror pulls ``o`` down, so that ``o`` swings from rail to rail with the pair's current. Three inverters follow: 0.5/1 µm, 0.5/0.5 µm and a driver of 1/0.5 µm nmos and 2/0.5 µm pmos into the 50 fF of ``clk``. Each input adds the gate of one 2/1 µm device to ``cx``.
+
+The buffer alone, driven with a 0.55 V differential sine at 7.4 MHz at ff, 3.6 V and -40 °C, drew 6.4 µA on average, of which 1.8 µA is the tail, 1.3 µA the load and most of the rest the crossing current of the first inverter while ``o`` slews. A keeper across the first inverter cut this to 2.8 µA but held ``o`` against the mirrors at ff, so ``clk`` stopped, and a Schmitt trigger in its place drew 10 to 12 µA. These trials ran on scratch decks outside the repository.
+
+``wien_reg.sch`` and ``wien_buf.sch`` are written by ``blocks/wien/stubs.py`` from its device tables, each device in a column with a labelled stub on every pin, and ``tests/test_wien_osc.py`` holds the committed files equal to its output.
+
+Oscillator
+----------
+
+``blocks/wien/wien_osc.sch`` places the five cells and ``bias_gen``. The transconductor sits in the middle, the arms mirrored beside it so that their output and gate pins face it, and the capacitors below. The outputs run as wires from ``wien_amp`` to both arrays, and the gate nodes ``na`` and ``nb`` run from the arrays below the transconductor and back to the gates of the other half, where the two wires cross. Supplies and bias lines are labels.
+
+.. list-table:: ports of ``wien_osc``
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - ``vdd``, ``vss``
+     - supply, 3.0 to 3.6 V, and substrate
+   * - ``outp``, ``outn``
+     - the output nodes ``x`` of the two halves, for monitoring
+   * - ``clk``
+     - CMOS clock at ``vdd``, 50 fF load
+
+Every net that a bench presets or probes has a name in the top cell: ``na``, ``nb``, ``sa``, ``sb``, ``ba``, ``bb``, ``bridge``, ``integrator``, ``itail``, ``vbn``, ``cref`` and ``iclk`` (finding DR10). ``build/spice/wien_osc.spice`` holds the top cell with the netlists of its cells appended.
+
+Trim
+----
+
+The parallel arms carry two trim units each. With the 5.36 µm units of the first step, ``signoff sim signoff/wien.toml osc --schematic --corner tt`` gave ``rc_dev_pct`` of -1.96% at 27 °C. The frequency goes as the inverse square root of the parallel arm's capacitance with the node's own, about 643 fF, so 1.96% needs about 25 fF less. Each trim unit was made 12.6 fF smaller with the kit's 1.5 fF/µm² and 40 aF/µm, which gives 4.52 µm, a unit of 31.37 fF. The same run then gave -0.05%. The layout's extraction will set the size again in the last step.
+
+The osc bench
+-------------
+
+``bench/osc.sp`` places ``wien_osc`` with 50 fF on ``clk`` and ramps the supply in 1 µs with every node at 0 V, since an operating point alone can settle with the bias core off at ss and -40 °C. Two switches hold the bridge gate and ``integrator`` at a preset until 6 µs, when the bias has settled at every corner: 1.235 V at 3.0 V, 1.225 V at 3.3 V and 1.155 V at 3.6 V, a little above the settled bridge gate of each supply. A 20 ns current of 2 µA into ``na`` then starts the oscillation, which grows at once and which the regulator pulls down within a few microseconds. ``wrdata`` keeps the record from 14 to 18.6 µs, which holds at least 21 rising edges of ``clk`` at the slowest corner. Separate copies of ``wien_res`` and ``wien_cap``, with both halves joined, give the arms' DC resistances and the series arm's capacitance at 6 MHz at the run's corner and temperature, and one finger of the tail sink at the oscillator's own gate line gives the model's saturation voltage at the end of the run.
+
+``spec/osc.py`` reads ``osc.dat`` and the values that the deck prints into ``run.log``. Its window is the last 20 cycles of ``clk``, bounded by 21 rising crossings of ``vdd/2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``freq_mhz``
+     - 20 over the span of the window. No value unless ``clk`` comes within 10% of ``vdd`` of both rails in every cycle and every period lies within 25% of their median (case R2.1).
+   * - ``rc_dev_pct``
+     - deviation of ``freq_mhz`` from ``1/(2 pi sqrt(Rs_arm Rp_arm) Cs_arm)``
+   * - ``amp_vpk``
+     - half the peak-to-peak of ``outp - outn`` in the window, or over the whole record when there is no window
+   * - ``amp_drift_pct``
+     - change of the amplitude from the window's first cycle to its last, over their mean (finding DR12)
+   * - ``idd_ua``
+     - mean supply current over the window, bias, regulator and buffer included
+   * - ``ratio_peak_tail``
+     - half the peak-to-peak over the mean of each half's drain current, ``(vdd - x)/Rs_arm - Cs_arm d(x - n)/dt``, the larger half (finding DR3)
+   * - ``tail_vds_min_v``
+     - the least of ``sa`` and ``sb`` in the window, the sinks' drain-source voltage
+   * - ``tail_vdsat_v``, ``tail_margin_v``
+     - the sink's saturation voltage from the model, and ``tail_vds_min_v`` less it (findings DR8 and DR15)
+
+The drain current leaves out the small currents of the regulator and the buffer at ``x`` and the node's own capacitance, about 4% of the series arm's. A log in which ngspice reports ``IC on non-existent node`` fails the run (finding DR10), and so does a missing, truncated or garbled file. ``tests/test_osc.py`` holds each limit just inside and just past on synthetic waveforms, and the worst half and the lower sink in both orders. ``tests/test_osc_arms.py`` compares ``f_RC`` at tt with ``1/(2 pi R C)`` from the arms' unit values, 38.177 kΩ by the resistor study's formula and 663.96 fF from the kit's area and perimeter terms, 6.2787 MHz, within 0.5%.
+
+The rows on the schematic are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Where
+   * - ``freq_tt``
+     - ``osc.freq_mhz``
+     - 5.7 to 6.3 MHz
+     - tt, 27 °C
+   * - ``rc_deviation``
+     - ``osc.rc_dev_pct``
+     - -2% to 2%
+     - every corner, -40, 27 and 125 °C
+   * - ``supply_current``
+     - ``osc.idd_ua``
+     - at most 60 µA
+     - every corner, -40, 27 and 125 °C
+   * - ``amplitude``
+     - ``osc.amp_vpk``
+     - 0.4 to 0.8 V
+     - every corner, -40, 27 and 125 °C
+   * - ``ratio_peak_tail`` (own)
+     - ``osc.ratio_peak_tail``
+     - at most 0.75
+     - every corner, -40, 27 and 125 °C
+   * - ``tail_headroom`` (own)
+     - ``osc.tail_vds_min_v``
+     - at least 0.3 V, the plan's sink headroom at the trough
+     - every corner, -40, 27 and 125 °C
+   * - ``tail_saturation`` (own)
+     - ``osc.tail_margin_v``
+     - at least 0 V
+     - every corner, -40, 27 and 125 °C
+   * - ``amp_drift`` (own)
+     - ``osc.amp_drift_pct``
+     - -1% to 1%
+     - every corner, -40, 27 and 125 °C
+
+The fault ``half_cap_array`` halves the full units of both parallel arms, and ``spec:freq_tt`` fails under it. The figures below come from ``signoff run signoff/wien.toml`` on the committed cells, in which every row above holds at all 15 points and the fault is caught.
+
+.. list-table:: ``osc`` on the schematic: frequency (MHz), ``rc_dev_pct`` (%), ``amp_vpk`` (V), ``idd_ua`` (µA)
+   :header-rows: 1
+
+   * - Corner
+     - -40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 6.297, +0.27, 0.544, 46.9
+     - 6.276, -0.05, 0.532, 46.2
+     - 6.205, -0.62, 0.520, 46.1
+   * - ss
+     - 5.318, +0.80, 0.498, 39.4
+     - 5.292, +0.43, 0.492, 39.2
+     - 5.230, -0.04, 0.486, 39.4
+   * - ff
+     - 7.578, -0.31, 0.611, 57.3
+     - 7.559, -0.66, 0.589, 56.0
+     - 7.478, -1.34, 0.571, 55.3
+   * - sf
+     - 6.300, +0.33, 0.545, 46.8
+     - 6.276, -0.04, 0.532, 46.2
+     - 6.207, -0.58, 0.520, 46.3
+   * - fs
+     - 6.296, +0.26, 0.543, 46.9
+     - 6.274, -0.07, 0.532, 46.1
+     - 6.204, -0.64, 0.520, 46.1
+
+.. list-table:: ``osc`` on the schematic: ``ratio_peak_tail``, ``tail_vds_min_v`` (V), ``tail_margin_v`` (V), ``amp_drift_pct`` (%)
+   :header-rows: 1
+
+   * - Corner
+     - -40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 0.624, 0.360, 0.222, -0.08
+     - 0.619, 0.356, 0.182, -0.15
+     - 0.600, 0.358, 0.133, -0.23
+   * - ss
+     - 0.622, 0.349, 0.215, -0.40
+     - 0.617, 0.346, 0.178, -0.42
+     - 0.599, 0.350, 0.132, -0.75
+   * - ff
+     - 0.631, 0.378, 0.233, -0.02
+     - 0.625, 0.370, 0.189, -0.04
+     - 0.606, 0.372, 0.138, -0.05
+   * - sf
+     - 0.626, 0.364, 0.224, -0.09
+     - 0.620, 0.359, 0.184, -0.10
+     - 0.600, 0.362, 0.136, -0.17
+   * - fs
+     - 0.623, 0.357, 0.219, -0.14
+     - 0.618, 0.352, 0.179, -0.18
+     - 0.599, 0.355, 0.131, -0.19
+
+The amplitude still falls slowly through the window at every point, most at ss and 125 °C, where it loses 0.75% over the 20 cycles.
+
+Regulator loop
+--------------
+
+``make sizing`` adds the regulator's rows to its table. It runs the regulator's replica and threshold at the tail current of the hand sizing with the bridge gate held at the value that gives ``G R = 3``, for the pull-up current and the threshold device's ``gm/Id``, measures the zero string and both capacitors, and takes ``d(G R)/d(gate)`` from its own sweep of the bridge gate. A transient of the transconductor with its gates driven at 0.9 and 1.1 times the regulated swing gives the compression ``-d(G R)/d(A)``, with ``A`` the output swing of one side. The loop is then
+
+.. math::
+
+   L(s) = I_u \frac{g_m}{I_d} Z(s) \frac{k A \omega_0 / 2}{s + c A \omega_0 / 2}
+
+with ``I_u`` the pull-up current, ``Z`` the zero string in series with the integrator and both beside the ripple capacitor, ``k`` the bridge's slope and ``c`` the compression. With ``c`` taken as zero it is the plan's loop of two integrating poles and one zero. The table below is an extract of ``build/sizing/table.txt`` from the run of ``make sizing`` on the committed script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt, 27 °C
+     - ss, -40 °C
+     - ff, 125 °C
+   * - ``d(G R)/d(gate)`` (1/V)
+     - 8.94
+     - 12.75
+     - 3.82
+   * - pull-up (nA)
+     - 37.4
+     - 24.4
+     - 51.6
+   * - compression (1/V)
+     - 0.36
+     - -0.03
+     - 0.57
+   * - zero (kHz)
+     - 1394
+     - 1164
+     - 1684
+   * - crossover and margin, envelope pole at 0
+     - 713 kHz, 24.0°
+     - 776 kHz, 29.7°
+     - 478 kHz, 14.1°
+   * - crossover and margin, with the compression
+     - 680 kHz, 46.6°
+     - 775 kHz, 27.6°
+     - 375 kHz, 62.4°
+   * - conductance at ``x`` (nS), times ``R``
+     - 34.0, 0.0013
+     - 22.1, 0.0009
+     - 46.9, 0.0016
+
+Over the 15 points the model puts the crossover at 375 to 860 kHz and the margin at 14° to 37° with the envelope pole at 0 and at 28° to 62° with the compression, against the plan's crossover near 50 kHz and at least 60°. The row stays on ``signoff/pending``. The transients do not show what this model predicts: in the ``osc`` runs and the supply ramps above, the amplitude of each cycle falls towards its settled value without overshoot, with a time constant of about 2 µs at tt and 27 °C, which is what a crossover near 80 kHz with a wide margin would give. The model's detector gain, ``I_u gm/Id``, treats the pulses at the peaks as a small signal around their average, and the compression from the ideal boosters of the sizing is smaller than the bench's settling implies. Neither was measured on its own, and a bench that measures the loop on the running oscillator is not built. At 125 °C, the plan's point for the conductance at ``x``, the regulator loads each output with at most 47 nS, 0.18% of ``1/R``.
+
+Deviation budget
+----------------
+
+The plan's frequency budget allows ±1.96% in all. On the schematic, after the trim, ``rc_dev_pct`` lies between -1.34% (ff, 125 °C) and +0.80% (ss, -40 °C) in the ``osc`` table above. The runs separate the contributions only partly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution
+     - Measured on the schematic
+     - Run
+     - Plan
+   * - temperature at tt, -40 to 125 °C
+     - +0.27% to -0.62% about 27 °C
+     - ``osc``, tt
+     - inside the lines below
+   * - resistor and capacitor corner at 27 °C
+     - +0.43% at ss, -0.66% at ff
+     - ``osc``, ss and ff
+     - ±0.41% for the MIM corner on the parasitics
+   * - transistor corner at 27 °C
+     - -0.04% at sf, -0.07% at fs
+     - ``osc``, sf and fs
+     - inside the phase line
+   * - spread of the transconductor phase
+     - 0.306° over 15 points, ±0.40% by ``1.5 dphi``
+     - ``ampphase``
+     - ±0.4%
+   * - conductance of the regulator at ``x``
+     - at most 0.18% of ``1/R``, about 0.06% of frequency
+     - ``make sizing``
+     - ±0.4% with distortion
+   * - trim granularity
+     - the trim was set to 0.05% at tt
+     - ``osc``, tt
+     - ±0.15%
+
+The corners of ss and ff add to the temperature slope, which is why the extremes sit at ss, -40 °C and ff, 125 °C. The slope at ff, -0.0069%/°C from 27 to 125 °C, is steeper than at tt, -0.0058%/°C. The ``tempco`` row of the next step judges the slope at tt.
+
+Run time
+--------
+
+The long transient benches were timed with the schematic cells and ``bias_gen``'s schematic netlist, one thread, under ``taskset -c 0,1``, with nothing else on those two cores. A run of ``osc`` at tt and 27 °C, 18.6 µs with the maximum step at 2 ns, took 55.6 s. With 1 ns it took 92.5 s, and its frequency differed by 54 ppm, so the 2 ns step stays. A 60 µs run of the oscillator from the same supply ramp without a preset, the ``startup`` bench's length, took 243 s at 2 ns. ``signoff run signoff/wien.toml`` on the 8-core machine where it was built took 149 s for its spec check and 71 s for the fault.
+
+.. list-table:: budget for CI on 2 cores
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Single-core minutes
+   * - ``ampphase``, ``loopgain``, ``nodecap``
+     - 45
+     - 4
+   * - ``osc``
+     - 15
+     - 14
+   * - fault ``half_cap_array``, rebuild and one ``osc`` run
+     - 1
+     - 2
+   * - ``startup``, 60 µs, at every corner, -40 and 125 °C
+     - 10
+     - 41
+   * - ``mc``, 40 runs of a short ``osc`` of about 8 µs
+     - 40
+     - 16
+   * - ``tempco``, five temperatures
+     - 5
+     - 5
+   * - ``line``, three supplies, and ``pnoise``, 60 µs
+     - 4
+     - 7
+   * - faults ``regulator_open`` and ``regulator_open_sense``, 15 runs each
+     - 30
+     - 28
+   * - total for the oscillator
+     -
+     - 117, about 59 minutes on 2 cores
+
+The rows of ``osc`` and ``startup`` are scaled from the two timed runs, and the others are estimates from their lengths. With the 6 minutes of the rest of CI this is past the 60-minute limit, so step 3 has to save about 20 single-core minutes. The ``startup`` runs hold the largest share. The fault runs need only the amplitude, so a short form of ``osc`` of about 8 µs would take them to about 12 minutes, and a larger step in the part of ``startup`` before its last 20 µs is the other saving to try. Each is to be checked against the figure it feeds before it is taken.

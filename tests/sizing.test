@@ -168,6 +168,12 @@ test sizing-loop-zero-margin {the zero adds atan(w Rz C) of margin} -body {
     list [format %.4f $size] [expr {abs($margin - $expected) < 1e-6}]
 } -result {1.0000 1}
 
+test sizing-loop-envelope-pole {an envelope pole p moves the crossing to sqrt((D E Rz)^2 - p^2)} -body {
+    lassign [sizing::crossover 2e-7 5e4 1e3 0.0 3e7 1e5] omega margin
+    list [format %.4g $omega] [format %.2f $margin]
+} -result [list [format %.4g [expr {sqrt(9e10 - 1e10)}]] \
+    [format %.2f [expr {180 - atan(sqrt(8.0)) * 180 / acos(-1)}]]]
+
 test sizing-loop-no-crossing {a loop below unity everywhere is an error} -body {
     sizing::crossover 1e-15 1.0 1e-9 0.0 1.0
 } -returnCodes error -result {the regulator loop does not cross unity between 1e2 and 1e9 rad/s}

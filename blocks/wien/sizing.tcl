@@ -266,7 +266,11 @@ proc sizing::half {half phase levels drive} {
     lappend lines {*}[booster booster_lower_$half dref d$half lower_$half]
     lappend lines {*}[booster booster_upper_$half cref c$half upper_$half]
     set gate "vg$half g$half 0 dc [dict get $levels vbn]"
-    if {[dict get $drive gates]} {
+    if {[dict exists $drive swing]} {
+        # large signal: each gate swings by swing, the halves in antiphase
+        set swing [expr {$phase == 0 ? [dict get $drive swing] : -[dict get $drive swing]}]
+        append gate " sin([dict get $levels vbn] $swing $sizing::frequency)"
+    } elseif {[dict get $drive gates]} {
         append gate " ac 0.5 $phase"
     }
     lappend lines $gate
@@ -528,6 +532,35 @@ proc sizing::source_capacitance {point op gate} {
     return [run $point nodecap $deck {capacitance_a capacitance_b}]
 }
 
+# Large-signal transconductance at the regulated gate: the fundamental of the
+# differential output current over the differential gate swing, from a
+# transient of four cycles after two. In the loop each gate carries a third
+# of the output swing, since the network passes a third at f0. Its slope,
+# -d(G R)/d(A) with A the output swing of one side, is the compression that
+# sets the amplitude within a few cycles.
+proc sizing::compression {point op gate} {
+    variable amplitude
+    variable frequency
+    set period [expr {1.0 / $frequency}]
+    set values {}
+    foreach name {small large} scale {0.9 1.1} {
+        set swing [expr {$scale * $amplitude / 3}]
+        set control [list "tran [expr {$period / 400}] [expr {6 * $period}] [expr {2 * $period}]" \
+            "linearize" "let phase = 2 * pi * $frequency * time" \
+            "let current = [differential_current]" \
+            "let inphase = 2 * mean(current * sin(phase))" \
+            "let quadrature = 2 * mean(current * cos(phase))" \
+            "let g_$name = sqrt(inphase ^ 2 + quadrature ^ 2) / [expr {2 * $swing}]" \
+            "print g_$name"]
+        set deck [deck [circuit $point [dict replace $op bridge $gate] \
+            [dict create gates 0 outputs held inject 0 swing $swing]] $control]
+        dict set values $name [dict get [run $point compression_$name $deck g_$name] g_$name]
+    }
+    set step [expr {0.2 * $amplitude}]
+    return [expr {-([dict get $values large] - [dict get $values small]) \
+        * [dict get $op resistance] / $step}]
+}
+
 # regulator at its settled bridge gate: the pull-up current, which the
 # detectors' average matches through the mirror, the threshold device's
 # gm/Id, the zero string and both capacitors
@@ -586,10 +619,11 @@ proc sizing::regulator_op {point op gate} {
 
 # The loop, from the detectors' average current to the bridge gate and
 # through the oscillator's envelope back to the peaks, for s = j omega:
-# L = I_u (gm/Id) Z(s) k A omega0 / (2 s), where Z is the zero string in
-# series with the integrator, both beside the ripple capacitor, and the
-# envelope of a Wien loop of gain G R grows at (G R - 3) omega0 / 2.
-proc sizing::loop_gain {omega detector zero integrator ripple envelope} {
+# L = I_u (gm/Id) Z(s) k A omega0 / (2 (s + p)), where Z is the zero string
+# in series with the integrator, both beside the ripple capacitor. The
+# envelope of a Wien loop of gain G R grows at (G R - 3) omega0 / 2, and the
+# compression c = -d(G R)/d(A) puts its pole at p = c A omega0 / 2.
+proc sizing::loop_gain {omega detector zero integrator ripple envelope {pole 0.0}} {
     # Z = 1 / (j w C2 + 1 / (Rz - j / (w C)))
     set real $zero
     set imag [expr {-1.0 / ($omega * $integrator)}]
@@ -599,35 +633,37 @@ proc sizing::loop_gain {omega detector zero integrator ripple envelope} {
     set size [expr {$admittance_real ** 2 + $admittance_imag ** 2}]
     set z_real [expr {$admittance_real / $size}]
     set z_imag [expr {-$admittance_imag / $size}]
-    # times detector * envelope / (j omega)
-    set scale [expr {$detector * $envelope / $omega}]
-    return [list [expr {$scale * $z_imag}] [expr {-$scale * $z_real}]]
+    # times detector * envelope / (pole + j omega)
+    set scale [expr {$detector * $envelope / ($pole * $pole + $omega * $omega)}]
+    set product_real [expr {$scale * ($z_real * $pole + $z_imag * $omega)}]
+    set product_imag [expr {$scale * ($z_imag * $pole - $z_real * $omega)}]
+    return [list $product_real $product_imag]
 }
 
 # crossover in rad/s by bisection in log omega, and the phase margin in degrees
-proc sizing::crossover {detector zero integrator ripple envelope} {
+proc sizing::crossover {detector zero integrator ripple envelope {pole 0.0}} {
     set low 1e2
     set high 1e9
     foreach bound [list $low $high] want {1 0} {
-        lassign [loop_gain $bound $detector $zero $integrator $ripple $envelope] re im
+        lassign [loop_gain $bound $detector $zero $integrator $ripple $envelope $pole] re im
         if {(hypot($re, $im) > 1) != $want} {
             error "the regulator loop does not cross unity between $low and $high rad/s"
         }
     }
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {sqrt($low * $high)}]
-        lassign [loop_gain $middle $detector $zero $integrator $ripple $envelope] re im
+        lassign [loop_gain $middle $detector $zero $integrator $ripple $envelope $pole] re im
         if {hypot($re, $im) > 1} {
             set low $middle
         } else {
             set high $middle
         }
     }
-    lassign [loop_gain $low $detector $zero $integrator $ripple $envelope] re im
+    lassign [loop_gain $low $detector $zero $integrator $ripple $envelope $pole] re im
     return [list $low [expr {180.0 + atan2($im, $re) * 180 / acos(-1)}]]
 }
 
-proc sizing::regulator_figures {op slope regulator} {
+proc sizing::regulator_figures {op slope compression regulator} {
     variable amplitude
     variable frequency
     variable mirror_gain
@@ -638,7 +674,9 @@ proc sizing::regulator_figures {op slope regulator} {
     set ripple [dict get $regulator ripple]
     set detector [expr {$pullup * [dict get $regulator gm_id]}]
     set envelope [expr {$slope * $amplitude * $two_pi * $frequency / 2}]
-    lassign [crossover $detector $zero $integrator $ripple $envelope] omega margin
+    set pole [expr {$compression * $amplitude * $two_pi * $frequency / 2}]
+    lassign [crossover $detector $zero $integrator $ripple $envelope] ideal_omega ideal_margin
+    lassign [crossover $detector $zero $integrator $ripple $envelope $pole] omega margin
     # narrow pulses at each peak: the fundamental is twice the average
     set conductance [expr {2 * $pullup / (2 * $mirror_gain) / $amplitude}]
     return [dict create \
@@ -647,6 +685,8 @@ proc sizing::regulator_figures {op slope regulator} {
         envelope_gain [expr {$envelope / $two_pi / 1e3}] \
         zero [expr {1.0 / ($two_pi * $zero * $integrator) / 1e3}] \
         ripple_pole [expr {1.0 / ($two_pi * $zero * $ripple) / 1e3}] \
+        compression $compression envelope_pole [expr {$pole / $two_pi / 1e3}] \
+        ideal_crossover [expr {$ideal_omega / $two_pi / 1e3}] ideal_margin $ideal_margin \
         crossover [expr {$omega / $two_pi / 1e3}] phase_margin $margin \
         x_conductance [expr {$conductance * 1e9}] \
         x_conductance_r [expr {$conductance * [dict get $op resistance]}]]
@@ -662,9 +702,10 @@ proc sizing::point {point} {
     set output [output $point $op $gate]
     set capacitance [source_capacitance $point $op $gate]
     set regulator [regulator_op $point $op $gate]
+    set compression [compression $point $op $gate]
     return [dict merge [gain_figures $point $op $gain $output] \
         [signal_figures $op $gate $regulation] \
-        [regulator_figures $op $slope $regulator] \
+        [regulator_figures $op $slope $compression $regulator] \
         [dict create capacitance_a [expr {[dict get $capacitance capacitance_a] * 1e15}] \
             capacitance_b [expr {[dict get $capacitance capacitance_b] * 1e15}]]]
 }
@@ -781,9 +822,13 @@ namespace eval sizing {
         pullup "regulator pull-up, nA" %.2f
         vrep "replica level, V" %.3f
         integrator_gain "integrator pole at 0, gain, kHz/V" %.1f
-        envelope_gain "envelope pole at 0, gain, kHz/V" %.0f
+        envelope_gain "envelope gain, kHz/V" %.0f
+        compression "compression -d(G R)/d(A), 1/V" %.2f
+        envelope_pole "envelope pole, kHz" %.0f
         zero "regulator zero, kHz" %.1f
         ripple_pole "ripple pole, kHz" %.0f
+        ideal_crossover "crossover, envelope pole at 0, kHz" %.1f
+        ideal_margin "margin, envelope pole at 0, deg" %.1f
         crossover "crossover, kHz [near 50]" %.1f
         phase_margin "phase margin, deg [at least 60]" %.1f
         x_conductance "regulator conductance at x, nS" %.2f
