@@ -20,9 +20,9 @@ let c2 = abs(imag(i(vn2))) / (2 * pi * 6e6)
 let c3 = abs(imag(i(vn3))) / (2 * pi * 6e6)
 let c4 = abs(imag(i(vn4))) / (2 * pi * 6e6)
 * ten units of 6.6 um in a series arm, eight units and two trim units of
-* 4.52 um in a parallel arm, area and perimeter terms of the kit's cap_cmim at tt
+* 4.68 um in a parallel arm, area and perimeter terms of the kit's cap_cmim at tt
 let unit = 1.5e-15 * 6.6 * 6.6 + 2 * 40e-18 * (6.6 + 6.6)
-let trim = 1.5e-15 * 4.52 * 4.52 + 2 * 40e-18 * (4.52 + 4.52)
+let trim = 1.5e-15 * 4.68 * 4.68 + 2 * 40e-18 * (4.68 + 4.68)
 let asked = (10 * unit) / (8 * unit + 2 * trim)
 let ratio_err_pct = 100 * ((c1 / c2) / asked - 1)
 let arms_err_pct = 100 * ((c3 / c4) / asked - 1)

@@ -8,7 +8,7 @@
 elaprim::define caparray osc {
     unit {6.6 6.6}
     groups {10 8 10 8}
-    trim {{} {{4.52 4.52 2}} {} {{4.52 4.52 2}}}
+    trim {{} {{4.68 4.68 2}} {} {{4.68 4.68 2}}}
     bottom {n n n n}
     rows 5
     dummies 1

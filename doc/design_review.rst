@@ -87,7 +87,7 @@ Findings of the first review
      - degrades every ``osc`` row
      - ``osc`` prints ``amp_drift_pct``; ``startup_ok`` judges settling over 20 us.
      - ``osc`` ``amp_drift_pct``; ``startup_ok``
-     - partly: ``osc`` ``amp_drift_pct`` under ``amp_drift``, -0.75% at worst; ``startup_ok`` is step 3
+     - partly: ``osc`` ``amp_drift_pct`` under ``amp_drift``, -0.76% at worst; ``startup_ok`` is step 3
 
 Findings of the review of the first landing
 -------------------------------------------
@@ -115,7 +115,7 @@ DR13 was read from the extracted ``bias_gen`` and run on a small deck, after the
      - blocks ``startup_gain``
      - The switch sits between two ``rppd`` segments of ``wien_res``, so that resistors set the fully-on degeneration. ``sizing.tcl`` checks the band at 15 points.
      - ``make sizing``; ``loopgain`` under ``startup_gain``
-     - on the schematic: 1.252 to 1.569
+     - on the schematic: 1.249 to 1.566
    * - DR15
      - The ``vbn`` replica gave 0.3 V of tail headroom at DC, 0.23 to 0.26 V at the signal trough.
      - blocks the headroom row
@@ -127,7 +127,7 @@ DR13 was read from the extracted ``bias_gen`` and run on a small deck, after the
      - lets ``rc_deviation`` fail unseen
      - Node capacitance as Im(Y)/ω at 6 MHz at the operating point, devices included, the arms' own admittance removed, tested on a kit MIM capacitor and a kit MOS gate.
      - ``nodecap``; ``tests/test_nodecap.py``
-     - on ``wien_amp`` on the schematic; ``nodecap`` on ``wien_osc`` is not built, listed as ``brief:wien:node_cap``
+     - on the schematic: ``nodecap_osc`` under ``node_cap``, 19.8 to 20.5 fF; the extracted oscillator waits for its layout
    * - DR17
      - The CI budget came from a deck of about 100 devices, while the oscillator holds 230 to 250.
      - blocks the CI limit

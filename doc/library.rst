@@ -239,7 +239,7 @@ An example set, the four arms of the oscillator, where each parallel arm carries
    elaprim::define caparray osc {
        unit {6.6 6.6}
        groups {10 8 10 8}
-       trim {{} {{4.52 4.52 2}} {} {{4.52 4.52 2}}}
+       trim {{} {{4.68 4.68 2}} {} {{4.68 4.68 2}}}
        bottom {n n n n}
        rows 5
        dummies 1

@@ -195,7 +195,7 @@ The hand sigmas come from ``python3 spec/mismatch.py --hand``. The areas and the
      - 0.063 %
      - 0.11 %
 
-The two rows of ``caparray_osc`` give the hand figure for the trim units of 4.52 µm that the oscillator now uses, while their 20-sample and 200-sample figures were measured with the earlier 5.36 µm units, for which the hand figure was 0.069 %. The 20-sample rows are run again by every ``make signoff``.
+The two rows of ``caparray_osc`` give the hand figure for the trim units of 4.68 µm that the oscillator now uses, while their 20-sample and 200-sample figures were measured with the earlier 5.36 µm units, for which the hand figure was 0.069 %. The 20-sample rows are run again by every ``make signoff``.
 
 The hand figures use ``gm/Id`` of 22.9 /V in the sink, 24.4 /V in the core, 11.9 /V in the source mirror, 13.1 /V in the tail mirrors, 22.6 /V in ``diffpair_osc`` and 8.2 /V in ``diffpair_large_p``. The 200-sample sigmas lie within 0.90 to 1.09 times the hand figures. By the formulas above, most of the sigma of ``itail`` (``mirror_bias_source`` out2) comes from the source mirror's two-finger reference, whose share of the variance is 1/2 against 1/6 for the six fingers of ``itail``. ``itail`` and ``ireg`` share that error and move together.
 

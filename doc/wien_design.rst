@@ -106,7 +106,7 @@ Network
 
 ``wien_res`` places the set ``resarray_wien``: two rows of 3-square ``rppd`` units of w 0.5 µm in a substrate ring. Strings 1 and 3 are the drain arms from ``xa`` and ``xb`` to ``vdd``, and strings 2 and 4 the parallel arms from ``na`` and ``nb`` to ``vbn``, each 42 units and two ``rsil`` units of 0.5/10 µm, as in ``resarray_osc``. String 5 is ``Rs`` from ``sa`` to ``sb``, 26 units, and strings 6 and 7 the bridge segments from ``sa`` to ``ba`` and from ``sb`` to ``bb``, 8 units each. Since ``Rs`` and the segments are units of the same array as the arms, ``G R`` does not move with the resistor corner beyond what ``gm`` adds.
 
-``wien_cap`` places ``caparray_osc``. Groups 1 and 3 are the series arms of ten 6.6 µm units, with their top plates on ``xa`` and ``xb`` and their bottom plates on ``na`` and ``nb``. Groups 2 and 4 are the parallel arms of eight units and two 4.52 µm trim units, with their top plates on ``na`` and ``nb`` and their bottom plates on ``vss``. The section Trim below gives how the trim size was found.
+``wien_cap`` places ``caparray_osc``. Groups 1 and 3 are the series arms of ten 6.6 µm units, with their top plates on ``xa`` and ``xb`` and their bottom plates on ``na`` and ``nb``. Groups 2 and 4 are the parallel arms of eight units and two 4.68 µm trim units, with their top plates on ``na`` and ``nb`` and their bottom plates on ``vss``. The section Trim below gives how the trim size was found.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +277,7 @@ From zero, Newton's method can settle with the bias core off, since the start-up
 
 The figures below come from ``signoff run signoff/wien.toml`` on the committed cells. ``signoff/pending`` lists the rows that need the whole oscillator and the layout item of each row.
 
-.. list-table:: ``loopgain``: ``gain`` and ``freq_mhz`` (MHz), with the trim of 4.52 µm
+.. list-table:: ``loopgain``: ``gain`` and ``freq_mhz`` (MHz), with the trim of 4.68 µm
    :header-rows: 1
 
    * - Corner
@@ -285,27 +285,27 @@ The figures below come from ``signoff run signoff/wien.toml`` on the committed c
      - 27 °C
      - 125 °C
    * - tt
-     - 1.534, 6.36
-     - 1.424, 6.34
-     - 1.275, 6.27
+     - 1.531, 6.34
+     - 1.421, 6.32
+     - 1.272, 6.25
    * - ss
-     - 1.505, 5.36
-     - 1.397, 5.34
-     - 1.252, 5.28
+     - 1.501, 5.34
+     - 1.393, 5.32
+     - 1.249, 5.26
    * - ff
-     - 1.569, 7.67
-     - 1.455, 7.65
-     - 1.303, 7.57
+     - 1.566, 7.64
+     - 1.451, 7.62
+     - 1.300, 7.55
    * - sf
-     - 1.528, 6.36
-     - 1.418, 6.34
-     - 1.270, 6.27
+     - 1.525, 6.34
+     - 1.414, 6.32
+     - 1.267, 6.25
    * - fs
-     - 1.541, 6.36
-     - 1.429, 6.34
-     - 1.280, 6.27
+     - 1.537, 6.34
+     - 1.426, 6.32
+     - 1.277, 6.25
 
-The start-up gain lies between 1.252 (ss, 125 °C) and 1.569 (ff, -40 °C), inside the band at every point. The frequency of the open loop follows the corners of the arms.
+The start-up gain lies between 1.249 (ss, 125 °C) and 1.566 (ff, -40 °C), inside the band at every point. The frequency of the open loop follows the corners of the arms.
 
 .. list-table:: ``ampphase``: ``phase_deg`` (°), with ``g_us`` at 27 °C
    :header-rows: 1
@@ -361,7 +361,7 @@ The phase lies within 0.15° of its value at tt and 27 °C at 13 of the 15 point
 
 ``cx + cn/2`` of the transconductor is at most 17.8 fF on the schematic, against the plan's 25 fF for the whole extracted oscillator.
 
-The start-up gain of the hand sizing at tt and 27 °C, 1.394, lies 2.1% below the bench's 1.424. Before the trim of the parallel arms was set, the bench gave 1.406. ``make check-sizing`` repeats that comparison after every sign-off and fails beyond 5% (finding DR2).
+The start-up gain of the hand sizing at tt and 27 °C, 1.394, lies 1.9% below the bench's 1.421. Before the trim of the parallel arms was set, the bench gave 1.406. ``make check-sizing`` repeats that comparison after every sign-off and fails beyond 5% (finding DR2).
 
 Phase spread at 125 °C
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -418,9 +418,9 @@ Both capacitors return to ``vdd``, so at power-up the bridge gate rises with the
 Clock buffer
 ------------
 
-``wien_buf`` squares the two outputs into ``clk``. An nmos pair of 2/1 µm senses ``xa`` and ``xb`` with its sources on ``iclk``, the 1.5 µA sink of ``bias_gen``, into pmos diodes of 1/1 µm. A pmos mirror from the b diode pulls the node ``o`` up, and a second pmos mirror from the a diode feeds an nmos diode whose mirror pulls ``o`` down, so that ``o`` swings from rail to rail with the pair's current. Three inverters follow: 0.5/1 µm, 0.5/0.5 µm and a driver of 1/0.5 µm nmos and 2/0.5 µm pmos into the 50 fF of ``clk``. Each input adds the gate of one 2/1 µm device to ``cx``.
+``wien_buf`` squares the two outputs into ``clk``. An nmos pair of 1/0.5 µm senses ``xa`` and ``xb`` with its sources on ``iclk``, the 1.5 µA sink of ``bias_gen``, into pmos diodes of 1/1 µm. A pmos mirror from the b diode pulls the node ``o`` up, and a second pmos mirror from the a diode feeds an nmos diode whose mirror pulls ``o`` down, so that ``o`` swings from rail to rail with the pair's current. Three inverters follow: 0.5/1 µm, 0.5/0.5 µm and a driver of 1/0.5 µm nmos and 2/0.5 µm pmos into the 50 fF of ``clk``. Each input adds the gate of one 1/0.5 µm device to ``cx``. The pair was first drawn at 2/1 µm, which put ``cx + cn/2`` at up to 25.4 fF in ``nodecap_osc``, past the 25 fF row, and the smaller pair brought it to 20.5 fF at most.
 
-The buffer alone, driven with a 0.55 V differential sine at 7.4 MHz at ff, 3.6 V and -40 °C, drew 6.4 µA on average, of which 1.8 µA is the tail, 1.3 µA the load and most of the rest the crossing current of the first inverter while ``o`` slews. A keeper across the first inverter cut this to 2.8 µA but held ``o`` against the mirrors at ff, so ``clk`` stopped, and a Schmitt trigger in its place drew 10 to 12 µA. These trials ran on scratch decks outside the repository.
+The buffer alone, driven with a 0.55 V differential sine at 7.4 MHz at ff, 3.6 V and -40 °C, drew 6.3 µA on average, of which 1.8 µA is the tail, 1.3 µA the load and most of the rest the crossing current of the first inverter while ``o`` slews. A keeper across the first inverter cut this to 2.8 µA but held ``o`` against the mirrors at ff, so ``clk`` stopped, and a Schmitt trigger in its place drew 10 to 12 µA. These trials ran on scratch decks outside the repository.
 
 ``wien_reg.sch`` and ``wien_buf.sch`` are written by ``blocks/wien/stubs.py`` from its device tables, each device in a column with a labelled stub on every pin, and ``tests/test_wien_osc.py`` holds the committed files equal to its output.
 
@@ -446,7 +446,7 @@ Every net that a bench presets or probes has a name in the top cell: ``na``, ``n
 Trim
 ----
 
-The parallel arms carry two trim units each. With the 5.36 µm units of the first step, ``signoff sim signoff/wien.toml osc --schematic --corner tt`` gave ``rc_dev_pct`` of -1.96% at 27 °C. The frequency goes as the inverse square root of the parallel arm's capacitance with the node's own, about 643 fF, so 1.96% needs about 25 fF less. Each trim unit was made 12.6 fF smaller with the kit's 1.5 fF/µm² and 40 aF/µm, which gives 4.52 µm, a unit of 31.37 fF. The same run then gave -0.05%. The layout's extraction will set the size again in the last step.
+The parallel arms carry two trim units each. With the 5.36 µm units of the first step, ``signoff sim signoff/wien.toml osc --schematic --corner tt`` gave ``rc_dev_pct`` of -1.96% at 27 °C. The frequency goes as the inverse square root of the parallel arm's capacitance with the node's own, about 643 fF, so 1.96% needs about 25 fF less. Each trim unit was made 12.6 fF smaller with the kit's 1.5 fF/µm² and 40 aF/µm, which gave 4.52 µm and -0.05%. The smaller input pair of the clock buffer then took about 5 fF off each output and moved the frequency to +0.34%, and units of 4.68 µm, 33.60 fF, brought it to 0.00% at tt and 27 °C in ``signoff run signoff/wien.toml``. The layout's extraction will set the size again in the last step.
 
 The osc bench
 -------------
@@ -479,6 +479,8 @@ The osc bench
 
 The drain current leaves out the small currents of the regulator and the buffer at ``x`` and the node's own capacitance, about 4% of the series arm's. A log in which ngspice reports ``IC on non-existent node`` fails the run (finding DR10), and so does a missing, truncated or garbled file. ``tests/test_osc.py`` holds each limit just inside and just past on synthetic waveforms, and the worst half and the lower sink in both orders. ``tests/test_osc_arms.py`` compares ``f_RC`` at tt with ``1/(2 pi R C)`` from the arms' unit values, 38.177 kΩ by the resistor study's formula and 663.96 fF from the kit's area and perimeter terms, 6.2787 MHz, within 0.5%.
 
+``bench/nodecap_osc.sp`` is ``nodecap`` with the regulator and the buffer on the outputs, as the top cell joins them, and with ``iclk`` feeding the buffer and ``ireg`` left open, as in ``wien_osc``. It leaves out ``wien_cap``, whose admittance is the arms' own, and the top cell adds only wires, which the schematic does not have. ``spec/nodecap.py`` prints ``load_ff``, ``cx + cn/2`` of each half, wherever both the gate and the output nodes are measured (finding DR16). The extracted top cell must be measured again in the last step.
+
 The rows on the schematic are these.
 
 .. list-table::
@@ -503,6 +505,10 @@ The rows on the schematic are these.
    * - ``amplitude``
      - ``osc.amp_vpk``
      - 0.4 to 0.8 V
+     - every corner, -40, 27 and 125 °C
+   * - ``node_cap`` (own)
+     - ``nodecap_osc.load_ff``
+     - at most 25 fF
      - every corner, -40, 27 and 125 °C
    * - ``ratio_peak_tail`` (own)
      - ``osc.ratio_peak_tail``
@@ -531,25 +537,25 @@ The fault ``half_cap_array`` halves the full units of both parallel arms, and ``
      - 27 °C
      - 125 °C
    * - tt
-     - 6.297, +0.27, 0.544, 46.9
-     - 6.276, -0.05, 0.532, 46.2
-     - 6.205, -0.62, 0.520, 46.1
+     - 6.302, +0.35, 0.544, 46.9
+     - 6.279, -0.00, 0.532, 46.1
+     - 6.211, -0.52, 0.520, 46.1
    * - ss
-     - 5.318, +0.80, 0.498, 39.4
-     - 5.292, +0.43, 0.492, 39.2
-     - 5.230, -0.04, 0.486, 39.4
+     - 5.318, +0.81, 0.498, 39.4
+     - 5.294, +0.47, 0.493, 39.2
+     - 5.234, +0.02, 0.486, 39.4
    * - ff
-     - 7.578, -0.31, 0.611, 57.3
-     - 7.559, -0.66, 0.589, 56.0
-     - 7.478, -1.34, 0.571, 55.3
+     - 7.587, -0.20, 0.611, 57.3
+     - 7.568, -0.55, 0.589, 55.9
+     - 7.490, -1.17, 0.571, 55.5
    * - sf
-     - 6.300, +0.33, 0.545, 46.8
-     - 6.276, -0.04, 0.532, 46.2
-     - 6.207, -0.58, 0.520, 46.3
+     - 6.305, +0.40, 0.545, 47.1
+     - 6.282, +0.05, 0.532, 46.0
+     - 6.213, -0.49, 0.521, 46.1
    * - fs
-     - 6.296, +0.26, 0.543, 46.9
-     - 6.274, -0.07, 0.532, 46.1
-     - 6.204, -0.64, 0.520, 46.1
+     - 6.301, +0.35, 0.543, 47.0
+     - 6.277, -0.03, 0.532, 46.2
+     - 6.208, -0.56, 0.520, 46.1
 
 .. list-table:: ``osc`` on the schematic: ``ratio_peak_tail``, ``tail_vds_min_v`` (V), ``tail_margin_v`` (V), ``amp_drift_pct`` (%)
    :header-rows: 1
@@ -559,27 +565,57 @@ The fault ``half_cap_array`` halves the full units of both parallel arms, and ``
      - 27 °C
      - 125 °C
    * - tt
-     - 0.624, 0.360, 0.222, -0.08
-     - 0.619, 0.356, 0.182, -0.15
-     - 0.600, 0.358, 0.133, -0.23
+     - 0.624, 0.360, 0.222, -0.11
+     - 0.618, 0.356, 0.182, -0.12
+     - 0.600, 0.359, 0.133, -0.24
    * - ss
      - 0.622, 0.349, 0.215, -0.40
-     - 0.617, 0.346, 0.178, -0.42
-     - 0.599, 0.350, 0.132, -0.75
+     - 0.616, 0.346, 0.178, -0.41
+     - 0.599, 0.350, 0.132, -0.76
    * - ff
-     - 0.631, 0.378, 0.233, -0.02
-     - 0.625, 0.370, 0.189, -0.04
-     - 0.606, 0.372, 0.138, -0.05
+     - 0.631, 0.378, 0.233, -0.01
+     - 0.625, 0.370, 0.189, -0.01
+     - 0.606, 0.372, 0.139, -0.06
    * - sf
-     - 0.626, 0.364, 0.224, -0.09
-     - 0.620, 0.359, 0.184, -0.10
-     - 0.600, 0.362, 0.136, -0.17
+     - 0.626, 0.364, 0.225, -0.09
+     - 0.619, 0.359, 0.184, -0.10
+     - 0.600, 0.362, 0.136, -0.22
    * - fs
-     - 0.623, 0.357, 0.219, -0.14
-     - 0.618, 0.352, 0.179, -0.18
-     - 0.599, 0.355, 0.131, -0.19
+     - 0.623, 0.357, 0.219, -0.11
+     - 0.618, 0.352, 0.179, -0.16
+     - 0.599, 0.355, 0.131, -0.21
 
-The amplitude still falls slowly through the window at every point, most at ss and 125 °C, where it loses 0.75% over the 20 cycles.
+The amplitude still falls slowly through the window at every point, most at ss and 125 °C, where it loses 0.76% over the 20 cycles.
+
+.. list-table:: ``nodecap_osc`` on the schematic: ``load_ff``, ``cx + cn/2`` of the larger half (fF)
+   :header-rows: 1
+
+   * - Corner
+     - -40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 20.0
+     - 20.0
+     - 20.2
+   * - ss
+     - 19.8
+     - 19.8
+     - 20.1
+   * - ff
+     - 20.2
+     - 20.2
+     - 20.5
+   * - sf
+     - 19.8
+     - 19.9
+     - 20.1
+   * - fs
+     - 20.1
+     - 20.1
+     - 20.4
+
+The gate node carries 22.7 to 25.0 fF and the output node 8.0 to 8.4 fF, of which about 3 fF are the regulator's detectors and the buffer's input.
 
 Regulator loop
 --------------
@@ -633,7 +669,7 @@ Over the 15 points the model puts the crossover at 375 to 860 kHz and the margin
 Deviation budget
 ----------------
 
-The plan's frequency budget allows ±1.96% in all. On the schematic, after the trim, ``rc_dev_pct`` lies between -1.34% (ff, 125 °C) and +0.80% (ss, -40 °C) in the ``osc`` table above. The runs separate the contributions only partly.
+The plan's frequency budget allows ±1.96% in all. On the schematic, after the trim, ``rc_dev_pct`` lies between -1.17% (ff, 125 °C) and +0.81% (ss, -40 °C) in the ``osc`` table above. The runs separate the contributions only partly.
 
 .. list-table::
    :header-rows: 1
@@ -643,15 +679,15 @@ The plan's frequency budget allows ±1.96% in all. On the schematic, after the t
      - Run
      - Plan
    * - temperature at tt, -40 to 125 °C
-     - +0.27% to -0.62% about 27 °C
+     - +0.35% to -0.52% about 27 °C
      - ``osc``, tt
      - inside the lines below
    * - resistor and capacitor corner at 27 °C
-     - +0.43% at ss, -0.66% at ff
+     - +0.47% at ss, -0.55% at ff
      - ``osc``, ss and ff
      - ±0.41% for the MIM corner on the parasitics
    * - transistor corner at 27 °C
-     - -0.04% at sf, -0.07% at fs
+     - +0.05% at sf, -0.03% at fs
      - ``osc``, sf and fs
      - inside the phase line
    * - spread of the transconductor phase
@@ -663,11 +699,11 @@ The plan's frequency budget allows ±1.96% in all. On the schematic, after the t
      - ``make sizing``
      - ±0.4% with distortion
    * - trim granularity
-     - the trim was set to 0.05% at tt
+     - the trim was set to 0.00% at tt
      - ``osc``, tt
      - ±0.15%
 
-The corners of ss and ff add to the temperature slope, which is why the extremes sit at ss, -40 °C and ff, 125 °C. The slope at ff, -0.0069%/°C from 27 to 125 °C, is steeper than at tt, -0.0058%/°C. The ``tempco`` row of the next step judges the slope at tt.
+The corners of ss and ff add to the temperature slope, which is why the extremes sit at ss, -40 °C and ff, 125 °C. The slope at ff, -0.0063%/°C from 27 to 125 °C, is steeper than at tt, -0.0053%/°C. The ``tempco`` row of the next step judges the slope at tt.
 
 Run time
 --------

@@ -60,8 +60,15 @@ def capacitance(frequency, columns, node):
 
 
 def figures(frequency, columns):
-    return [(figure, 1e15 * capacitance(frequency, columns, node))
-            for nodes, figure in pairs_in(columns) for node in nodes]
+    """Each pair's capacitances in fF, and where both the gate and the output
+    nodes are measured, each half's load cx + cn/2, which the frequency sees."""
+    pairs = pairs_in(columns)
+    values = {node: 1e15 * capacitance(frequency, columns, node)
+              for nodes, _ in pairs for node in nodes}
+    result = [(figure, values[node]) for nodes, figure in pairs for node in nodes]
+    if {"na", "xa"} <= values.keys():
+        result += [("load_ff", values[f"x{half}"] + 0.5 * values[f"n{half}"]) for half in "ab"]
+    return result
 
 
 def main(arguments):

@@ -221,14 +221,14 @@ test caparray-ring "a cell with a ring names it in elaprim_rings" -body {
 # The kit's model gives one cap_cmim 1.5 fF/um2 of area and 2 x 40 aF/um of
 # perimeter (cap_carea and CJSW of cmim_core at tt). By hand, a 6.6 um unit
 # is 1.5 * 6.6 * 6.6 + 0.08 * 13.2 = 65.34 + 1.056 = 66.396 fF, which ngspice
-# also gives for one cap_cmim w=6.6u l=6.6u at 6 MHz, and a 4.52 um trim unit
-# is 30.6456 + 0.7232 = 31.3688 fF.
+# also gives for one cap_cmim w=6.6u l=6.6u at 6 MHz, and a 4.68 um trim unit
+# is 32.8536 + 0.7488 = 33.6024 fF.
 test caparray-unit-value "one unit as the kit's model computes it" -body {
     format %.3f [elaprim::cap_value 6.6 6.6]
 } -result 66.396
 
 test caparray-osc-nominal "the oscillator's arms, ten units and eight units with two trim units" -body {
     caparray_property caparray_osc elaprim_nominal
-} -result {663.960 593.906 663.960 593.906}
+} -result {663.960 598.373 663.960 598.373}
 
 cleanupTests

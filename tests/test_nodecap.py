@@ -61,17 +61,48 @@ def femtofarads(*nodes):
 
 # known answers
 
+def loads(*halves, nodes=NODES):
+    """cx + cn/2 of each half in fF, by hand."""
+    return [pytest.approx(1e15 * (nodes[f"x{half}"][0] + 0.5 * nodes[f"n{half}"][0]), rel=1e-3)
+            for half in halves]
+
+
 @pytest.mark.parametrize("slope", [0.0, 0.3])
 def test_every_pair(tmp_path, capsys, slope):
     figures = figures_of(capsys, nodecap_file(tmp_path / "nodecap.dat", slope=slope))
-    assert [name for name, _ in figures] == ["cs_ff", "cs_ff", "cn_ff", "cn_ff", "cx_ff", "cx_ff"]
-    assert [value for _, value in figures] == femtofarads("sa", "sb", "na", "nb", "xa", "xb")
+    assert [name for name, _ in figures] == ["cs_ff", "cs_ff", "cn_ff", "cn_ff", "cx_ff", "cx_ff",
+                                             "load_ff", "load_ff"]
+    assert [value for _, value in figures] == femtofarads("sa", "sb", "na", "nb", "xa", "xb") \
+        + loads("a", "b")
+
+
+def test_load_by_hand(tmp_path, capsys):
+    # 12 + 22/2 = 23 fF and 12.5 + 23.5/2 = 24.25 fF
+    figures = figures_of(capsys, nodecap_file(tmp_path / "nodecap.dat"))
+    assert figures[-2:] == [("load_ff", pytest.approx(23.0, rel=1e-3)),
+                            ("load_ff", pytest.approx(24.25, rel=1e-3))]
+
+
+@pytest.mark.parametrize("larger", ["a", "b"])
+def test_load_keeps_each_half(tmp_path, capsys, larger):
+    # the halves differ in both orders; each prints its own load, a first
+    other = "b" if larger == "a" else "a"
+    nodes = dict(NODES, **{f"x{larger}": (30e-15, 100e-15), f"x{other}": (10e-15, 100e-15)})
+    figures = figures_of(capsys, nodecap_file(tmp_path / "nodecap.dat", nodes))
+    assert [value for name, value in figures if name == "load_ff"] == loads("a", "b", nodes=nodes)
+
+
+def test_no_load_without_outputs(tmp_path, capsys):
+    nodes = {node: NODES[node] for node in ("sa", "sb", "na", "nb")}
+    figures = figures_of(capsys, nodecap_file(tmp_path / "nodecap.dat", nodes))
+    assert "load_ff" not in [name for name, _ in figures]
 
 
 def test_sweep_point(tmp_path, capsys):
     frequency = numpy.array([5e6, 6e6, 7e6])
     figures = figures_of(capsys, nodecap_file(tmp_path / "nodecap.dat", frequency=frequency, slope=0.5))
-    assert [value for _, value in figures] == femtofarads("sa", "sb", "na", "nb", "xa", "xb")
+    assert [value for _, value in figures] == femtofarads("sa", "sb", "na", "nb", "xa", "xb") \
+        + loads("a", "b")
 
 
 @pytest.mark.parametrize("pair, figure", [(("sa", "sb"), "cs_ff"), (("na", "nb"), "cn_ff"),
@@ -97,7 +128,8 @@ def test_column_order(tmp_path, capsys):
     path.write_text("\n".join(" ".join(row[index] for index in order) for row in rows) + "\n")
     assert path.read_text().split()[1] == "xb_arm"
     figures = figures_of(capsys, path)
-    assert [value for _, value in figures] == femtofarads("sa", "sb", "na", "nb", "xa", "xb")
+    assert [value for _, value in figures] == femtofarads("sa", "sb", "na", "nb", "xa", "xb") \
+        + loads("a", "b")
 
 
 def test_negative_after_removal(tmp_path, capsys):

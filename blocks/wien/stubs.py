@@ -128,8 +128,8 @@ REGULATOR = [
 
 BUFFER = [
     ("input pair and loads", [
-        nmos("xinput_a", "pa", "xa", "iclk", "2u", "1u"),
-        nmos("xinput_b", "pb", "xb", "iclk", "2u", "1u"),
+        nmos("xinput_a", "pa", "xa", "iclk", "1u", "0.5u"),
+        nmos("xinput_b", "pb", "xb", "iclk", "1u", "0.5u"),
         pmos("xload_a", "pa", "pa", "vdd", "1u", "1u"),
         pmos("xload_b", "pb", "pb", "vdd", "1u", "1u"),
     ]),

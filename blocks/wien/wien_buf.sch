@@ -6,7 +6,7 @@ S {}
 E {}
 T {written by blocks/wien/stubs.py from its device table} 0 -200 0 0 0.3 0.3 {}
 T {input pair and loads} -60 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=xinput_a lvs_format="@name @pinlist @model w=@w l=@l ng=@ng" w=2u l=1u ng=1 model=sg13_hv_nmos}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=xinput_a lvs_format="@name @pinlist @model w=@w l=@l ng=@ng" w=1u l=0.5u ng=1 model=sg13_hv_nmos}
 N 20 -30 60 -30 {lab=pa}
 C {lab_pin.sym} 60 -30 0 1 {name=l1 sig_type=std_logic lab=pa}
 N -20 0 -60 0 {lab=xa}
@@ -15,7 +15,7 @@ N 20 30 60 30 {lab=iclk}
 C {iopin.sym} 60 30 0 0 {name=p3 lab=iclk}
 N 20 0 60 0 {lab=vss}
 C {iopin.sym} 60 0 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=xinput_b lvs_format="@name @pinlist @model w=@w l=@l ng=@ng" w=2u l=1u ng=1 model=sg13_hv_nmos}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=xinput_b lvs_format="@name @pinlist @model w=@w l=@l ng=@ng" w=1u l=0.5u ng=1 model=sg13_hv_nmos}
 N 20 130 60 130 {lab=pb}
 C {lab_pin.sym} 60 130 0 1 {name=l5 sig_type=std_logic lab=pb}
 N -20 160 -60 160 {lab=xb}
