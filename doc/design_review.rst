@@ -39,7 +39,7 @@ Findings of the first review
      - blocks a required fault
      - The patch ties the bridge gate to ``vss``. A second fault, ``regulator_open_sense``, cuts the sense inputs.
      - the faults ``regulator_open`` and ``regulator_open_sense``
-     - no
+     - on the schematic: both faults, ``regulator_open_sense`` with the detectors held where they draw nothing
    * - DR5
      - The phase-noise estimate left out the noise of the four network arms and read about 2.9 dB low.
      - degrades a stretch row

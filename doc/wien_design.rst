@@ -477,7 +477,7 @@ The osc bench
    * - ``tail_vdsat_v``, ``tail_margin_v``
      - the sink's saturation voltage from the model, and ``tail_vds_min_v`` less it (findings DR8 and DR15)
 
-The drain current leaves out the small currents of the regulator and the buffer at ``x`` and the node's own capacitance, about 4% of the series arm's. A log in which ngspice reports ``IC on non-existent node`` fails the run (finding DR10), and so does a missing, truncated or garbled file. ``tests/test_osc.py`` holds each limit just inside and just past on synthetic waveforms, and the worst half and the lower sink in both orders. ``tests/test_osc_arms.py`` compares ``f_RC`` at tt with ``1/(2 pi R C)`` from the arms' unit values, 38.177 kΩ by the resistor study's formula and 663.96 fF from the kit's area and perimeter terms, 6.2787 MHz, within 0.5%.
+The drain current leaves out the small currents of the regulator and the buffer at ``x`` and the node's own capacitance, about 4% of the series arm's. A log in which ngspice reports ``IC on non-existent node`` fails the run (finding DR10), and so does a missing, truncated or garbled file. A figure that cannot be computed is left out, which fails its row, and the others are still printed with exit status 0, so that a dead oscillator fails the amplitude row by its small value. ``tests/test_osc.py`` holds each limit just inside and just past on synthetic waveforms, and the worst half and the lower sink in both orders. ``tests/test_osc_arms.py`` compares ``f_RC`` at tt with ``1/(2 pi R C)`` from the arms' unit values, 38.177 kΩ by the resistor study's formula and 663.96 fF from the kit's area and perimeter terms, 6.2787 MHz, within 0.5%.
 
 ``bench/nodecap_osc.sp`` is ``nodecap`` with the regulator and the buffer on the outputs, as the top cell joins them, and with ``iclk`` feeding the buffer and ``ireg`` left open, as in ``wien_osc``. It leaves out ``wien_cap``, whose admittance is the arms' own, and the top cell adds only wires, which the schematic does not have. ``spec/nodecap.py`` prints ``load_ff``, ``cx + cn/2`` of each half, wherever both the gate and the output nodes are measured (finding DR16). The extracted top cell must be measured again in the last step.
 
@@ -527,7 +527,29 @@ The rows on the schematic are these.
      - -1% to 1%
      - every corner, -40, 27 and 125 °C
 
-The fault ``half_cap_array`` halves the full units of both parallel arms, and ``spec:freq_tt`` fails under it. The figures below come from ``signoff run signoff/wien.toml`` on the committed cells, in which every row above holds at all 15 points and the fault is caught.
+Three faults are run against these rows, each a patch that ``tests/faults/`` holds and that says in its first lines that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Seen at tt and 27 °C
+   * - ``half_cap_array``
+     - halves the full units of both parallel arms of ``caparray_osc``
+     - ``spec:freq_tt``
+     - well above 6.3 MHz
+   * - ``regulator_open``
+     - ties the bridge gate of ``wien_amp`` to ``vss`` in ``wien_osc`` and leaves the regulator's output open
+     - ``spec:amplitude``
+     - the oscillator does not start, ``amp_vpk`` of 3.4 nV
+   * - ``regulator_open_sense``
+     - ties the peak detectors' sources to their gates, so that they draw nothing and the pull-up holds the bridge gate high
+     - ``spec:amplitude``
+     - the pair alone limits ``amp_vpk`` at 0.915 V
+
+The plan's ``regulator_open_sense`` held the detectors' inputs at the replica level. In this regulator that would make each detector draw as much as the pull-up and drive the bridge gate to the low-gain end, so the patch holds them where they draw nothing, which gives the full gain that the fault is meant to show. The layout of ``wien_osc`` is not drawn yet, so the patches hold the schematics alone. The figures below come from ``signoff run signoff/wien.toml`` on the committed cells, in which every row above holds at all 15 points.
 
 .. list-table:: ``osc`` on the schematic: frequency (MHz), ``rc_dev_pct`` (%), ``amp_vpk`` (V), ``idd_ua`` (µA)
    :header-rows: 1

@@ -250,11 +250,12 @@ def main(arguments):
     values, reasons = figures(time, columns, logged)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    # Signoff voids every figure of a run whose post exits non-zero, so a
-    # lacking figure fails its row; the others are still printed for the log.
+    # A lacking figure is left out, which fails its row, and the run still
+    # exits 0: signoff voids every figure of a run whose post exits non-zero,
+    # and a dead oscillator must fail the amplitude row by its small value.
     for name, reason in reasons.items():
         print(f"osc: {folder}: {name} has no value: {reason}", file=sys.stderr)
-    return 1 if reasons else 0
+    return 0
 
 
 if __name__ == "__main__":

@@ -106,9 +106,10 @@ def run(capsys, folder):
 
 
 def lacking(capsys, folder, present):
-    """Figures of a run that must lack every figure but PRESENT."""
+    """Figures of a run that must lack every figure but PRESENT, and still
+    exit 0, so that signoff judges those it has."""
     status, figures, err = run(capsys, folder)
-    assert status == 1
+    assert status == 0
     assert set(figures) == set(present)
     for name in osc.FIGURES:
         assert (f"{name} has no value" in err) == (name not in present)
