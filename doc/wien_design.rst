@@ -539,7 +539,7 @@ Three faults are run against these rows, each a patch that ``tests/faults/`` hol
    * - ``half_cap_array``
      - halves the full units of both parallel arms of ``caparray_osc``
      - ``spec:freq_tt``
-     - well above 6.3 MHz
+     - 8.19 MHz
    * - ``regulator_open``
      - ties the bridge gate of ``wien_amp`` to ``vss`` in ``wien_osc`` and leaves the regulator's output open
      - ``spec:amplitude``
