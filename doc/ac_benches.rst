@@ -1,7 +1,7 @@
 AC benches of the oscillator
 ============================
 
-Three benches of ``wien_osc`` are small-signal runs. ``ampphase`` measures the transconductor's phase at the oscillation frequency (findings DR9 and DR13 of the design review), ``loopgain`` measures the start-up gain with both cross connections broken (DR2), and ``nodecap`` measures the capacitance on the nodes of the network (DR16). Each deck writes its AC results with ``wrdata`` into its run folder, and a post script in ``spec/`` reads them and prints the figures.
+Three benches of ``wien_osc`` are small-signal runs. ``ampphase`` measures the transconductor's phase at the oscillation frequency (findings DR9 and DR13 of the design review), ``loopgain`` measures the start-up gain with both cross connections broken (DR2), and ``nodecap`` measures the capacitance on the nodes of the network (DR16). ``nodecap_osc`` is ``nodecap`` with the regulator and the clock buffer on the outputs, and shares its post script. Each deck writes its AC results with ``wrdata`` into its run folder, and a post script in ``spec/`` reads them and prints the figures.
 
 Data files
 ----------
@@ -28,7 +28,7 @@ The decks set ``wr_singlescale`` and ``wr_vecnames`` before ``wrdata``, so that 
      - ``N_re``, ``N_im``, ``N_arm`` for each node ``N``
      - voltage of node ``N`` in V per ampere of AC into it, and the capacitance in F of the arms that the bench attaches to it
 
-The nodes of ``nodecap`` come in pairs, one for each half of the oscillator. A file holds one, two or all three pairs, and each pair whole. The oscillator's deck drives the two nodes of a pair in one AC run with 1 A and -1 A, since the halves swing in antiphase, and writes the b node's voltage negated, per ampere into that node. The kit deck of the measurement test drives each node alone.
+The nodes of ``nodecap`` come in pairs, one for each half of the oscillator. A file holds one, two or all three pairs, and each pair whole. The oscillator's deck drives the two nodes of a pair in one AC run with 1 A and -1 A, since the halves swing in antiphase, and writes the b node's voltage negated, per ampere into that node. The kit deck of the measurement test drives each node alone. Where a file holds both the gate and the output pairs, ``nodecap.py`` also prints ``load_ff``, ``cx + cn/2`` of each half, half a first.
 
 .. list-table::
    :header-rows: 1
