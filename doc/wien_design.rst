@@ -766,4 +766,4 @@ The long transient benches were timed with the schematic cells and ``bias_gen``'
      -
      - 117, about 59 minutes on 2 cores
 
-The rows of ``osc`` and ``startup`` are scaled from the two timed runs, and the others are estimates from their lengths. With the 6 minutes of the rest of CI this is past the 60-minute limit, so step 3 has to save about 20 single-core minutes. The ``startup`` runs hold the largest share. The fault runs need only the amplitude, so a short form of ``osc`` of about 8 µs would take them to about 12 minutes, and a larger step in the part of ``startup`` before its last 20 µs is the other saving to try. Each is to be checked against the figure it feeds before it is taken.
+The rows of ``osc`` and ``startup`` are scaled from the two timed runs, and the others are estimates from their lengths. A clean clone of this state ran ``.ci/run`` under ``taskset -c 0,1`` in 1,890 s. Its sign-off step took 1,812 s, of which the spec check of ``signoff/wien.toml`` took 539 s and its three faults 1,028 s, more than the table's 15 minutes for them. With the estimated 69 single-core minutes of step 3, about 35 minutes on 2 cores, CI would take about 66 minutes, past the 60-minute limit and the plan's margin of 15%. Step 3 therefore has to save about 30 single-core minutes. The ``startup`` runs hold the largest share. The fault runs need only the amplitude, so a short form of ``osc`` of about 8 µs would take the two regulator faults to about 12 single-core minutes, and a larger step in the part of ``startup`` before its last 20 µs is the other saving to try. Each is to be checked against the figure it feeds before it is taken.
