@@ -479,7 +479,7 @@ The osc bench
 
 The drain current leaves out the small currents of the regulator and the buffer at ``x`` and the node's own capacitance, about 4% of the series arm's. A log in which ngspice reports ``IC on non-existent node`` fails the run (finding DR10), and so does a missing, truncated or garbled file. A figure that cannot be computed is left out, which fails its row, and the others are still printed with exit status 0, so that a dead oscillator fails the amplitude row by its small value. ``tests/test_osc.py`` holds each limit just inside and just past on synthetic waveforms, and the worst half and the lower sink in both orders. ``tests/test_osc_arms.py`` compares ``f_RC`` at tt with ``1/(2 pi R C)`` from the arms' unit values, 38.177 kΩ by the resistor study's formula and 663.96 fF from the kit's area and perimeter terms, 6.2787 MHz, within 0.5%.
 
-``bench/nodecap_osc.sp`` is ``nodecap`` with the regulator and the buffer on the outputs, as the top cell joins them, and with ``iclk`` feeding the buffer and ``ireg`` left open, as in ``wien_osc``. It leaves out ``wien_cap``, whose admittance is the arms' own, and the top cell adds only wires, which the schematic does not have. ``spec/nodecap.py`` prints ``load_ff``, ``cx + cn/2`` of each half, wherever both the gate and the output nodes are measured (finding DR16). The extracted top cell must be measured again in the last step.
+``bench/nodecap_osc.sp`` is ``nodecap`` with the regulator and the buffer on the outputs, as the top cell joins them, and both decks include the probes, the AC runs and the data file from ``bench/nodecap_measure.inc``, and with ``iclk`` feeding the buffer and ``ireg`` left open, as in ``wien_osc``. It leaves out ``wien_cap``, whose admittance is the arms' own, and the top cell adds only wires, which the schematic does not have. ``spec/nodecap.py`` prints ``load_ff``, ``cx + cn/2`` of each half, wherever both the gate and the output nodes are measured (finding DR16). The extracted top cell must be measured again in the last step.
 
 The rows on the schematic are these.
 

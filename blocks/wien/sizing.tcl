@@ -167,9 +167,13 @@ proc sizing::parse_values {run log wanted} {
 
 # decks
 
-proc sizing::resistor_string {name from to units} {
+# an rppd unit other than the arms' may be given as rppd_size
+proc sizing::resistor_string {name from to units {rppd_size ""}} {
     variable rppd_unit
     variable rsil_unit
+    if {$rppd_size eq ""} {
+        set rppd_size $rppd_unit
+    }
     set lines {}
     set count 0
     foreach {kind number} $units {
@@ -178,7 +182,7 @@ proc sizing::resistor_string {name from to units} {
     set node $from
     set index 0
     foreach {kind number} $units {
-        set size [expr {$kind eq "rppd" ? $rppd_unit : $rsil_unit}]
+        set size [expr {$kind eq "rppd" ? $rppd_size : $rsil_unit}]
         for {set unit 0} {$unit < $number} {incr unit} {
             incr index
             set next [expr {$index == $count ? $to : "${name}_$index"}]
@@ -250,6 +254,7 @@ proc sizing::circuit {point levels drive} {
 
 # one half with its bench
 proc sizing::half {half phase levels drive} {
+    variable frequency
     variable input
     variable lower_cascode
     variable upper_cascode
@@ -269,7 +274,7 @@ proc sizing::half {half phase levels drive} {
     if {[dict exists $drive swing]} {
         # large signal: each gate swings by swing, the halves in antiphase
         set swing [expr {$phase == 0 ? [dict get $drive swing] : -[dict get $drive swing]}]
-        append gate " sin([dict get $levels vbn] $swing $sizing::frequency)"
+        append gate " sin([dict get $levels vbn] $swing $frequency)"
     } elseif {[dict get $drive gates]} {
         append gate " ac 0.5 $phase"
     }
@@ -598,15 +603,9 @@ proc sizing::regulator_op {point op gate} {
         "xintegrator integrator 0 cap_cmim $integrator m=$integrator_units" \
         "vripple ripple_top 0 dc 0 ac 1" \
         "xripple ripple_top 0 cap_cmim $ripple"]
-    foreach {name from to count} [list replica vdd vrep $replica_units \
-            zero zero_top zero_bottom $zero_units] {
-        set node $from
-        for {set unit 1} {$unit <= $count} {incr unit} {
-            set next [expr {$unit == $count ? $to : "${name}_$unit"}]
-            lappend lines "x${name}_$unit $node $next 0 rppd $long_rppd_unit"
-            set node $next
-        }
-    }
+    lappend lines {*}[resistor_string replica vdd vrep [list rppd $replica_units] $long_rppd_unit]
+    lappend lines {*}[resistor_string zero zero_top zero_bottom [list rppd $zero_units] \
+        $long_rppd_unit]
     set omega [expr {2 * acos(-1) * 1e5}]
     set control [concat op [measure [dict create \
         pullup "i(vbridge)" vrep "v(vrep)" zero "0.01 / -i(vzero_top)" \

@@ -9,7 +9,8 @@ PINS = {
     "sg13_hv_pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
     "cap_cmim": {"c0": (0, -30), "c1": (0, 30)},
 }
-ORDER = {"sg13_hv_nmos": "dgsb", "sg13_hv_pmos": "dgsb"}
+# pin order of each kit device's nets in the tables below
+ORDER = {"sg13_hv_nmos": "dgsb", "sg13_hv_pmos": "dgsb", "cap_cmim": ("c0", "c1")}
 STUB = 40
 COLUMN = 260
 ROW = 160
@@ -48,16 +49,13 @@ def stub(x, y, dx, net, ports, counter):
 
 def device_lines(device, x, y, ports, counter):
     name, model, nets = device["name"], device["model"], device["nets"]
-    if model in ORDER:
-        values = f"w={device['w']} l={device['l']} ng=1"
-        fmt = "@name @pinlist @model w=@w l=@l ng=@ng"
-        pins = dict(zip(ORDER[model], nets))
-        offsets = PINS[model]
-    else:
-        values = f"w={device['w']} l={device['l']}"
-        fmt = "@name @pinlist @model w=@w l=@l"
-        pins = dict(zip(("c0", "c1"), nets))
-        offsets = PINS[model]
+    values = f"w={device['w']} l={device['l']}"
+    fmt = "@name @pinlist @model w=@w l=@l"
+    if model != "cap_cmim":
+        values += " ng=1"
+        fmt += " ng=@ng"
+    pins = dict(zip(ORDER[model], nets))
+    offsets = PINS[model]
     lines = [f"C {{{KIT}/{model}.sym}} {x} {y} 0 0 {{name={name} "
              f"lvs_format=\"{fmt}\" {values} model={model}}}"]
     for pin, net in pins.items():
