@@ -6,21 +6,10 @@ osc: frequency, amplitude and supply current of the running oscillator
 * at once from a kick and the regulator pulls it down; the record starts
 * 8 us later. Separate copies of wien_res and
 * wien_cap give the arms at the run's corner and temperature.
-xosc vdd 0 outp outn clk wien_osc
-cclock clk 0 50f
-vdd vdd 0 pwl(0 0 1u {vdd})
-
+.param supply = {vdd}
 .param preset = {vdd < 3.15 ? 1.235 : (vdd > 3.45 ? 1.155 : 1.225)}
-
-* preset through switches that open at 6 us
-vpreset preset 0 pwl(0 0 1u {preset})
-vrelease release 0 pwl(0 1 6u 1 6.001u 0)
-shold_bridge xosc.bridge preset release 0 hold
-shold_integrator xosc.integrator preset release 0 hold
-.model hold sw vt=0.5 vh=0.1 ron=10 roff=1e13
-
-* a 20 ns kick into one gate node starts the oscillation
-ikick 0 xosc.na pulse(0 2u 6.01u 1n 1n 20n 1)
+.param release = 6u
+.include $ROOT/bench/osc_core.inc
 
 * arms at this corner and temperature, each held at its level in the oscillator
 * Both halves are joined, so each figure is the mean of the two arms.

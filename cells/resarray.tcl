@@ -40,15 +40,18 @@ elaprim::define resarray osc {
     ring ptap
 }
 
-# oscillator network of wien_res, the successor of osc: the four arms of osc,
-# Rs of 26 units and two bridge segments of 8 units, in two rows. Each n end
-# runs along the row to the port column (40 to 100 fF extracted), so wien_res
-# puts vdd, vbn, sb and the bridge nodes on the n ends: p1 xa, n1 vdd, p2 na,
-# n2 vbn, p3 xb, n3 vdd, p4 nb, n4 vbn, p5 sa, n5 sb, p6 sa, n6 ba, p7 sb,
-# n7 bb, sub vss
+# oscillator network of wien_res, the successor of osc: four arms of 42
+# rppd units, Rs of 26 units and two bridge segments of 8 units, in two
+# rows. make study found the lowest tempco of the oscillator with no rsil
+# in the arms, and the units grew from 1.5 to 1.515 um to keep each arm at
+# the 38.2 kOhm of 42 units and 2 rsil units; unit_rsil sizes the study's
+# rsil units. Each n end runs along the row to the port column (40 to
+# 100 fF extracted), so wien_res puts vdd, vbn, sb and the bridge nodes on
+# the n ends: p1 xa, n1 vdd, p2 na, n2 vbn, p3 xb, n3 vdd, p4 nb, n4 vbn,
+# p5 sa, n5 sb, p6 sa, n6 ba, p7 sb, n7 bb, sub vss
 elaprim::define resarray wien {
-    units {{rppd 42 rsil 2} {rppd 42 rsil 2} {rppd 42 rsil 2} {rppd 42 rsil 2} {rppd 26} {rppd 8} {rppd 8}}
-    unit_rppd {0.5 1.5}
+    units {{rppd 42} {rppd 42} {rppd 42} {rppd 42} {rppd 26} {rppd 8} {rppd 8}}
+    unit_rppd {0.5 1.515}
     unit_rsil {0.5 10.0}
     rows 2
     ring ptap

@@ -256,9 +256,63 @@ Neither column is the silicon figure. A wiring share of 6% with the coefficient 
 Oscillator study
 ----------------
 
-``make study`` is to run the whole extracted oscillator over temperature with the arms built from each of the three best mixes and to compare the box coefficient of its frequency from -20 to 85 °C, which is the window of the ``tempco`` row. The oscillator adds slopes of its own, from the MIM capacitors, from the node parasitics and from the phase of the transconductor, so the mix with the lowest resistor figure need not give the lowest frequency figure. The chosen unit length and ``rsil`` share will be those of the lowest frequency figure, and their table will be added here with the run that made it.
+The oscillator adds slopes of its own to that of its arms, from the MIM capacitors, from the node parasitics and from the phase of the transconductor, so the mix with the lowest resistor figure need not give the lowest frequency figure. ``make study`` therefore runs the ``tempco`` bench of the oscillator, at tt on the schematic, once for each of six variants of ``wien_res``, and prints the box coefficient of the frequency from -20 to 85 °C, which is the window of the ``tempco`` row.
+
+Each variant is a set of ``blocks/wien/study.tcl``, built apart into ``build/study``. It is ``resarray_wien`` with 0, 1, 2, 3, 4 or 8 ``rsil`` units of 0.5/10 µm added to each of its four arms, and its other strings as they are. The generator puts an even count in two rows, so the odd counts are drawn as twice as many units of 0.5/5 µm. ``blocks/wien/study.py`` copies the schematic netlists of ``signoff/wien.toml``'s cells with the variant's array in place of ``resarray_wien``, writes a configuration that points at them, and runs ``signoff sim`` on the ``tempco`` bench for each, three at a time.
+
+The study was run twice. The first run, on arms of 42 units of 0.5/1.5 µm, gave the lowest coefficient without ``rsil``. The arms then lost their two ``rsil`` units, and their ``rppd`` units grew to 1.515 µm to keep each arm at 38.2 kΩ. The table is the second run, ``make study`` on the arms as they are now committed, whose variants therefore hold 1.515 µm units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``rsil`` units per arm
+     - ``rsil`` share (%)
+     - f at -20 °C (MHz)
+     - f at 27 °C (MHz)
+     - f at 85 °C (MHz)
+     - ``tc_ppm`` (ppm/°C)
+   * - 0
+     - 0
+     - 6.29800
+     - 6.28534
+     - 6.25734
+     - 61.6
+   * - 1
+     - 0.44
+     - 6.26963
+     - 6.25305
+     - 6.22035
+     - 75.1
+   * - 2
+     - 0.79
+     - 6.24742
+     - 6.22776
+     - 6.19121
+     - 86.0
+   * - 3
+     - 1.32
+     - 6.21281
+     - 6.18868
+     - 6.14645
+     - 102.1
+   * - 4
+     - 1.57
+     - 6.19604
+     - 6.16985
+     - 6.12497
+     - 109.7
+   * - 8
+     - 3.10
+     - 6.09674
+     - 6.05790
+     - 5.99749
+     - 156.0
+
+The frequency falls with temperature in every variant, and each ``rsil`` unit makes it fall faster, so the lowest coefficient lies at no ``rsil``. The oscillator without ``rsil`` still falls by about 60 ppm/°C, with a slope that grows from -33 ppm/°C between -20 and 0 °C to -84 ppm/°C between 50 and 85 °C. ``wien_res`` takes the arms without ``rsil``. A mix of ``rsil`` and ``rppd`` cannot lower the figure further, since ``rsil`` only adds a positive slope to the arms. Cancelling the oscillator's own slope needs arms with a negative slope, such as the shorter ``rppd`` units of the tables above (-32 ppm/°C at 2.5 squares and -72 ppm/°C at 2 squares). The same array also holds ``Rs`` and the bridge segments of the transconductor, whose unit counts centre its start-up gain, so a shorter unit is a change to the transconductor as well and was not tried.
+
+The ``rsil`` share in the table is the hand value from the unit formulas of this page, 152.6 Ω for a 0.5/10 µm unit and 85.3 Ω for a 0.5/5 µm unit, heads included, against 909.3 Ω for an ``rppd`` unit. The steps agree with the hand slope. A share ``s`` of ``rsil`` at +3100 ppm/°C lifts the arms' slope by about ``3100 s`` and lowers the frequency's by the same, which widens a falling box by as much. Two units, 0.79%, give 24.6 ppm/°C by hand against 24.3 ppm/°C between the first and third rows of the table, and eight units, 3.10%, give 96.0 ppm/°C against 94.4 ppm/°C.
 
 Not run
 -------
 
-``make study`` does not exist yet, so no oscillator figure is given here. The study was run at the five corners of ``prims.limits.toml`` only, without the crossing corners and without mismatch. Self-heating is off in the kit's resistor subcircuits and stays off here. The temperature coefficient of the contacts and vias was not modelled, and no string between 2 and 4 ``rsil`` units or with other widths was built.
+The oscillator study ran at tt on the schematic netlists only. Its repeat on the extracted oscillator, with the best mix and its neighbours, is part of the oscillator's last step. The resistor study was run at the five corners of ``prims.limits.toml`` only, without the crossing corners and without mismatch. Self-heating is off in the kit's resistor subcircuits and stays off here. The temperature coefficient of the contacts and vias was not modelled, and no string between 2 and 4 ``rsil`` units or with other widths was built in the resistor study.

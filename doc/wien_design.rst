@@ -104,7 +104,7 @@ The schematic ``blocks/wien/wien_amp.sch`` was drawn by placing each coordinate.
 Network
 -------
 
-``wien_res`` places the set ``resarray_wien``: two rows of 3-square ``rppd`` units of w 0.5 µm in a substrate ring. Strings 1 and 3 are the drain arms from ``xa`` and ``xb`` to ``vdd``, and strings 2 and 4 the parallel arms from ``na`` and ``nb`` to ``vbn``, each 42 units and two ``rsil`` units of 0.5/10 µm, as in ``resarray_osc``. String 5 is ``Rs`` from ``sa`` to ``sb``, 26 units, and strings 6 and 7 the bridge segments from ``sa`` to ``ba`` and from ``sb`` to ``bb``, 8 units each. Since ``Rs`` and the segments are units of the same array as the arms, ``G R`` does not move with the resistor corner beyond what ``gm`` adds.
+``wien_res`` places the set ``resarray_wien``: two rows of ``rppd`` units of 0.5/1.515 µm, about 3 squares, in a substrate ring. Strings 1 and 3 are the drain arms from ``xa`` and ``xb`` to ``vdd``, and strings 2 and 4 the parallel arms from ``na`` and ``nb`` to ``vbn``, each 42 units. The arms first held two ``rsil`` units of 0.5/10 µm as well, as in ``resarray_osc``. The oscillator study of the resistor temperature study found the lowest temperature coefficient of the frequency without them, and the units grew from 1.5 to 1.515 µm to keep each arm at 38.2 kΩ. String 5 is ``Rs`` from ``sa`` to ``sb``, 26 units, and strings 6 and 7 the bridge segments from ``sa`` to ``ba`` and from ``sb`` to ``bb``, 8 units each. Since ``Rs`` and the segments are units of the same array as the arms, ``G R`` does not move with the resistor corner beyond what ``gm`` adds.
 
 ``wien_cap`` places ``caparray_osc``. Groups 1 and 3 are the series arms of ten 6.6 µm units, with their top plates on ``xa`` and ``xb`` and their bottom plates on ``na`` and ``nb``. Groups 2 and 4 are the parallel arms of eight units and two 4.68 µm trim units, with their top plates on ``na`` and ``nb`` and their bottom plates on ``vss``. The section Trim below gives how the trim size was found.
 
@@ -453,7 +453,7 @@ The osc bench
 
 ``bench/osc.sp`` places ``wien_osc`` with 50 fF on ``clk`` and ramps the supply in 1 µs with every node at 0 V, since an operating point alone can settle with the bias core off at ss and -40 °C. Two switches hold the bridge gate and ``integrator`` at a preset until 6 µs, when the bias has settled at every corner: 1.235 V at 3.0 V, 1.225 V at 3.3 V and 1.155 V at 3.6 V, a little above the settled bridge gate of each supply. A 20 ns current of 2 µA into ``na`` then starts the oscillation, which grows at once and which the regulator pulls down within a few microseconds. ``wrdata`` keeps the record from 14 to 18.6 µs, which holds at least 21 rising edges of ``clk`` at the slowest corner. Separate copies of ``wien_res`` and ``wien_cap``, with both halves joined, give the arms' DC resistances and the series arm's capacitance at 6 MHz at the run's corner and temperature, and one finger of the tail sink at the oscillator's own gate line gives the model's saturation voltage at the end of the run.
 
-``spec/osc.py`` reads ``osc.dat`` and the values that the deck prints into ``run.log``. Its window is the last 20 cycles of ``clk``, bounded by 21 rising crossings of ``vdd/2``.
+``spec/osc.py`` reads ``osc.dat`` and the values that the deck prints into ``run.log``. Its window is the last 20 cycles of ``clk``, bounded by 21 rising crossings of ``vdd/2``. ``clk`` switches from rail to rail within one time step of 2 ns, so its crossings scatter by up to a step, which is up to 0.06% on 20 cycles. The cycles are therefore counted on ``clk`` and timed on the outputs, which cross zero slowly. In one run at tt and 27 °C, windows of 20 cycles that started at 10, 11, 12, 13 and 14 µs gave frequencies spread over 0.03% when timed on ``clk``, and over 0.005% when timed on the outputs, which is the amplitude still settling.
 
 .. list-table::
    :header-rows: 1
@@ -461,7 +461,7 @@ The osc bench
    * - Figure
      - Definition
    * - ``freq_mhz``
-     - 20 over the span of the window. No value unless ``clk`` comes within 10% of ``vdd`` of both rails in every cycle and every period lies within 25% of their median (case R2.1).
+     - cycles over their span, timed on the rising zero crossings of ``outp - outn`` inside the window. No value unless ``clk`` comes within 10% of ``vdd`` of both rails in every cycle and every period lies within 25% of their median (case R2.1).
    * - ``rc_dev_pct``
      - deviation of ``freq_mhz`` from ``1/(2 pi sqrt(Rs_arm Rp_arm) Cs_arm)``
    * - ``amp_vpk``

@@ -134,9 +134,9 @@ def time_mean(time, values, start, stop):
 
 # figures
 
-def clock_frequency(time, columns, window):
-    """Frequency of clk over the window in Hz, if clk comes within the rail
-    band of both rails in every cycle and no cycle is missed."""
+def check_clock(time, columns, window):
+    """Refuse a window in which clk misses or splits a cycle, or stays out of
+    the rail band of either rail in a cycle."""
     clock, supply = columns["clk"], columns["vdd"]
     periods = numpy.diff(window)
     median = float(numpy.median(periods))
@@ -155,7 +155,30 @@ def clock_frequency(time, columns, window):
             raise FigureError(f"in cycle {cycle} of {CYCLES}, from {start * 1e6:.6g} us, clk stays "
                               f"more than {100 * RAIL_BAND:g}% of vdd away from "
                               f"{' and '.join(missed)}")
-    return CYCLES / (window[-1] - window[0])
+
+
+def output_frequency(time, columns, window):
+    """Frequency in Hz of outp - outn from its rising zero crossings inside the
+    window. clk jumps rail to rail within one time step of 2 ns, so its own
+    crossings scatter by up to a step; the outputs cross zero slowly and time
+    the period to about 1 ps."""
+    differential = columns["outp"] - columns["outn"]
+    before = numpy.nonzero((differential[:-1] < 0) & (differential[1:] >= 0))[0]
+    fraction = differential[before] / (differential[before] - differential[before + 1])
+    crossings = time[before] + fraction * (time[before + 1] - time[before])
+    inside = crossings[(crossings >= window[0]) & (crossings <= window[-1])]
+    if inside.size < CYCLES:
+        raise FigureError(f"outp - outn rises through 0 {inside.size} times in the "
+                          f"{CYCLES} cycles of clk, {CYCLES} are needed")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def clock_frequency(time, columns, window):
+    """Frequency of the clock over the window in Hz: counted on clk, which must
+    come within the rail band of both rails in every cycle and miss none,
+    and timed on the outputs."""
+    check_clock(time, columns, window)
+    return output_frequency(time, columns, window)
 
 
 def amplitude_drift(time, differential, window):

@@ -7,8 +7,8 @@ from test_restc import hand_resistance
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "build" / "spice"
-# drain arm: 42 rppd units of 0.5/1.5 um and 2 rsil units of 0.5/10 um
-ARM = [("rppd", 0.5, 1.5, 42), ("rsil", 0.5, 10.0, 2)]
+# drain arm: 42 rppd units of 0.5/1.515 um
+ARM = [("rppd", 0.5, 1.515, 42)]
 # series arm: 10 cap_cmim units of 6.6/6.6 um
 UNIT_SIDE = 6.6
 UNITS = 10

@@ -22,3 +22,21 @@ build/spice/wien_%.spice: blocks/wien/wien_%.sch blocks/wien/wien_%.sym blocks/w
 sizing:
 	@mkdir -p build/sizing
 	tclsh blocks/wien/sizing.tcl
+
+# tempco of the oscillator with 0 to 8 rsil units in each arm, on the
+# schematic at tt; the study's arrays are built apart, in build/study
+.PHONY: study
+study: wien
+	@mkdir -p build/study
+	ELAPRIM_BUILD=$(CURDIR)/build/study ELAPRIM_CELLS="cells/resarray.tcl blocks/wien/study.tcl" \
+		$(MAGIC) lib/elaprim/build.tcl > build/study/build.log 2>&1 \
+		|| { grep '^elaprim' build/study/build.log; exit 1; }
+	set -o pipefail; $(PYTHON) blocks/wien/study.py | tee build/study/table.txt
+
+# the mismatch row with 500 samples, its report and histogram in build/mc
+.PHONY: mc
+mc: wien
+	@mkdir -p build/mc
+	signoff sim signoff/wien.toml mc --samples 500 > build/mc/sim.log 2>&1 \
+		|| { tail -5 build/mc/sim.log; exit 1; }
+	$(PYTHON) spec/mc_report.py build/signoff/wien.sim.mc/spec/mc build/mc

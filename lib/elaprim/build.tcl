@@ -4,7 +4,8 @@ if {[catch {
     set root [file normalize [file join [file dirname [info script]] .. ..]]
     lappend auto_path [file join $root lib]
     package require elaprim
-    elaprim::configure -build [file join $root build]
+    set folder [expr {[info exists env(ELAPRIM_BUILD)] ? $env(ELAPRIM_BUILD) : [file join $root build]}]
+    elaprim::configure -build $folder
     random seed 1
     set status 0
     foreach file $env(ELAPRIM_CELLS) {

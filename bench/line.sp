@@ -1,0 +1,25 @@
+line: frequency of the running oscillator at three supplies
+* The short form of osc, as in tempco, at 3.0, 3.3 and 3.6 V. Each supply
+* is set with alterparam and reset, which reload the circuit.
+.param supply = {vdd}
+.param preset = 1.225
+.param release = 3u
+.include $ROOT/bench/osc_core.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach level 3.0 3.3 3.6
+  alterparam supply = $level
+  reset
+  tran 1n 15.8u 12u 2n uic
+  let clk = v(clk)
+  let outp = v(outp)
+  let outn = v(outn)
+  let vdd = v(vdd)
+  wrdata line_{$level}.dat clk outp outn vdd
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,27 @@
+tempco: frequency of the running oscillator at five temperatures
+* The short form of osc. At tt the bias has settled 2 us after the ramp, so
+* the preset is released at 3 us. The frequency follows the amplitude as it
+* settles, and 9 us after the kick it lies within 30 ppm of its value at 30 us.
+* The temperature is set for each run with option temp, which the kit's
+* models follow as they do .temp.
+.param supply = {vdd}
+.param preset = 1.225
+.param release = 3u
+.include $ROOT/bench/osc_core.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach temperature -20 0 27 50 85
+  option temp=$temperature
+  tran 1n 15.8u 12u 2n uic
+  let clk = v(clk)
+  let outp = v(outp)
+  let outn = v(outn)
+  let vdd = v(vdd)
+  wrdata tempco_{$temperature}.dat clk outp outn vdd
+  destroy all
+end
+.endc
+.end
