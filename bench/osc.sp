@@ -45,7 +45,9 @@ echo "cs_arm_ff = $cs_value"
 set wr_singlescale
 set wr_vecnames
 save all @n.xsink_copy.nsg13_hv_nmos[vdss]
-tran 1n 18.6u 14u 2n uic
+* A largest step of 2.5 ns reads the frequency 0.025% below a 2 ns run at tt
+* 27 C and 0.018% below at ss 125 C, and saves a fifth of the time.
+tran 1n 18.6u 14u 2.5n uic
 let vdsat = @n.xsink_copy.nsg13_hv_nmos[vdss]
 let last = length(vdsat) - 1
 let vdsat_end = vdsat[last]

@@ -1,7 +1,7 @@
 Oscillator design
 =================
 
-This page describes ``wien_osc`` as it stands on the schematic: the transconductor ``wien_amp``, the resistor arms ``wien_res`` and the capacitor arms ``wien_cap``, their hand sizing and the three AC benches that judge them, then the amplitude regulator ``wien_reg``, the clock buffer ``wien_buf``, the top cell and the ``osc`` bench, all with ``bias_gen`` at every corner and temperature. No layout of the oscillator's own cells is drawn yet.
+This page describes ``wien_osc`` as it stands on the schematic: the transconductor ``wien_amp``, the resistor arms ``wien_res`` and the capacitor arms ``wien_cap``, their hand sizing and the three AC benches that judge them, then the amplitude regulator ``wien_reg``, the clock buffer ``wien_buf``, the top cell and the ``osc`` bench, the benches of temperature, supply, mismatch, start-up and phase noise, all with ``bias_gen`` at every corner and temperature. No layout of the oscillator's own cells is drawn yet.
 
 Transconductor
 --------------
@@ -395,7 +395,7 @@ The replica is string 1 of ``resarray_reg``, 24 ``rppd`` units of 0.5/20 µm fro
 
 Each detector is a pmos of 1/1 µm with its source on an output, its gate on ``vpk`` and its drain on an nmos diode of 0.5/2 µm. The pull-down of 2/2 µm mirrors the detectors' current into the bridge gate four times over. The pull-up is a third pmos of 1/1 µm from ``vrep`` with its gate on ``vpk``, which carries what a detector would carry with its source at ``vrep``. In regulation the detectors' average current is a quarter of the pull-up's, which puts the peaks of ``x`` near ``vrep``. The bridge gate is the integrator node. String 2 of ``resarray_reg``, 6 units, runs from the bridge gate to the port ``integrator``, and ``caparray_reg``, four units of 17.5 µm, about 1.84 pF, ties that node to ``vdd``, so the string is the proportional path in series with the integrator. A 12 µm ``cap_cmim`` of about 0.22 pF from the bridge gate to ``vdd`` takes the ripple of the detectors' pulses.
 
-Both capacitors return to ``vdd``, so at power-up the bridge gate rises with the supply and the oscillator starts at the high-gain end (finding DR11). While the tails are off, ``x`` sits at ``vdd`` and the replica carries no current either, so ``vrep`` also sits at ``vdd`` and the detectors see no peak above their reference. The supply ramps were run on a deck outside the repository that places ``build/spice/wien_osc.spice`` with 50 fF on ``clk`` and ramps ``vdd`` from 0 V in 1 µs, for 30 µs, at tt and 27 °C, ss and 125 °C, and ff and -40 °C. While the supply passes about 1.8 V the replica comes up before the tails pull ``x`` down, the detectors conduct, and the proportional path pulls the bridge gate down to 0.28 V at tt, 0.34 V at ss and 0.72 V at ff for a few tenths of a microsecond. By the end of the ramp the bridge gate is back at 1.6 V or more, the oscillation grows, and the amplitude settles at 0.531, 0.482 and 0.611 V. The ``startup`` bench of the next step makes this a row at every corner.
+Both capacitors return to ``vdd``, so at power-up the bridge gate rises with the supply and the oscillator starts at the high-gain end (finding DR11). While the tails are off, ``x`` sits at ``vdd`` and the replica carries no current either, so ``vrep`` also sits at ``vdd`` and the detectors see no peak above their reference. The supply ramps were run on a deck outside the repository that places ``build/spice/wien_osc.spice`` with 50 fF on ``clk`` and ramps ``vdd`` from 0 V in 1 µs, for 30 µs, at tt and 27 °C, ss and 125 °C, and ff and -40 °C. While the supply passes about 1.8 V the replica comes up before the tails pull ``x`` down, the detectors conduct, and the proportional path pulls the bridge gate down to 0.28 V at tt, 0.34 V at ss and 0.72 V at ff for a few tenths of a microsecond. By the end of the ramp the bridge gate is back at 1.6 V or more, the oscillation grows, and the amplitude settles at 0.531, 0.482 and 0.611 V. The ``startup`` bench makes this a row at every corner, in the section Start-up.
 
 .. list-table:: ports of ``wien_reg``
    :header-rows: 1
@@ -451,9 +451,9 @@ The parallel arms carry two trim units each. With the 5.36 µm units of the firs
 The osc bench
 -------------
 
-``bench/osc.sp`` places ``wien_osc`` with 50 fF on ``clk`` and ramps the supply in 1 µs with every node at 0 V, since an operating point alone can settle with the bias core off at ss and -40 °C. Two switches hold the bridge gate and ``integrator`` at a preset until 6 µs, when the bias has settled at every corner: 1.235 V at 3.0 V, 1.225 V at 3.3 V and 1.155 V at 3.6 V, a little above the settled bridge gate of each supply. A 20 ns current of 2 µA into ``na`` then starts the oscillation, which grows at once and which the regulator pulls down within a few microseconds. ``wrdata`` keeps the record from 14 to 18.6 µs, which holds at least 21 rising edges of ``clk`` at the slowest corner. Separate copies of ``wien_res`` and ``wien_cap``, with both halves joined, give the arms' DC resistances and the series arm's capacitance at 6 MHz at the run's corner and temperature, and one finger of the tail sink at the oscillator's own gate line gives the model's saturation voltage at the end of the run.
+``bench/osc.sp`` places ``wien_osc`` with 50 fF on ``clk`` and ramps the supply in 1 µs with every node at 0 V, since an operating point alone can settle with the bias core off at ss and -40 °C. Two switches hold the bridge gate and ``integrator`` at a preset until 6 µs, when the bias has settled at every corner: 1.235 V at 3.0 V, 1.225 V at 3.3 V and 1.155 V at 3.6 V, a little above the settled bridge gate of each supply. A 20 ns current of 2 µA into ``na`` then starts the oscillation, which grows at once and which the regulator pulls down within a few microseconds. ``wrdata`` keeps the record from 14 to 18.6 µs, which holds at least 21 rising edges of ``clk`` at the slowest corner. The largest step is 2.5 ns, which reads the frequency 0.025% lower than 2 ns at tt and 27 °C and 0.018% lower at ss and 125 °C, with the other figures within 0.2% of theirs but ``amp_drift_pct``, which moved from -0.72% to -0.65% at ss and 125 °C and from -0.10% to -0.13% at tt. Separate copies of ``wien_res`` and ``wien_cap``, with both halves joined, give the arms' DC resistances and the series arm's capacitance at 6 MHz at the run's corner and temperature, and one finger of the tail sink at the oscillator's own gate line gives the model's saturation voltage at the end of the run.
 
-``spec/osc.py`` reads ``osc.dat`` and the values that the deck prints into ``run.log``. Its window is the last 20 cycles of ``clk``, bounded by 21 rising crossings of ``vdd/2``. ``clk`` switches from rail to rail within one time step of 2 ns, so its crossings scatter by up to a step, which is up to 0.06% on 20 cycles. The cycles are therefore counted on ``clk`` and timed on the outputs, which cross zero slowly. In one run at tt and 27 °C, windows of 20 cycles that started at 10, 11, 12, 13 and 14 µs gave frequencies spread over 0.03% when timed on ``clk``, and over 0.005% when timed on the outputs, which is the amplitude still settling.
+``spec/osc.py`` reads ``osc.dat`` and the values that the deck prints into ``run.log``. Its window is the last 20 cycles of ``clk``, bounded by 21 rising crossings of ``vdd/2``. ``clk`` switches from rail to rail within one time step, so its crossings scatter by up to a step, which is up to 0.08% on 20 cycles. The cycles are therefore counted on ``clk`` and timed on the outputs, which cross zero slowly. In one run at tt and 27 °C, windows of 20 cycles that started at 10, 11, 12, 13 and 14 µs gave frequencies spread over 0.03% when timed on ``clk``, and over 0.005% when timed on the outputs, which is the amplitude still settling.
 
 .. list-table::
    :header-rows: 1
@@ -638,6 +638,82 @@ The amplitude still falls slowly through the window at every point, most at ss a
      - 20.4
 
 The gate node carries 22.7 to 25.0 fF and the output node 8.0 to 8.4 fF, of which about 3 fF are the regulator's detectors and the buffer's input.
+
+Temperature, supply and mismatch
+--------------------------------
+
+``tempco``, ``line`` and ``mc`` run the oscillator in the short form of ``osc``. The supply ramps in 1 µs and the preset is released at 3 µs, since at tt the bias has settled 2 µs after the ramp, with 1.225 V, the preset of ``osc`` at 3.3 V. The kick is that of ``osc``. ``bench/osc_core.inc`` holds the oscillator, its clock load, the preset switches and the kick for all four benches, and each deck sets the supply, the preset and the release. The frequency follows the amplitude while the regulator settles. In four runs of 30 µs at tt, at -20 and 27 °C with presets of 1.19 and 1.225 V, the frequency over 20 cycles that start 8 µs after the kick lay within 45 ppm of the frequency over 20 cycles that start at 26 µs, and within 15 ppm from 10 µs after the kick. From 4 µs after the kick it lay up to 0.38% away, where the oscillation with the lower preset was still growing. The records of ``tempco`` and ``line`` therefore run from 12 to 15.8 µs, and that of ``mc`` from 9 to 12.8 µs.
+
+``bench/tempco.sp`` repeats the run at -20, 0, 27, 50 and 85 °C in one deck. It sets each temperature with ``option temp``, which the kit's models follow as they follow ``.temp``. Runs with ``.temp 85`` and ``.temp -20`` in place of the loop gave the same frequencies to ten digits. ``spec/tempco.py`` takes the frequency of each record as ``osc`` does and prints ``freq_mhz_m20`` to ``freq_mhz_85`` and ``tc_ppm``, the box coefficient from -20 to 85 °C about the value at 27 °C from ``spec/boxtc.py``. It also refuses a log whose last five analyses did not run at the five temperatures in order.
+
+``bench/line.sp`` repeats the run at 3.0, 3.3 and 3.6 V, each set with ``alterparam`` and ``reset``. ``spec/line.py`` refuses a record whose supply does not end within 1 mV of its file's supply, and prints ``freq_mhz_3v0``, ``freq_mhz_3v3``, ``freq_mhz_3v6`` and ``ppm_per_v``, the change from 3.0 to 3.6 V over 0.6 V and the frequency at 3.3 V.
+
+``bench/mc.sp`` is one mismatch sample, and ``signoff`` turns on the kit's mismatch models for the row's 40 samples. Its largest step is 4 ns. Against 2 ns it lowers the frequency by about 0.13% at tt, the same in every sample, which leaves sigma/mean as it is. ``spec/mc.py`` prints ``freq_mhz``. ``make mc`` runs the row with 500 samples through ``signoff sim`` and ``spec/mc_report.py`` writes ``build/mc/report.rst`` and ``build/mc/histogram.svg`` from the samples' logs. It refuses a sample without exactly one positive ``freq_mhz`` and a gap in the sample numbers.
+
+The kit's mismatch models of ``rppd`` draw the number of standard deviations of each unit as ``gauss(1, 1, 1)``, with a mean of one rather than zero, so every unit sits one standard deviation of its local spread high on average. The mean frequency of the samples is therefore about 1% below the plain tt run, while their spread is that of the local mismatch. The row judges sigma over the mean and is not moved by this.
+
+A lacking frequency in any of the three posts is left out with its reason, which fails the row, and the run still exits 0, as in ``osc``. A missing, empty, truncated or garbled record fails the run. ``tests/test_tempco.py``, ``tests/test_line.py``, ``tests/test_mc.py``, ``tests/test_mc_report.py`` and ``tests/test_frequency.py`` hold these cases on synthetic records, with the largest sample at either end of the temperature window and the slope of either sign.
+
+RESULTS_PLACEHOLDER
+
+Start-up
+--------
+
+``bench/startup.sp`` places ``wien_osc`` with 50 fF on ``clk``, ramps the supply from 0 V to ``vdd`` in 1 µs and runs 60 µs from 0 V on every node. Nothing is preset, so the regulator starts from wherever the power-up leaves it. ``wrdata`` writes ``clk``, ``outp``, ``outn``, ``vdd``, the bridge gate and ``integrator`` to ``startup.dat``.
+
+A current pulse into ``na`` at the end of the ramp carries the kT/C noise charge of that node, sqrt(kTC) = 52 aC for the 664 fF of the series arm at 27 °C, about 79 µV. It is 1 nA for 51 ns. It keeps the start from resting on the netlist being slightly asymmetric, which a simulator needs before a differential oscillation can grow. The schematic turned out to be asymmetric enough without it. About 0.5 µV of differential voltage is present within the first 0.1 µs, and the oscillation grows from it while the supply still ramps. With and without the pulse, ``t90_us`` agreed within 0.001 µs at tt and 27 °C and at ff and -40 °C in plain ngspice runs at a 2 ns step.
+
+``spec/startup.py`` bounds the cycles by the rising crossings of ``clk`` through ``vdd/2``. The amplitude of a cycle is half the peak-to-peak of ``outp - outn`` within it, with each extreme refined by a parabola through the three samples around it. The window is the last 20 µs of the record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``started``
+     - 1 when, in the window, ``clk`` comes within 10% of ``vdd`` of both rails in every cycle and misses none, as for ``osc.freq_mhz``, every cycle amplitude lies within 0.4 to 0.8 V, and the greatest and least cycle amplitudes differ by less than 2% of their mean. Otherwise 0, with the reason on stderr.
+   * - ``t90_us``
+     - time from the start of the ramp to the start of the first cycle from which every later cycle reaches 90% of ``amp_vpk`` and lasts within 25% of the window's median period. Printed only when ``started`` is 1.
+   * - ``amp_vpk``
+     - mean cycle amplitude in the window
+   * - ``peak_spread_pct``
+     - greatest less least cycle amplitude in the window, over their mean
+   * - ``clk_swing_min_v``
+     - least peak-to-peak of ``clk`` in a cycle of the window
+
+The period condition on ``t90_us`` is there because ``clk`` can stop toggling while the outputs grow, and one long cycle then spans the whole growth. At ss and 125 °C such a first cycle lasts 379 ns and would put ``t90_us`` at 0.76 µs in place of 1.13 µs. ``clk_swing_min_v`` can exceed ``vdd``, since ``clk`` overshoots each rail by 0.15 to 0.28 V at edges shorter than one step, and it is a check on the rail band rather than a measure of the overshoot.
+
+The script exits 1 with no figure on a missing, empty, truncated or garbled file and on a record that ends before 60 µs, which is what a run that ngspice stops early leaves. An oscillator that does not start prints ``started = 0`` and exits 0. ``tests/test_startup.py`` holds each limit just inside and just past on synthetic waveforms, the least and greatest amplitude, the least swing and the last unsettled cycle in both orders, a missed cycle, a dead oscillator, a start that has not settled by the end, and damaged files.
+
+The largest step is 2.5 ns. Against runs at 2 ns at tt and 27 °C, ss and 125 °C, and ff and -40 °C, a step passed when ``started`` was the same and ``t90_us`` lay within 0.1 µs.
+
+.. list-table:: ``t90_us`` (µs) by largest step, plain ngspice runs of the deck with the arms of 2 ``rsil`` units
+   :header-rows: 1
+
+   * - Largest step
+     - tt, 27 °C
+     - ss, 125 °C
+     - ff, -40 °C
+   * - 2 ns
+     - 3.102
+     - 1.135
+     - 2.255
+   * - 2.5 ns
+     - 3.101
+     - 1.135
+     - 2.257
+   * - 3 ns
+     - 3.104
+     - 1.135
+     - 2.399
+   * - 4 ns
+     - 3.102
+     - 1.136
+     - stopped at 1.02 µs on a time step too small
+
+At ff and -40 °C the first burst reaches 1.96 V and the oscillation then falls to about 20 mV before it grows again. At 3 ns ``clk`` stops for one cycle there and ``t90_us`` moves by one cycle, and at 4 ns the run stops during the burst. At the other eight points of the row, 2 ns runs gave ``t90_us`` within 0.002 µs of the 2.5 ns runs and the same ``started``.
+
+STARTUP_RESULTS
 
 Regulator loop
 --------------
