@@ -68,6 +68,7 @@ def histogram_svg(values, mean):
     bar = plot_width / counts.size
     parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{WIDTH}" height="{HEIGHT}" '
              f'font-family="sans-serif" font-size="12">',
+             "<!-- written by spec/mc_report.py in make mc -->",
              f'<rect width="{WIDTH}" height="{HEIGHT}" fill="white"/>']
     for index, count in enumerate(counts):
         height = plot_height * count / counts.max()
@@ -93,8 +94,9 @@ def report_text(figures, folder):
             ("Least", f"{figures['least_mhz']:.5f} MHz"),
             ("Greatest", f"{figures['greatest_mhz']:.5f} MHz")]
     lines = ["Mismatch of the oscillator frequency", "=" * 36, "",
-             f"The figures come from the runs in ``{folder}``, one ``mc`` run per sample at tt "
-             "and 27 °C. The histogram is ``histogram.svg`` beside this file.", "",
+             "``make mc`` writes this page and ``histogram.svg`` beside it with "
+             f"``spec/mc_report.py``, from the runs in ``{folder}``, one run of the ``mc`` bench "
+             "per mismatch sample at tt and 27 °C on the schematic.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Value"]
     for name, value in rows:
         lines += [f"   * - {name}", f"     - {value}"]

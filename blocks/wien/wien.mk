@@ -33,10 +33,11 @@ study: wien
 		|| { grep '^elaprim' build/study/build.log; exit 1; }
 	set -o pipefail; $(PYTHON) blocks/wien/study.py | tee build/study/table.txt
 
-# the mismatch row with 500 samples, its report and histogram in build/mc
+# the mismatch row with 500 samples; its report and histogram are committed
+# in doc/mc
 .PHONY: mc
 mc: wien
 	@mkdir -p build/mc
 	signoff sim signoff/wien.toml mc --samples 500 > build/mc/sim.log 2>&1 \
 		|| { tail -5 build/mc/sim.log; exit 1; }
-	$(PYTHON) spec/mc_report.py build/signoff/wien.sim.mc/spec/mc build/mc
+	$(PYTHON) spec/mc_report.py build/signoff/wien.sim.mc/spec/mc doc/mc
