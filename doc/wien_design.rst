@@ -542,8 +542,8 @@ Three faults are run against these rows, each a patch that ``tests/faults/`` hol
      - 8.19 MHz
    * - ``regulator_open``
      - ties the bridge gate of ``wien_amp`` to ``vss`` in ``wien_osc`` and leaves the regulator's output open
-     - ``spec:amplitude``
-     - the oscillator does not start, ``amp_vpk`` of 3.4 nV
+     - ``spec:freq_tt``
+     - the oscillator does not start, no frequency, ``amp_vpk`` of 3.4 nV
    * - ``regulator_open_sense``
      - ties the peak detectors' sources to their gates, so that they draw nothing and the pull-up holds the bridge gate high
      - ``spec:amplitude``
@@ -559,25 +559,25 @@ The plan's ``regulator_open_sense`` held the detectors' inputs at the replica le
      - 27 °C
      - 125 °C
    * - tt
-     - 6.302, +0.35, 0.544, 46.9
-     - 6.279, -0.00, 0.532, 46.1
-     - 6.211, -0.52, 0.520, 46.1
+     - 6.298, +0.49, 0.546, 46.8
+     - 6.284, +0.12, 0.533, 46.1
+     - 6.229, -0.41, 0.518, 46.1
    * - ss
-     - 5.318, +0.81, 0.498, 39.4
-     - 5.294, +0.47, 0.493, 39.2
-     - 5.234, +0.02, 0.486, 39.4
+     - 5.314, +0.93, 0.500, 39.5
+     - 5.299, +0.59, 0.493, 39.2
+     - 5.250, +0.12, 0.483, 39.3
    * - ff
-     - 7.587, -0.20, 0.611, 57.3
-     - 7.568, -0.55, 0.589, 55.9
-     - 7.490, -1.17, 0.571, 55.5
+     - 7.582, -0.06, 0.614, 57.4
+     - 7.570, -0.46, 0.590, 55.6
+     - 7.510, -1.07, 0.569, 55.2
    * - sf
-     - 6.305, +0.40, 0.545, 47.1
-     - 6.282, +0.05, 0.532, 46.0
-     - 6.213, -0.49, 0.521, 46.1
+     - 6.300, +0.52, 0.547, 46.9
+     - 6.286, +0.15, 0.533, 46.1
+     - 6.231, -0.38, 0.518, 46.0
    * - fs
-     - 6.301, +0.35, 0.543, 47.0
-     - 6.277, -0.03, 0.532, 46.2
-     - 6.208, -0.56, 0.520, 46.1
+     - 6.296, +0.46, 0.546, 47.1
+     - 6.282, +0.08, 0.532, 46.2
+     - 6.227, -0.45, 0.518, 46.2
 
 .. list-table:: ``osc`` on the schematic: ``ratio_peak_tail``, ``tail_vds_min_v`` (V), ``tail_margin_v`` (V), ``amp_drift_pct`` (%)
    :header-rows: 1
@@ -587,27 +587,27 @@ The plan's ``regulator_open_sense`` held the detectors' inputs at the replica le
      - 27 °C
      - 125 °C
    * - tt
-     - 0.624, 0.360, 0.222, -0.11
-     - 0.618, 0.356, 0.182, -0.12
-     - 0.600, 0.359, 0.133, -0.24
+     - 0.626, 0.360, 0.221, -0.06
+     - 0.619, 0.356, 0.181, -0.13
+     - 0.598, 0.359, 0.134, -0.22
    * - ss
-     - 0.622, 0.349, 0.215, -0.40
-     - 0.616, 0.346, 0.178, -0.41
-     - 0.599, 0.350, 0.132, -0.76
+     - 0.623, 0.348, 0.215, -0.41
+     - 0.617, 0.346, 0.178, -0.43
+     - 0.596, 0.350, 0.132, -0.70
    * - ff
-     - 0.631, 0.378, 0.233, -0.01
-     - 0.625, 0.370, 0.189, -0.01
-     - 0.606, 0.372, 0.139, -0.06
+     - 0.633, 0.377, 0.232, -0.05
+     - 0.625, 0.370, 0.189, -0.04
+     - 0.605, 0.373, 0.139, -0.10
    * - sf
-     - 0.626, 0.364, 0.225, -0.09
-     - 0.619, 0.359, 0.184, -0.10
-     - 0.600, 0.362, 0.136, -0.22
+     - 0.627, 0.363, 0.224, -0.09
+     - 0.620, 0.359, 0.184, -0.12
+     - 0.599, 0.362, 0.136, -0.18
    * - fs
-     - 0.623, 0.357, 0.219, -0.11
-     - 0.618, 0.352, 0.179, -0.16
-     - 0.599, 0.355, 0.131, -0.21
+     - 0.624, 0.357, 0.219, -0.08
+     - 0.618, 0.352, 0.179, -0.12
+     - 0.598, 0.355, 0.131, -0.17
 
-The amplitude still falls slowly through the window at every point, most at ss and 125 °C, where it loses 0.76% over the 20 cycles.
+The amplitude still falls slowly through the window at every point, most at ss and 125 °C, where it loses 0.70% over the 20 cycles.
 
 .. list-table:: ``nodecap_osc`` on the schematic: ``load_ff``, ``cx + cn/2`` of the larger half (fF)
    :header-rows: 1
@@ -654,7 +654,29 @@ The kit's mismatch models of ``rppd`` draw the number of standard deviations of 
 
 A lacking frequency in any of the three posts is left out with its reason, which fails the row, and the run still exits 0, as in ``osc``. A missing, empty, truncated or garbled record fails the run. ``tests/test_tempco.py``, ``tests/test_line.py``, ``tests/test_mc.py``, ``tests/test_mc_report.py`` and ``tests/test_frequency.py`` hold these cases on synthetic records, with the largest sample at either end of the temperature window and the slope of either sign.
 
-RESULTS_PLACEHOLDER
+The figures below come from ``signoff run signoff/wien.toml`` on the committed cells, the same run as the ``osc`` tables above, and from ``make mc``.
+
+.. list-table:: ``tempco`` at tt on the schematic
+   :header-rows: 1
+
+   * - Temperature
+     - -20 °C
+     - 0 °C
+     - 27 °C
+     - 50 °C
+     - 85 °C
+   * - frequency (MHz)
+     - 6.29800
+     - 6.29392
+     - 6.28534
+     - 6.27577
+     - 6.25734
+
+``tc_ppm`` is 61.6 ppm/°C, within the 200 ppm/°C of ``tempco`` and the 100 ppm/°C of ``tempco_stretch``. The frequency falls faster as the temperature rises, by 32 ppm/°C between -20 and 0 °C and by 84 ppm/°C between 50 and 85 °C. The arms' own slope is small, so most of this comes from the rest of the oscillator. The choice of the arms is in the oscillator study of the resistor temperature study.
+
+``line`` gives 6.28280, 6.28534 and 6.28795 MHz at 3.0, 3.3 and 3.6 V at tt and 27 °C, so ``ppm_per_v`` is +1368 ppm/V, 0.08% over the supply range.
+
+The 40 samples of ``mismatch_sigma`` give sigma/mean of 0.152%, against 1%. ``make mc`` with 500 samples gives 0.172%, a mean of 6.2209 MHz and samples from 6.1833 to 6.2481 MHz. Its report and histogram are in ``doc/mc``. A hand estimate from the resistor rows of ``prims`` agrees. Their hand sigma of 0.47% for the ratio of two arms gives 0.33% for one arm, each half's frequency moves by half the root sum of its two resistor arms' spreads, 0.24%, and the two halves average to 0.17%. The capacitor arms add about 0.03% in the same way, which leaves the total at 0.17%.
 
 Start-up
 --------
@@ -713,7 +735,101 @@ The largest step is 2.5 ns. Against runs at 2 ns at tt and 27 °C, ss and 125 °
 
 At ff and -40 °C the first burst reaches 1.96 V and the oscillation then falls to about 20 mV before it grows again. At 3 ns ``clk`` stops for one cycle there and ``t90_us`` moves by one cycle, and at 4 ns the run stops during the burst. At the other eight points of the row, 2 ns runs gave ``t90_us`` within 0.002 µs of the 2.5 ns runs and the same ``started``.
 
-STARTUP_RESULTS
+The figures below come from the same ``signoff run signoff/wien.toml`` as the ``osc`` tables. The last column is the largest ``|outp - outn|`` in the first 8 µs, read from ``startup.dat``.
+
+.. list-table:: ``startup`` on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - ``started``
+     - ``t90_us`` (µs)
+     - ``amp_vpk`` (V)
+     - ``peak_spread_pct`` (%)
+     - ``clk_swing_min_v`` (V)
+     - first burst (V)
+   * - tt
+     - -40 °C
+     - 1
+     - 2.51
+     - 0.546
+     - 0.018
+     - 3.57
+     - 1.89
+   * - tt
+     - 125 °C
+     - 1
+     - 0.98
+     - 0.517
+     - 0.050
+     - 3.48
+     - 1.83
+   * - ss
+     - -40 °C
+     - 1
+     - 3.32
+     - 0.498
+     - 0.023
+     - 3.28
+     - 1.77
+   * - ss
+     - 125 °C
+     - 1
+     - 1.13
+     - 0.479
+     - 0.027
+     - 3.27
+     - 1.44
+   * - ff
+     - -40 °C
+     - 1
+     - 2.26
+     - 0.614
+     - 0.042
+     - 3.81
+     - 2.01
+   * - ff
+     - 125 °C
+     - 1
+     - 0.85
+     - 0.569
+     - 0.020
+     - 3.87
+     - 1.95
+   * - sf
+     - -40 °C
+     - 1
+     - 3.36
+     - 0.547
+     - 0.054
+     - 3.55
+     - 1.86
+   * - sf
+     - 125 °C
+     - 1
+     - 1.00
+     - 0.517
+     - 0.026
+     - 3.44
+     - 1.75
+   * - fs
+     - -40 °C
+     - 1
+     - 0.74
+     - 0.545
+     - 0.025
+     - 3.58
+     - 1.93
+   * - fs
+     - 125 °C
+     - 1
+     - 0.87
+     - 0.517
+     - 0.062
+     - 3.58
+     - 1.87
+
+``startup_ok`` holds at all ten points and ``startup_time`` as well, with ``t90_us`` at most 3.36 µs (sf, -40 °C) against 50 µs. The oscillation starts during the ramp at every point, and ``clk`` first rises between 0.58 and 0.77 µs. While the supply passes about 1.6 to 2.4 V the proportional path pulls the bridge gate down, as the section Amplitude regulator describes, and just after the end of the ramp it is back at 1.3 to 2.0 V. The first burst then reaches 1.44 to 2.01 V, up to 3.3 times the settled amplitude. At 125 °C and at fs and -40 °C the amplitude falls from the burst to its settled value. At -40 °C at tt, ss, ff and sf, and at tt and 27 °C in the runs of the bench's step choice, the regulator overshoots, and the oscillation falls below 0.1 V before it grows again, at sf and -40 °C so far that ``clk`` stops for a cycle. This puts ``t90_us`` there between 2.3 and 3.4 µs, against 0.7 to 1.1 µs at the others. That large-signal overshoot is what the regulator's loop model in the section Regulator loop does not describe either. Every cycle stays within 1% of the settled amplitude from 9.2 to 14.1 µs on, and ``peak_spread_pct`` in the window is at most 0.062%.
 
 Regulator loop
 --------------
@@ -767,7 +883,7 @@ Over the 15 points the model puts the crossover at 375 to 860 kHz and the margin
 Deviation budget
 ----------------
 
-The plan's frequency budget allows ±1.96% in all. On the schematic, after the trim, ``rc_dev_pct`` lies between -1.17% (ff, 125 °C) and +0.81% (ss, -40 °C) in the ``osc`` table above. The runs separate the contributions only partly.
+The plan's frequency budget allows ±1.96% in all. On the schematic, after the trim, ``rc_dev_pct`` lies between -1.07% (ff, 125 °C) and +0.93% (ss, -40 °C) in the ``osc`` table above. The runs separate the contributions only partly.
 
 .. list-table::
    :header-rows: 1
@@ -777,15 +893,15 @@ The plan's frequency budget allows ±1.96% in all. On the schematic, after the t
      - Run
      - Plan
    * - temperature at tt, -40 to 125 °C
-     - +0.35% to -0.52% about 27 °C
+     - +0.37% to -0.53% about 27 °C
      - ``osc``, tt
      - inside the lines below
    * - resistor and capacitor corner at 27 °C
-     - +0.47% at ss, -0.55% at ff
+     - +0.47% at ss, -0.58% at ff
      - ``osc``, ss and ff
      - ±0.41% for the MIM corner on the parasitics
    * - transistor corner at 27 °C
-     - +0.05% at sf, -0.03% at fs
+     - +0.03% at sf, -0.04% at fs
      - ``osc``, sf and fs
      - inside the phase line
    * - spread of the transconductor phase
@@ -797,11 +913,11 @@ The plan's frequency budget allows ±1.96% in all. On the schematic, after the t
      - ``make sizing``
      - ±0.4% with distortion
    * - trim granularity
-     - the trim was set to 0.00% at tt
+     - +0.12% at tt, where the trim had set 0.00% before the arms lost ``rsil`` and the frequency was timed on the outputs
      - ``osc``, tt
      - ±0.15%
 
-The corners of ss and ff add to the temperature slope, which is why the extremes sit at ss, -40 °C and ff, 125 °C. The slope at ff, -0.0063%/°C from 27 to 125 °C, is steeper than at tt, -0.0053%/°C. The ``tempco`` row of the next step judges the slope at tt.
+The corners of ss and ff add to the temperature slope, which is why the extremes sit at ss, -40 °C and ff, 125 °C. The slope at ff, -0.0062%/°C from 27 to 125 °C, is steeper than at tt, -0.0054%/°C. The ``tempco`` row judges the frequency's own slope at tt, arms included, in the section Temperature, supply and mismatch.
 
 Run time
 --------

@@ -11,6 +11,8 @@ make          # every layout, netlist and view, into build/
 make check    # unit tests, the layout check, signoff run on every configuration
               # and the hand checks of the mismatch rows and the start-up gain
 make sizing   # the oscillator's hand-sizing table, into build/sizing/
+make study    # the oscillator's tempco over the rsil share of its arms, into build/study/
+make mc       # the frequency over 500 mismatch samples, report into doc/mc/
 ```
 
 `.ci/run` installs what the checks use, runs `make check` and prints `signoff/pending`.
