@@ -9,7 +9,8 @@ LIBRARY = $(filter-out lib/elaprim/check.tcl,$(wildcard lib/elaprim/*.tcl lib/el
 GENERATORS = $(basename $(notdir $(wildcard cells/*.tcl)))
 CONFIGS = prims bias wien
 
-.PHONY: all cells check test test-tcl test-py check-layout signoff check-mismatch check-sizing
+.PHONY: all cells check test test-tcl test-py check-layout signoff check-mismatch check-sizing \
+	check-noise
 all: cells bias wien
 
 # parameter sets, one Magic run per file of sets
@@ -23,9 +24,9 @@ build/stamp/%: cells/%.tcl $(LIBRARY)
 	@touch $@
 
 # unit tests, the layout check, sign-off of every configuration, then the
-# mismatch rows and the start-up gain against their hand figures, each
-# step timed
-CHECK_STEPS = test check-layout signoff check-mismatch check-sizing
+# mismatch rows, the start-up gain and the phase noise against their hand
+# figures, each step timed
+CHECK_STEPS = test check-layout signoff check-mismatch check-sizing check-noise
 
 check:
 	@for step in $(CHECK_STEPS); do \
@@ -63,6 +64,11 @@ check-mismatch: cells
 # last wien sign-off
 check-sizing:
 	@$(PYTHON) spec/sizing_check.py
+
+# each term of the pnoise bench of the last wien sign-off against equation
+# (22) of the Wien-bridge paper, with the misses listed on signoff/pending
+check-noise:
+	@$(PYTHON) spec/noise_check.py
 
 include blocks/bias/bias.mk
 include blocks/wien/wien.mk

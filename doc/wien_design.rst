@@ -831,6 +831,118 @@ The figures below come from the same ``signoff run signoff/wien.toml`` as the ``
 
 ``startup_ok`` holds at all ten points and ``startup_time`` as well, with ``t90_us`` at most 3.36 µs (sf, -40 °C) against 50 µs. The oscillation starts during the ramp at every point, and ``clk`` first rises between 0.58 and 0.77 µs. While the supply passes about 1.6 to 2.4 V the proportional path pulls the bridge gate down, as the section Amplitude regulator describes, and just after the end of the ramp it is back at 1.3 to 2.0 V. The first burst then reaches 1.44 to 2.01 V, up to 3.3 times the settled amplitude. At 125 °C and at fs and -40 °C the amplitude falls from the burst to its settled value. At -40 °C at tt, ss, ff and sf, and at tt and 27 °C in the runs of the bench's step choice, the regulator overshoots, and the oscillation falls below 0.1 V before it grows again, at sf and -40 °C so far that ``clk`` stops for a cycle. This puts ``t90_us`` there between 2.3 and 3.4 µs, against 0.7 to 1.1 µs at the others. That large-signal overshoot is what the regulator's loop model in the section Regulator loop does not describe either. Every cycle stays within 1% of the settled amplitude from 9.2 to 14.1 µs on, and ``peak_spread_pct`` in the window is at most 0.062%.
 
+Phase noise
+-----------
+
+The phase noise of ``wien_osc`` comes from two kinds of source, as in Section VI of the Wien-bridge paper. The transconductor puts a noise current on each output node ``x``, and each of the four arms carries the thermal noise current ``4kT/R``. The network filters each source through its resonance, so that near the carrier the density of the differential output falls as the square of the offset. Equation (22) of the paper sums the sources. The transconductor's output current and the drain arm pass through ``|H_n2|^2`` of equation (21), the parallel arm through ``|H_n1|^2`` of equation (20), and each source is counted once for each half. The paper's transconductor has the input device's flicker and channel noise and the degeneration's thermal noise, equations (17) to (19). ``wien_amp`` also has tail sinks on the source nodes, cascodes and boosters, and their noise is part of what the bench measures.
+
+The single-sideband phase noise is taken as ``L = S_v / A^2``, with ``S_v`` the one-sided density of ``outp - outn`` at the offset and ``A`` the carrier's peak differential amplitude. Half of the noise power near the carrier is phase noise and half is amplitude noise, which the regulator holds down and the zero crossings do not see. The phase part at both sidebands gives ``S_phi = 2 S_v / A^2``, and ``L`` is half of ``S_phi``.
+
+``bench/pnoise.sp`` runs at tt only. A transient holds no device noise, so the deck first measures the noise and then places it in the oscillator as ``trnoise`` sources. The netlist is read twice, the measuring circuit first and, after ``alterparam`` and ``reset``, the oscillator alone.
+
+The measuring circuit is a copy of ``wien_amp`` with its own ``bias_gen`` and ``wien_res``, biased as in ``ampphase``. The gates are driven around ``vbn``, the bridge gate is set by bisection to ``G R = 3`` at 6 MHz, and each output is held at AC ground by 1 F through a 0 V source. The drain arms reach the outputs through 1 kH, which is a short at DC and keeps the arms' own noise out of the measured current above about 1 kHz. A current-controlled source turns the differential output current into a voltage of 1 V/A, and ``.noise`` sweeps it from 1 kHz to 100 MHz. The deck fits the density as ``white + flicker / f`` through its values at 1 kHz and 6.31 MHz and writes the sweep into ``amplifier.dat``. A separate ``wien_res`` gives the arms' resistance at the run's temperature, as in ``osc``.
+
+The oscillator starts as in ``osc`` from ``bench/osc_core.inc`` and runs to 66 µs, 60 µs after the release. One ``trnoise`` current source between ``outp`` and ``outn`` carries a quarter of the differential density, white and 1/f parts, and one source across each arm carries ``4kT/R``. White ``trnoise`` of rms ``NA`` sampled every ``NT`` has the one-sided density ``2 NA^2 NT``, and its 1/f part of amplitude ``NAMP`` has ``NAMP^2 / (pi f)``. ``tests/test_pnoise.py`` checks both at the deck's ``NT`` with a source into 1 Ω and a periodogram. ``NT`` is 10 ns. The interpolation between the samples leaves the noise 2.6% low at 6.3 MHz and half at 32 MHz. ``wrdata`` keeps ``outp`` and ``outn`` from 14 µs in ``pnoise.dat``.
+
+``spec/pnoise.py`` finds every zero crossing of ``outp - outn``, both edges, fits a straight line through the crossing times and takes each crossing's deviation from it as the jitter. The periodogram of the first differences of the phase gives ``S_phi``, and ``L = S_phi / 2``. The bins from 50 kHz to 1 MHz are each scaled to 100 kHz by the 1/f² law and averaged. The 52 µs record gives 49 bins there, and 400 synthetic random walks of that length gave the figure a standard deviation of 0.6 dB. A missing, empty, truncated or garbled file fails the run. A half period more than 25% from the median, or fewer than 20 bins in the band, leaves ``pn_100k_dbc`` without a value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Printed by
+     - Definition
+   * - ``white_a2_hz``, ``flicker_a2``
+     - deck
+     - white density and 1/f coefficient of each half's output current, half of the differential fit
+   * - ``gm_us``, ``gmb_us``, ``g_us``
+     - deck
+     - the input device's four fingers at the copy's operating point, and ``G`` at 6 MHz
+   * - ``rs_arm_kohm``, ``rp_arm_kohm``, ``temp_k``
+     - deck
+     - drain and parallel arm resistance and the temperature of the run
+   * - ``pn_100k_dbc``
+     - post
+     - ``L`` at 100 kHz from the jitter, the stretch row ``phase_noise``
+   * - ``hand_100k_dbc``
+     - post
+     - equation (22) with the values above, the 1/f coefficient in place of the paper's flicker term
+   * - ``freq_mhz``, ``amp_vpk``, ``jitter_ps``
+     - post
+     - frequency from the fitted half period, carrier peak as √2 times the rms of ``outp - outn``, and rms of the jitter
+
+``make check-noise`` runs ``spec/noise_check.py`` after the sign-off. It reads the last sign-off's run in ``build/signoff/wien/spec/pnoise/tt/`` and fails when it is missing. It checks the deck's fit against ``amplifier.dat`` within 10% from 1 kHz to 20 MHz, then compares each term of equation (22) at 100 kHz with the density that the bench gave the same source, and the sum with the transient's figure. A term passes when the two lie strictly within a factor of two, 3.01 dB. A failing comparison whose key is listed on ``signoff/pending`` under ``miss:noise:`` is printed as a miss and does not fail the step.
+
+The figures below come from one run of the bench at tt and 27 °C on the schematic netlists, ``signoff sim`` with the bench's entry, on the cells of commit caecb42, which are the cells of the ``osc`` tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - bridge gate, ``G``
+     - 1.1549 V, 78.51 µS
+   * - ``gm``, ``gmb`` of the input device
+     - 277.0 µS, 56.8 µS
+   * - ``Rdeg`` from ``G = gm / (1 + (gm + gmb) Rdeg)``
+     - 7.57 kΩ
+   * - drain and parallel arm
+     - 38.19 kΩ, 38.19 kΩ at 300.15 K
+   * - white density of each half
+     - 2.48e-24 A²/Hz
+   * - 1/f coefficient of each half, corner
+     - 5.78e-19 A², 233 kHz
+   * - departure of the sweep from the fit, 1 kHz to 20 MHz
+     - at most 1.1%
+   * - frequency, carrier peak
+     - 6.286 MHz, 0.537 V
+   * - ``pn_100k_dbc``
+     - -97.5 dBc/Hz
+   * - ``hand_100k_dbc``
+     - -93.7 dBc/Hz
+
+The stretch row ``phase_noise`` asks for at most -110 dBc/Hz and is unmet by 12.5 dB. The plan expected it unmet, at about -104 dBc/Hz from the paper's figure of merit.
+
+A ``.noise`` run of the same copy with the contribution of each device, outside the bench and on the cells of commit 8204c17, divides the white density at 10 MHz into about 44% from the tail sinks, 34% from ``Rs`` and the bridge segments, 11% from the bridge switch and 11% from the input pair. At 1 kHz the tail sinks give about 59% of the flicker noise and the input pair 41%. The paper's transconductor has no noise source on its source node but the degeneration, so equations (17) and (19) give 1.37e-24 A²/Hz, and the measured white density is 1.81 times that.
+
+The table compares each term at 100 kHz. The bench's density is what the deck gave the ``trnoise`` source. The last column comes from study runs of the same deck on the same cells with only that source on and a record of 292 µs, outside CI.
+
+.. list-table:: terms of equation (22) at 100 kHz (dBc/Hz), with ``A`` = 0.537 V and ``f0`` = 6.286 MHz
+   :header-rows: 1
+
+   * - Term
+     - Equation (22) by hand
+     - Bench's density through equation (22)
+     - Transient with that source alone
+   * - flicker
+     - -95.4, from the .noise fit
+     - -95.4
+     - -113.6
+   * - amplifier white
+     - -101.7, equations (17) and (19)
+     - -99.1
+     - -99.0
+   * - drain arms
+     - -106.6
+     - -106.6
+     - -106.5
+   * - parallel arms
+     - -103.6
+     - -103.6
+     - -103.5
+   * - total
+     - -93.7
+     - -93.7
+     - -97.5, the bench
+
+Every white term of the transient lies within 0.2 dB of equation (22) with the bench's densities. The flicker term does not. Equation (22) puts the 1/f density at the offset, ``K/f`` at 100 kHz, onto the sidebands of the carrier. In the transient the 1/f current stays at low frequency, and only its density near 6.3 MHz, ``flicker / f0``, reaches the phase. That gives -113.4 dBc/Hz through equation (22), close to the -113.6 seen. Without the flicker term at the offset, equation (22) with the bench's densities gives -97.1 dBc/Hz, against -97.5 from the bench. With it, the hand total lies 3.8 dB above the bench's figure, so the total comparison of ``make check-noise`` fails and is listed as ``miss:noise:total``. Whether the input devices and tail sinks turn their flicker noise into phase noise near the carrier is not shown by this bench, since that would need the noise inside the devices, modulated by the signal.
+
+Timing errors of the transient itself add a floor. The deck with every amplitude at zero and the same ``NT``, so with the same breakpoints, gave -129.0 dBc/Hz by the same estimator on the same cells, 31.5 dB below the figure, so the densities are not scaled up. On the cells of commit 8204c17, whose arms still held ``rsil``, the bench gave -97.4 dBc/Hz as it stands, and -97.7 dBc/Hz at ``NT`` = 10 ns and -98.1 dBc/Hz at 2 ns with every density 100 times larger and the 20 dB taken out. The oscillator therefore stays linear in its noise, and ``NT`` does not move the figure beyond the estimator's spread. A run of 292 µs on those cells gave -97.4 dBc/Hz and shows the 1/f² law from 50 kHz to about 3 MHz.
+
+``trnoise`` takes no seed in this ngspice. Runs of a small deck drew different noise with ``.option seed``, with ``rndseed`` set in ``.spiceinit`` and with ``setseed``, so each run of the bench draws new noise, against the project's rule of fixed seeds. Four runs of the deck on the same cells gave -98.1, -98.4, -98.2 and -97.5 dBc/Hz. ``trrandom`` repeats with the seed but has no 1/f form. The figure is a stretch row and gates nothing, and ``make check-noise`` notes rather than fails a listed comparison that passes in one run.
+
+``trnoise`` sets a breakpoint at every sample, and ngspice cuts its step after each one, so the transient averages 1.16 ns per step where ``osc`` takes about 1.8 ns. A run took 4 min 18 s to 4 min 59 s on one core of the shared machine. With ``NT`` at 2 ns it took 11 min.
+
 Regulator loop
 --------------
 
