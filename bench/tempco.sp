@@ -1,7 +1,8 @@
 tempco: frequency of the running oscillator at five temperatures
 * The short form of osc. At tt the bias has settled 2 us after the ramp, so
 * the preset is released at 3 us. The frequency follows the amplitude as it
-* settles, and 9 us after the kick it lies within 30 ppm of its value at 30 us.
+* settles, and from 9 us after the kick it lies within about 30 ppm of its
+* settled value.
 * The temperature is set for each run with option temp, which the kit's
 * models follow as they do .temp.
 .param supply = {vdd}
