@@ -14,10 +14,10 @@ ikick 0 xosc.na pulse(0 1n 1u 1n 1n 51n 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* A maximum step of 2.5 ns keeps t90_us within 0.002 us of a 2 ns run at
-* tt 27 C, ss 125 C and ff -40 C. At 3 ns t90_us at ff -40 C moves by one
-* cycle, and at 4 ns that run stops on a time step too small.
-tran 2.5n 60u 0 2.5n uic
+* A largest step of 3 ns gave t90_us within 0.003 us of 2.5 ns and the same
+* started at all ten points of the row; at 4 ns the run at ff -40 C stopped
+* on a time step too small.
+tran 3n 60u 0 3n uic
 let clk = v(clk)
 let outp = v(outp)
 let outn = v(outn)

@@ -546,10 +546,10 @@ Three faults are run against these rows, each a patch that ``tests/faults/`` hol
      - the oscillator does not start, no frequency, ``amp_vpk`` of 3.4 nV
    * - ``regulator_open_sense``
      - ties the peak detectors' sources to their gates, so that they draw nothing and the pull-up holds the bridge gate high
-     - ``spec:amplitude``
-     - the pair alone limits ``amp_vpk`` at 0.915 V
+     - ``spec:tempco``
+     - the pair alone limits ``amp_vpk`` at 0.914 V at tt, and the frequency rises with temperature, ``tc_ppm`` of 454 ppm/°C
 
-The plan's ``regulator_open_sense`` held the detectors' inputs at the replica level. In this regulator that would make each detector draw as much as the pull-up and drive the bridge gate to the low-gain end, so the patch holds them where they draw nothing, which gives the full gain that the fault is meant to show. The layout of ``wien_osc`` is not drawn yet, so the patches hold the schematics alone. The figures below come from ``signoff run signoff/wien.toml`` on the committed cells, in which every row above holds at all 15 points.
+The plan judges both regulator faults on ``amplitude``, whose 15 runs of ``osc`` took a quarter of CI's time on 2 cores. Each is judged instead on a row of one run. The dead oscillator of ``regulator_open`` gives ``freq_tt`` no value, and in the sign-off of the previous step it also failed ``amplitude`` at 3.4 nV. At full gain, ``regulator_open_sense`` gave 0.914 V and -6.9% of ``rc_dev_pct`` in ``osc`` at tt and 27 °C, but 5.846 MHz, inside the band of ``freq_tt``, and its frequency rises from 5.710 MHz at -20 °C to 5.989 MHz at 85 °C, which fails ``tempco``. The plan's ``regulator_open_sense`` held the detectors' inputs at the replica level. In this regulator that would make each detector draw as much as the pull-up and drive the bridge gate to the low-gain end, so the patch holds them where they draw nothing, which gives the full gain that the fault is meant to show. The layout of ``wien_osc`` is not drawn yet, so the patches hold the schematics alone. The figures below come from ``signoff run signoff/wien.toml`` on the committed cells, in which every row above holds at all 15 points.
 
 .. list-table:: ``osc`` on the schematic: frequency (MHz), ``rc_dev_pct`` (%), ``amp_vpk`` (V), ``idd_ua`` (µA)
    :header-rows: 1
@@ -642,7 +642,7 @@ The gate node carries 22.7 to 25.0 fF and the output node 8.0 to 8.4 fF, of whic
 Temperature, supply and mismatch
 --------------------------------
 
-``tempco``, ``line`` and ``mc`` run the oscillator in the short form of ``osc``. The supply ramps in 1 µs and the preset is released at 3 µs, since at tt the bias has settled 2 µs after the ramp, with 1.225 V, the preset of ``osc`` at 3.3 V. The kick is that of ``osc``. ``bench/osc_core.inc`` holds the oscillator, its clock load, the preset switches and the kick for all four benches, and each deck sets the supply, the preset and the release. The frequency follows the amplitude while the regulator settles. In four runs of 30 µs at tt, at -20 and 27 °C with presets of 1.19 and 1.225 V, the frequency over 20 cycles that start 8 µs after the kick lay within 45 ppm of the frequency over 20 cycles that start at 26 µs, and within 15 ppm from 10 µs after the kick. From 4 µs after the kick it lay up to 0.38% away, where the oscillation with the lower preset was still growing. The records of ``tempco`` and ``line`` therefore run from 12 to 15.8 µs, and that of ``mc`` from 9 to 12.8 µs.
+``tempco``, ``line`` and ``mc`` run the oscillator in the short form of ``osc``. The supply ramps in 1 µs and the preset, 1.225 V as in ``osc`` at 3.3 V, is released at 3 µs, since at tt every output of ``bias_gen`` lies within its band 1.14 µs after the ramp at the latest (``ramp`` bench on the page of the bias block). The kick is that of ``osc``. ``bench/osc_core.inc`` holds the oscillator, its clock load, the preset switches and the kick for all four benches, and each deck sets the supply, the preset and the release. The frequency follows the amplitude while the regulator settles. In four runs of 30 µs at tt, at -20 and 27 °C with presets of 1.19 and 1.225 V, the frequency over 20 cycles that start 8 µs after the kick lay within 45 ppm of the frequency over 20 cycles that start at 26 µs, and within 15 ppm from 10 µs after the kick. From 4 µs after the kick it lay up to 0.38% away, where the oscillation with the lower preset was still growing. The records of ``tempco`` and ``line`` therefore run from 12 to 15.8 µs, and that of ``mc`` from 9 to 12.8 µs.
 
 ``bench/tempco.sp`` repeats the run at -20, 0, 27, 50 and 85 °C in one deck. It sets each temperature with ``option temp``, which the kit's models follow as they follow ``.temp``. Runs with ``.temp 85`` and ``.temp -20`` in place of the loop gave the same frequencies to ten digits. ``spec/tempco.py`` takes the frequency of each record as ``osc`` does and prints ``freq_mhz_m20`` to ``freq_mhz_85`` and ``tc_ppm``, the box coefficient from -20 to 85 °C about the value at 27 °C from ``spec/boxtc.py``. It also refuses a log whose last five analyses did not run at the five temperatures in order.
 
@@ -707,7 +707,7 @@ The period condition on ``t90_us`` is there because ``clk`` can stop toggling wh
 
 The script exits 1 with no figure on a missing, empty, truncated or garbled file and on a record that ends before 60 µs, which is what a run that ngspice stops early leaves. An oscillator that does not start prints ``started = 0`` and exits 0. ``tests/test_startup.py`` holds each limit just inside and just past on synthetic waveforms, the least and greatest amplitude, the least swing and the last unsettled cycle in both orders, a missed cycle, a dead oscillator, a start that has not settled by the end, and damaged files.
 
-The largest step is 2.5 ns. Against runs at 2 ns at tt and 27 °C, ss and 125 °C, and ff and -40 °C, a step passed when ``started`` was the same and ``t90_us`` lay within 0.1 µs.
+The largest step is 3 ns. It was first chosen against runs at 2 ns at tt and 27 °C, ss and 125 °C, and ff and -40 °C, on the arms that still held ``rsil``, where a step passed when ``started`` was the same and ``t90_us`` lay within 0.1 µs.
 
 .. list-table:: ``t90_us`` (µs) by largest step, plain ngspice runs of the deck with the arms of 2 ``rsil`` units
    :header-rows: 1
@@ -733,9 +733,9 @@ The largest step is 2.5 ns. Against runs at 2 ns at tt and 27 °C, ss and 125 °
      - 1.136
      - stopped at 1.02 µs on a time step too small
 
-At ff and -40 °C the first burst reaches 1.96 V and the oscillation then falls to about 20 mV before it grows again. At 3 ns ``clk`` stops for one cycle there and ``t90_us`` moves by one cycle, and at 4 ns the run stops during the burst. At the other eight points of the row, 2 ns runs gave ``t90_us`` within 0.002 µs of the 2.5 ns runs and the same ``started``.
+At ff and -40 °C the first burst reaches 1.96 V and the oscillation then falls to about 20 mV before it grows again. At 3 ns ``clk`` stopped for one cycle there and ``t90_us`` moved by one cycle, and at 4 ns the run stopped during the burst, so 2.5 ns was taken first. To keep CI within its time, 3 ns was then run at all ten points of the row on the committed arms with ``signoff sim``. It gave the same ``started`` and ``t90_us`` within 0.003 µs of the 2.5 ns runs at every point, ff and -40 °C included, and it took 11% less time.
 
-The figures below come from the same ``signoff run signoff/wien.toml`` as the ``osc`` tables. The last column is the largest ``|outp - outn|`` in the first 8 µs, read from ``startup.dat``.
+The figures below come from the same ``signoff run signoff/wien.toml`` as the ``osc`` tables, with the bench still at 2.5 ns. The last column is the largest ``|outp - outn|`` in the first 8 µs, read from ``startup.dat``.
 
 .. list-table:: ``startup`` on the schematic
    :header-rows: 1
@@ -1034,40 +1034,58 @@ The corners of ss and ff add to the temperature slope, which is why the extremes
 Run time
 --------
 
-The long transient benches were timed with the schematic cells and ``bias_gen``'s schematic netlist, one thread, under ``taskset -c 0,1``, with nothing else on those two cores. A run of ``osc`` at tt and 27 °C, 18.6 µs with the maximum step at 2 ns, took 55.6 s. With 1 ns it took 92.5 s, and its frequency differed by 54 ppm, so the 2 ns step stays. A 60 µs run of the oscillator from the same supply ramp without a preset, the ``startup`` bench's length, took 243 s at 2 ns. ``signoff run signoff/wien.toml`` on the 8-core machine where it was built took 149 s for its spec check and 71 s for the fault.
+The plan's limit is 60 minutes for ``.ci/run`` on 2 cores, timed under ``taskset -c 0,1`` with a margin of 15%, so about 52 minutes. A clean clone of commit 32a5eca, with every bench of this page, ran ``.ci/run`` under ``taskset -c 0,1`` with an empty ``HOME`` in 3,399 s and exited 0. ``signoff`` used both cores, so each run's own duration is its single-core time.
 
-.. list-table:: budget for CI on 2 cores
+.. list-table:: steps of that run
+   :header-rows: 1
+
+   * - Step
+     - Time (s)
+   * - build
+     - 13
+   * - ``make test``
+     - 77
+   * - ``signoff`` on ``prims``
+     - about 280
+   * - ``signoff`` on ``bias``
+     - about 190
+   * - ``signoff`` on ``wien``, spec check
+     - 2,157
+   * - ``signoff`` on ``wien``, faults
+     - 845
+   * - ``check-mismatch``, ``check-sizing``, ``check-noise``
+     - 7
+   * - total
+     - 3,399
+
+.. list-table:: runs of the ``wien`` spec check in that run
    :header-rows: 1
 
    * - Bench
      - Runs
      - Single-core minutes
-   * - ``ampphase``, ``loopgain``, ``nodecap``
-     - 45
-     - 4
+   * - ``startup``
+     - 10
+     - 28.3
    * - ``osc``
      - 15
-     - 14
-   * - fault ``half_cap_array``, rebuild and one ``osc`` run
-     - 1
-     - 2
-   * - ``startup``, 60 µs, at every corner, -40 and 125 °C
-     - 10
-     - 41
-   * - ``mc``, 40 runs of a short ``osc`` of about 8 µs
+     - 14.6
+   * - ``mc``
      - 40
-     - 16
-   * - ``tempco``, five temperatures
-     - 5
-     - 5
-   * - ``line``, three supplies, and ``pnoise``, 60 µs
-     - 4
-     - 7
-   * - faults ``regulator_open`` and ``regulator_open_sense``, 15 runs each
-     - 30
-     - 28
-   * - total for the oscillator
-     -
-     - 117, about 59 minutes on 2 cores
+     - 14.4
+   * - ``pnoise``
+     - 1
+     - 5.2
+   * - ``tempco``
+     - 1
+     - 4.3
+   * - ``line``
+     - 1
+     - 2.2
+   * - ``ampphase``, ``loopgain``, ``nodecap``, ``nodecap_osc``
+     - 60
+     - 2.1
 
-The rows of ``osc`` and ``startup`` are scaled from the two timed runs, and the others are estimates from their lengths. A clean clone of this state ran ``.ci/run`` under ``taskset -c 0,1`` in 1,890 s. Its sign-off step took 1,812 s, of which the spec check of ``signoff/wien.toml`` took 539 s and its three faults 1,028 s, more than the table's 15 minutes for them. With the estimated 69 single-core minutes of step 3, about 35 minutes on 2 cores, CI would take about 66 minutes, past the 60-minute limit and the plan's margin of 15%. Step 3 therefore has to save about 30 single-core minutes. The ``startup`` runs hold the largest share. The fault runs need only the amplitude, so a short form of ``osc`` of about 8 µs would take the two regulator faults to about 12 single-core minutes, and a larger step in the part of ``startup`` before its last 20 µs is the other saving to try. Each is to be checked against the figure it feeds before it is taken.
+The faults took 845 s, most of it the 15 runs of ``osc`` under ``regulator_open_sense``. The run was within 60 minutes but not within the margin. Two changes followed it. ``regulator_open_sense`` is judged on ``tempco``, one run of about 4.3 minutes in place of 15 runs of ``osc`` (section The osc bench), and ``startup`` runs at a largest step of 3 ns in place of 2.5 ns, which took 11% less time (section Start-up). Together they take about 9 minutes off the run on 2 cores. The closing run of this state was timed the same way.
+
+Earlier savings are in the benches themselves. ``osc`` runs at a largest step of 2.5 ns, ``mc`` at 4 ns, and ``tempco``, ``line`` and ``mc`` use the short form, whose records end at 15.8 and 12.8 µs where ``osc`` ends at 18.6 µs. ``regulator_open`` is judged on ``freq_tt``, one run.
