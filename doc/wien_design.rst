@@ -275,9 +275,9 @@ The rows judged on the schematic are these.
 
 From zero, Newton's method can settle with the bias core off, since the start-up branch of ``bias_gen`` acts only while the supply ramps, and at ss and -40 °C it did. Each deck therefore gives ``.nodeset`` guesses within about 0.1 V of the operating point for the bias core, the stacks, the boosters and the network nodes. ``signoff/wien.toml`` also sets ``rshunt`` of 1 TΩ on every node, 1 pA per volt, which some resistor-string nodes without a DC path at the start of the iteration need.
 
-The figures below come from ``signoff run signoff/wien.toml`` on the committed cells. ``signoff/pending`` lists the rows that need the whole oscillator and the layout item of each row.
+The figures below come from ``signoff run signoff/wien.toml`` on the committed cells, the run of the ``osc`` tables below. ``signoff/pending`` lists the layout item of each row.
 
-.. list-table:: ``loopgain``: ``gain`` and ``freq_mhz`` (MHz), with the trim of 4.68 µm
+.. list-table:: ``loopgain``: ``gain`` and ``freq_mhz`` (MHz), with the trim of 4.68 µm and the arms without ``rsil``
    :header-rows: 1
 
    * - Corner
@@ -285,27 +285,27 @@ The figures below come from ``signoff run signoff/wien.toml`` on the committed c
      - 27 °C
      - 125 °C
    * - tt
-     - 1.531, 6.34
-     - 1.421, 6.32
-     - 1.272, 6.25
+     - 1.527, 6.34
+     - 1.415, 6.32
+     - 1.264, 6.27
    * - ss
-     - 1.501, 5.34
-     - 1.393, 5.32
-     - 1.249, 5.26
+     - 1.497, 5.34
+     - 1.388, 5.33
+     - 1.242, 5.28
    * - ff
-     - 1.566, 7.64
-     - 1.451, 7.62
-     - 1.300, 7.55
+     - 1.562, 7.64
+     - 1.446, 7.63
+     - 1.293, 7.57
    * - sf
-     - 1.525, 6.34
-     - 1.414, 6.32
-     - 1.267, 6.25
+     - 1.521, 6.34
+     - 1.409, 6.33
+     - 1.260, 6.27
    * - fs
-     - 1.537, 6.34
-     - 1.426, 6.32
-     - 1.277, 6.25
+     - 1.533, 6.34
+     - 1.420, 6.32
+     - 1.269, 6.27
 
-The start-up gain lies between 1.249 (ss, 125 °C) and 1.566 (ff, -40 °C), inside the band at every point. The frequency of the open loop follows the corners of the arms.
+The start-up gain lies between 1.242 (ss, 125 °C) and 1.562 (ff, -40 °C), inside the band at every point. The frequency of the open loop follows the corners of the arms.
 
 .. list-table:: ``ampphase``: ``phase_deg`` (°), with ``g_us`` at 27 °C
    :header-rows: 1
@@ -318,28 +318,28 @@ The start-up gain lies between 1.249 (ss, 125 °C) and 1.566 (ff, -40 °C), insi
    * - tt
      - -0.380
      - -0.468
-     - -0.613
+     - -0.614
      - 78.5
    * - ss
      - -0.407
      - -0.503
-     - -0.657
+     - -0.658
      - 72.5
    * - ff
      - -0.351
      - -0.433
      - -0.566
-     - 85.8
+     - 85.9
    * - sf
      - -0.374
      - -0.462
-     - -0.606
+     - -0.607
      - 78.5
    * - fs
      - -0.387
      - -0.476
-     - -0.620
-     - 78.6
+     - -0.621
+     - 78.5
 
 The phase lies within 0.15° of its value at tt and 27 °C at 13 of the 15 points. It misses at ss and 125 °C, 0.190° below, and at fs and 125 °C, 0.152° below, so ``amp_phase/schematic`` stays on ``signoff/pending``. The hand sizing puts its own worst point at 0.123° below. The bench differs from the sizing in two ways that both add lag at 125 °C. The tail current that ``bias_gen`` sets at ss is about 14% below its value at tt, since the sheet resistance of ``rsil`` in its core is 14% higher at that corner, and the real boosters with their compensation are slower than the ideal ones. Copies of the bench's own run folders, with the netlist of ``wien_amp`` edited and the same decks, measured the two. Without the compensation capacitors the deviation at ss and 125 °C is -0.172°. With the local mirror fed from an ideal 2 µA, so that the tails carry 15 µA at every corner, it is -0.118°, and the worst point becomes fs and 125 °C at -0.142°. The miss therefore follows the process spread of the bias current more than the transconductor's own devices.
 
@@ -361,7 +361,7 @@ The phase lies within 0.15° of its value at tt and 27 °C at 13 of the 15 point
 
 ``cx + cn/2`` of the transconductor is at most 17.8 fF on the schematic, against the plan's 25 fF for the whole extracted oscillator.
 
-The start-up gain of the hand sizing at tt and 27 °C, 1.394, lies 1.9% below the bench's 1.421. Before the trim of the parallel arms was set, the bench gave 1.406. ``make check-sizing`` repeats that comparison after every sign-off and fails beyond 5% (finding DR2).
+The start-up gain of the hand sizing at tt and 27 °C, 1.394, lies 1.5% below the bench's 1.415. Before the trim of the parallel arms was set, the bench gave 1.406. ``make check-sizing`` repeats that comparison after every sign-off and fails beyond 5% (finding DR2).
 
 Phase spread at 125 °C
 ~~~~~~~~~~~~~~~~~~~~~~
