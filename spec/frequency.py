@@ -1,10 +1,4 @@
-import os
 import re
-import sys
-
-# run as a script from the project root, so the root goes on the path
-if __package__ in (None, ""):
-    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from spec import osc
 from spec.waves import WaveError, read_table
@@ -40,22 +34,3 @@ def analysis_temperatures(path):
             except ValueError:
                 raise WaveError(f"{path}: '{line.strip()}' does not give a number") from None
     return temperatures
-
-
-def run_folder(name, arguments):
-    """The folder named on the command line, or the run's own from signoff."""
-    if len(arguments) > 1:
-        raise WaveError(f"usage: {name}.py [FOLDER]")
-    if arguments:
-        return arguments[0]
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise WaveError("no folder given and SIGNOFF_DIR is not set")
-    return folder
-
-
-def print_figures(name, folder, values, reasons):
-    for figure, value in values.items():
-        print(f"{figure} = {value:.9g}")
-    for figure, reason in reasons.items():
-        print(f"{name}: {folder}: {figure} has no value: {reason}", file=sys.stderr)

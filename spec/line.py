@@ -5,9 +5,9 @@ import sys
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from spec.frequency import print_figures, record_frequency, run_folder
+from spec.frequency import record_frequency
 from spec.osc import FigureError
-from spec.waves import WaveError
+from spec.waves import WaveError, print_figures, run_folder
 
 SUPPLIES = ("3.0", "3.3", "3.6")
 LOW, NOMINAL, HIGH = SUPPLIES
@@ -51,7 +51,7 @@ def main(arguments):
         print(f"line: {error}", file=sys.stderr)
         return 1
     # A lacking figure is left out and the run still exits 0, as in osc.py.
-    print_figures("line", folder, values, reasons)
+    print_figures("line", folder, values, reasons, digits=9)
     return 0
 
 

@@ -5,9 +5,9 @@ import sys
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from spec.frequency import print_figures, record_frequency, run_folder
+from spec.frequency import record_frequency
 from spec.osc import FigureError
-from spec.waves import WaveError
+from spec.waves import WaveError, print_figures, run_folder
 
 DATA_FILE = "mc.dat"
 
@@ -23,7 +23,7 @@ def main(arguments):
     except FigureError as error:
         reasons["freq_mhz"] = str(error)
     # A lacking figure is left out and the run still exits 0, as in osc.py.
-    print_figures("mc", folder, values, reasons)
+    print_figures("mc", folder, values, reasons, digits=9)
     return 0
 
 

@@ -11,7 +11,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, ROOT)
 
 from spec import noise_hand, pnoise
-from spec.waves import WaveError, read_table
+from spec.waves import WaveError, read_files, read_table
 
 RUN = os.path.join(ROOT, "build", "signoff", "wien", "spec", "pnoise", "tt")
 NOISE_FILE = "amplifier.dat"
@@ -126,14 +126,10 @@ def read_run(folder):
     readers = ((pnoise.LOG_FILE, pnoise.read_values),
                (pnoise.DATA_FILE, lambda path: read_table(path, "time", pnoise.COLUMNS)),
                (NOISE_FILE, lambda path: read_table(path, "frequency", ("density",))))
-    data = []
-    for name, reader in readers:
-        path = os.path.join(folder, name)
-        try:
-            data.append(reader(path))
-        except WaveError as error:
-            raise CheckError(f"{path}: {error}; run signoff on signoff/wien.toml first") from None
-    logged, (time, columns), (frequency, sweep) = data
+    try:
+        logged, (time, columns), (frequency, sweep) = read_files(folder, readers)
+    except WaveError as error:
+        raise CheckError(f"{error}; run signoff on signoff/wien.toml first") from None
     return logged, time, columns, frequency, sweep["density"]
 
 

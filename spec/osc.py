@@ -9,7 +9,7 @@ import numpy
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from spec.waves import WaveError, read_table
+from spec.waves import WaveError, print_figures, read_files, read_table, run_folder
 
 DATA_FILE = "osc.dat"
 LOG_FILE = "run.log"
@@ -242,42 +242,25 @@ def figures(time, columns, logged):
 
 # command line
 
-def run_folder(arguments):
-    if len(arguments) > 1:
-        raise WaveError("usage: osc.py [FOLDER]")
-    if arguments:
-        return arguments[0]
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise WaveError("no folder given and SIGNOFF_DIR is not set")
-    return folder
-
 
 def main(arguments):
     try:
-        folder = run_folder(arguments)
+        folder = run_folder("osc", arguments)
     except WaveError as error:
         print(f"osc: {error}", file=sys.stderr)
         return 2
     readers = ((LOG_FILE, read_values),
                (DATA_FILE, lambda path: read_table(path, "time", COLUMNS)))
-    data = []
-    for name, reader in readers:
-        path = os.path.join(folder, name)
-        try:
-            data.append(reader(path))
-        except WaveError as error:
-            print(f"osc: {path}: {error}", file=sys.stderr)
-            return 1
-    logged, (time, columns) = data
+    try:
+        logged, (time, columns) = read_files(folder, readers)
+    except WaveError as error:
+        print(f"osc: {error}", file=sys.stderr)
+        return 1
     values, reasons = figures(time, columns, logged)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
     # A lacking figure is left out, which fails its row, and the run still
     # exits 0: signoff voids every figure of a run whose post exits non-zero,
     # and a dead oscillator must fail the amplitude row by its small value.
-    for name, reason in reasons.items():
-        print(f"osc: {folder}: {name} has no value: {reason}", file=sys.stderr)
+    print_figures("osc", folder, values, reasons)
     return 0
 
 

@@ -8,7 +8,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from spec import osc
-from spec.waves import WaveError, read_table
+from spec.waves import WaveError, read_table, run_folder
 
 DATA_FILE = "startup.dat"
 COLUMNS = ("clk", "outp", "outn", "vdd")
@@ -154,20 +154,10 @@ def figures(time, columns):
 
 # command line
 
-def run_folder(arguments):
-    if len(arguments) > 1:
-        raise WaveError("usage: startup.py [FOLDER]")
-    if arguments:
-        return arguments[0]
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise WaveError("no folder given and SIGNOFF_DIR is not set")
-    return folder
-
 
 def main(arguments):
     try:
-        folder = run_folder(arguments)
+        folder = run_folder("startup", arguments)
     except WaveError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 2

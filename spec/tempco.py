@@ -6,9 +6,9 @@ if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from spec.boxtc import BoxError, box_coefficient
-from spec.frequency import analysis_temperatures, print_figures, record_frequency, run_folder
+from spec.frequency import analysis_temperatures, record_frequency
 from spec.osc import FigureError
-from spec.waves import WaveError
+from spec.waves import WaveError, print_figures, run_folder
 
 TEMPERATURES = (-20, 0, 27, 50, 85)
 LOW, HIGH, REFERENCE = -20.0, 85.0, 27.0
@@ -63,7 +63,7 @@ def main(arguments):
         print(f"tempco: {error}", file=sys.stderr)
         return 1
     # A lacking figure is left out and the run still exits 0, as in osc.py.
-    print_figures("tempco", folder, values, reasons)
+    print_figures("tempco", folder, values, reasons, digits=9)
     return 0
 
 

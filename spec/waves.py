@@ -73,6 +73,39 @@ def data_path(arguments, name, program):
     return os.path.join(folder, name)
 
 
+def run_folder(program, arguments):
+    """The run folder named on the command line, or $SIGNOFF_DIR."""
+    if len(arguments) > 1:
+        raise WaveError(f"usage: {program}.py [FOLDER]")
+    if arguments:
+        return arguments[0]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveError("no folder given and SIGNOFF_DIR is not set")
+    return folder
+
+
+def read_files(folder, readers):
+    """What each reader of READERS, (file name, reader) pairs, makes of its
+    file in FOLDER. A bad file raises WaveError with its path."""
+    data = []
+    for name, reader in readers:
+        path = os.path.join(folder, name)
+        try:
+            data.append(reader(path))
+        except WaveError as error:
+            raise WaveError(f"{path}: {error}") from None
+    return data
+
+
+def print_figures(program, folder, values, reasons, digits=6):
+    """Each figure that has a value, then the reason of each that has none."""
+    for name, value in values.items():
+        print(f"{name} = {value:.{digits}g}")
+    for name, reason in reasons.items():
+        print(f"{program}: {folder}: {name} has no value: {reason}", file=sys.stderr)
+
+
 def post(program, arguments, data_file, scale, names, compute, errors, digits=4):
     """Main of a post script: reads the table, prints each figure that compute
     returns as (name, value) pairs, and returns the exit status: 2 for a bad
