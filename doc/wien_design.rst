@@ -359,7 +359,7 @@ The phase lies within 0.15° of its value at tt and 27 °C at 13 of the 15 point
      - 4.9 (ff, 125 °C)
      - 5.3 (ss, -40 °C)
 
-``cx + cn/2`` of the transconductor is at most 17.8 fF on the schematic, against the plan's 25 fF for the whole extracted oscillator.
+``cx + cn/2`` of the transconductor is at most 17.4 fF on the schematic, against the plan's 25 fF for the whole extracted oscillator.
 
 The start-up gain of the hand sizing at tt and 27 °C, 1.394, lies 1.5% below the bench's 1.415. Before the trim of the parallel arms was set, the bench gave 1.406. ``make check-sizing`` repeats that comparison after every sign-off and fails beyond 5% (finding DR2).
 
@@ -617,27 +617,27 @@ The amplitude still falls slowly through the window at every point, most at ss a
      - 27 °C
      - 125 °C
    * - tt
-     - 20.0
-     - 20.0
+     - 19.9
+     - 19.9
      - 20.2
    * - ss
+     - 19.7
      - 19.8
-     - 19.8
-     - 20.1
+     - 20.0
    * - ff
-     - 20.2
-     - 20.2
-     - 20.5
-   * - sf
-     - 19.8
-     - 19.9
-     - 20.1
-   * - fs
-     - 20.1
+     - 20.0
      - 20.1
      - 20.4
+   * - sf
+     - 19.7
+     - 19.8
+     - 20.1
+   * - fs
+     - 20.0
+     - 20.1
+     - 20.3
 
-The gate node carries 22.7 to 25.0 fF and the output node 8.0 to 8.4 fF, of which about 3 fF are the regulator's detectors and the buffer's input.
+The gate node carries 22.7 to 25.0 fF and the output node 7.9 to 8.4 fF, of which about 3 fF are the regulator's detectors and the buffer's input.
 
 Temperature, supply and mismatch
 --------------------------------
