@@ -1086,6 +1086,6 @@ The plan's limit is 60 minutes for ``.ci/run`` on 2 cores, timed under ``taskset
      - 60
      - 2.1
 
-The faults took 845 s, most of it the 15 runs of ``osc`` under ``regulator_open_sense``. The run was within 60 minutes but not within the margin. Two changes followed it. ``regulator_open_sense`` is judged on ``tempco``, one run of about 4.3 minutes in place of 15 runs of ``osc`` (section The osc bench), and ``startup`` runs at a largest step of 3 ns in place of 2.5 ns, which took 11% less time (section Start-up). Together they take about 9 minutes off the run on 2 cores. The closing run of this state was timed the same way.
+The faults took 845 s, most of it the 15 runs of ``osc`` under ``regulator_open_sense``. The run was within 60 minutes but not within the margin. Two changes followed it. ``regulator_open_sense`` is judged on ``tempco``, one run of about 4.3 minutes in place of 15 runs of ``osc`` (section The osc bench), and ``startup`` runs at a largest step of 3 ns in place of 2.5 ns, which took 11% less time (section Start-up). Together they take about 9 minutes off the run on 2 cores. A clean clone of commit 2e30fe8, which holds both changes, then ran ``.ci/run`` the same way in 2,540 s and exited 0. Its ``wien`` spec check took 1,941 s, with ``startup`` at 22.8 single-core minutes, and its faults 208 s. That is within the margin.
 
 Earlier savings are in the benches themselves. ``osc`` runs at a largest step of 2.5 ns, ``mc`` at 4 ns, and ``tempco``, ``line`` and ``mc`` use the short form, whose records end at 15.8 and 12.8 µs where ``osc`` ends at 18.6 µs. ``regulator_open`` is judged on ``freq_tt``, one run.
