@@ -98,7 +98,7 @@ elaprim::define resarray bias {
 # amplitude regulator: replica string (1) and the proportional zero (2), long
 # units so that some hundred kOhm stay small
 elaprim::define resarray reg {
-    units {{rppd 24} {rppd 6}}
+    units {{rppd 24} {rppd 18}}
     unit_rppd {0.5 20.0}
     rows 2
     ring ptap

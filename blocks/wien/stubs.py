@@ -118,7 +118,8 @@ REGULATOR = [
     ]),
     ("integrator and bridge gate", [
         pmos("xpullup", "bridge", "vpk", "vrep", "1u", "1u"),
-        nmos("xpulldown", "bridge", "det", "vss", "2u", "2u"),
+        nmos("xlimit", "bridge", "itail", "limited", "2u", "2.5u"),
+        nmos("xpulldown", "limited", "det", "vss", "2u", "2u"),
         {"name": "xintegrator", "cell": "caparray_reg", "nets": ("integrator", "vdd", "vss")},
         {"name": "xripple", "model": "cap_cmim", "nets": ("bridge", "vdd"), "w": "12u", "l": "12u"},
     ]),

@@ -82,24 +82,33 @@ N 540 -30 580 -30 {lab=vrep}
 C {lab_pin.sym} 580 -30 0 1 {name=l32 sig_type=std_logic lab=vrep}
 N 540 0 580 0 {lab=vdd}
 C {lab_pin.sym} 580 0 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 160 0 0 {name=xpulldown lvs_format="@name @pinlist @model w=@w l=@l ng=@ng" w=2u l=2u ng=1 model=sg13_hv_nmos}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 160 0 0 {name=xlimit lvs_format="@name @pinlist @model w=@w l=@l ng=@ng" w=2u l=2.5u ng=1 model=sg13_hv_nmos}
 N 540 130 580 130 {lab=bridge}
 C {lab_pin.sym} 580 130 0 1 {name=l34 sig_type=std_logic lab=bridge}
-N 500 160 460 160 {lab=det}
-C {lab_pin.sym} 460 160 0 0 {name=l35 sig_type=std_logic lab=det}
-N 540 190 580 190 {lab=vss}
-C {lab_pin.sym} 580 190 0 1 {name=l36 sig_type=std_logic lab=vss}
+N 500 160 460 160 {lab=itail}
+C {lab_pin.sym} 460 160 0 0 {name=l35 sig_type=std_logic lab=itail}
+N 540 190 580 190 {lab=limited}
+C {lab_pin.sym} 580 190 0 1 {name=l36 sig_type=std_logic lab=limited}
 N 540 160 580 160 {lab=vss}
 C {lab_pin.sym} 580 160 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {caparray_reg.sym} 520 320 0 0 {name=xintegrator}
-N 440 320 400 320 {lab=integrator}
-C {lab_pin.sym} 400 320 0 0 {name=l38 sig_type=std_logic lab=integrator}
-N 440 340 400 340 {lab=vdd}
-C {lab_pin.sym} 400 340 0 0 {name=l39 sig_type=std_logic lab=vdd}
-N 440 360 400 360 {lab=vss}
-C {lab_pin.sym} 400 360 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=xripple lvs_format="@name @pinlist @model w=@w l=@l" w=12u l=12u model=cap_cmim}
-N 520 450 560 450 {lab=bridge}
-C {lab_pin.sym} 560 450 0 1 {name=l41 sig_type=std_logic lab=bridge}
-N 520 510 560 510 {lab=vdd}
-C {lab_pin.sym} 560 510 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 320 0 0 {name=xpulldown lvs_format="@name @pinlist @model w=@w l=@l ng=@ng" w=2u l=2u ng=1 model=sg13_hv_nmos}
+N 540 290 580 290 {lab=limited}
+C {lab_pin.sym} 580 290 0 1 {name=l38 sig_type=std_logic lab=limited}
+N 500 320 460 320 {lab=det}
+C {lab_pin.sym} 460 320 0 0 {name=l39 sig_type=std_logic lab=det}
+N 540 350 580 350 {lab=vss}
+C {lab_pin.sym} 580 350 0 1 {name=l40 sig_type=std_logic lab=vss}
+N 540 320 580 320 {lab=vss}
+C {lab_pin.sym} 580 320 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {caparray_reg.sym} 520 480 0 0 {name=xintegrator}
+N 440 480 400 480 {lab=integrator}
+C {lab_pin.sym} 400 480 0 0 {name=l42 sig_type=std_logic lab=integrator}
+N 440 500 400 500 {lab=vdd}
+C {lab_pin.sym} 400 500 0 0 {name=l43 sig_type=std_logic lab=vdd}
+N 440 520 400 520 {lab=vss}
+C {lab_pin.sym} 400 520 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 520 640 0 0 {name=xripple lvs_format="@name @pinlist @model w=@w l=@l" w=12u l=12u model=cap_cmim}
+N 520 610 560 610 {lab=bridge}
+C {lab_pin.sym} 560 610 0 1 {name=l45 sig_type=std_logic lab=bridge}
+N 520 670 560 670 {lab=vdd}
+C {lab_pin.sym} 560 670 0 1 {name=l46 sig_type=std_logic lab=vdd}
