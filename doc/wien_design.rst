@@ -702,6 +702,12 @@ A current pulse into ``na`` at the end of the ramp carries the kT/C noise charge
      - greatest less least cycle amplitude in the window, over their mean
    * - ``clk_swing_min_v``
      - least peak-to-peak of ``clk`` in a cycle of the window
+   * - ``settle_us``
+     - time from the start of the ramp to the end of the last cycle whose amplitude lies more than 1% from ``amp_vpk`` or that lasts more than 25% off the window's median period, or to the first rise of ``clk`` when no cycle does, printed only when ``started`` is 1 (finding DR22).
+   * - ``envelope_min_ratio``
+     - least envelope of ``outp - outn`` after its first peak, over ``amp_vpk``, where the envelope at each sample is the largest ``|outp - outn|`` from that sample to one median period of the window later, local maxima refined by a parabola, and the first peak is the first value, from the first above half of ``amp_vpk`` on, that is greater than the next; without such a peak no value is printed.
+
+The own row ``envelope_min_ratio`` asks for ``startup.envelope_min_ratio`` of at least 0.3 at every corner, -40 and 125 °C.
 
 The period condition on ``t90_us`` is there because ``clk`` can stop toggling while the outputs grow, and one long cycle then spans the whole growth. At ss and 125 °C such a first cycle lasts 379 ns and would put ``t90_us`` at 0.76 µs in place of 1.13 µs. ``clk_swing_min_v`` can exceed ``vdd``, since ``clk`` overshoots each rail by 0.15 to 0.28 V at edges shorter than one step, and it is a check on the rail band rather than a measure of the overshoot.
 

@@ -8,7 +8,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from spec import osc
-from spec.waves import WaveError, read_table, run_folder
+from spec.waves import WaveError, print_figures, read_table, run_folder
 
 DATA_FILE = "startup.dat"
 COLUMNS = ("clk", "outp", "outn", "vdd")
@@ -19,6 +19,10 @@ AMPLITUDE_HIGH = 0.8
 # largest (max - min) / mean of the cycle amplitudes in the window
 PEAK_SPREAD = 0.02
 SETTLED_FRACTION = 0.9
+# a cycle whose amplitude lies further than this fraction from amp_vpk is unsettled
+SETTLED_BAND = 0.01
+# the envelope's first peak is sought once it exceeds this fraction of amp_vpk
+PEAK_FRACTION = 0.5
 
 
 # cycle amplitudes
@@ -124,8 +128,63 @@ def settle_time(time, differential, crossings, settled, period):
     return float(crossings[unsettled[-1] + 1 if unsettled.size else 0])
 
 
+def band_settling_time(time, differential, crossings, settled, period):
+    """End of the last cycle of clk whose amplitude lies more than SETTLED_BAND
+    of the settled amplitude away from it, or whose period lies outside the
+    period band of the window, so that a cycle in which clk stops counts as
+    unsettled. The span before the first rising crossing counts as unsettled,
+    so that with no unsettled cycle the time is that of the first crossing."""
+    amplitudes = cycle_amplitudes(time, differential, crossings)
+    periods = numpy.diff(crossings)
+    regular = numpy.abs(periods - period) <= osc.PERIOD_BAND * period
+    outside = numpy.abs(amplitudes - settled) > SETTLED_BAND * settled
+    unsettled = numpy.nonzero(~regular | outside)[0]
+    return float(crossings[unsettled[-1] + 1 if unsettled.size else 0])
+
+
+def envelope(time, differential, period):
+    """Start times and values of the envelope of DIFFERENTIAL: for a window of
+    one PERIOD starting at each sample, holding its start but not its end, the
+    largest |DIFFERENTIAL| in it, each local maximum of |DIFFERENTIAL| first
+    refined by a parabola through it and its neighbours. Only windows that end
+    within the record count. It needs no crossing of clk or of DIFFERENTIAL,
+    so it follows the outputs while clk stops, and it does not depend on where
+    the windows are laid."""
+    magnitude = numpy.abs(differential)
+    refined = magnitude.copy()
+    middle = magnitude[1:-1]
+    tops = 1 + numpy.nonzero((middle >= magnitude[:-2]) & (middle > magnitude[2:]))[0]
+    for index in tops:
+        refined[index] = vertex(time, magnitude, index)
+    count = int(numpy.searchsorted(time, time[-1] - period, side="right"))
+    stops = numpy.searchsorted(time, time[:count] + period, side="left")
+    values = numpy.array([refined[start:stop].max() for start, stop in enumerate(stops)])
+    return time[:count], values
+
+
+def envelope_ratio(time, differential, period, settled):
+    """Least envelope after its first peak over the settled amplitude SETTLED.
+    The envelope is that of envelope() with windows of PERIOD. Its first peak
+    is the first window, from the first whose value exceeds PEAK_FRACTION of
+    SETTLED on, whose value is greater than that of the next window, and the
+    least envelope is the least value of the windows after it, to the end of
+    the record."""
+    starts, values = envelope(time, differential, period)
+    above = numpy.nonzero(values > PEAK_FRACTION * settled)[0]
+    if not above.size:
+        raise osc.FigureError(f"the envelope of outp - outn never exceeds "
+                              f"{PEAK_FRACTION:g} of amp_vpk, {PEAK_FRACTION * settled:.4g} V")
+    falling = numpy.nonzero(values[above[0]:-1] > values[above[0] + 1:])[0]
+    if not falling.size:
+        raise osc.FigureError(f"the envelope of outp - outn does not fall after "
+                              f"{starts[above[0]] * 1e6:.6g} us, so it has no first peak")
+    peak = above[0] + int(falling[0])
+    return float(values[peak + 1:].min() / settled)
+
+
 def figures(time, columns):
-    """Printed figures in order, and the reasons for started = 0 or a lacking figure."""
+    """Printed figures in order, the reasons for started = 0, and the reason
+    for each figure that lacks a value."""
     if time[-1] < RUN * (1.0 - 1e-9):
         raise WaveError(f"the record ends at {time[-1] * 1e6:.6g} us, before {RUN * 1e6:g} us")
     differential = columns["outp"] - columns["outn"]
@@ -133,23 +192,36 @@ def figures(time, columns):
     window = window_crossings(time, columns, crossings)
     faults = clock_faults(time, columns, window)
     if window.size < osc.CYCLES + 1:
-        return {"started": 0}, faults
+        reason = "no amp_vpk, since clk does not cycle in the window"
+        return {"started": 0}, faults, {"settle_us": reason, "envelope_min_ratio": reason}
 
     # amplitude in the window
     amplitudes = cycle_amplitudes(time, differential, window)
     settled = float(amplitudes.mean())
     if settled <= 0:
-        return {"started": 0}, faults + ["outp - outn does not swing in the window"]
+        reason = "no amp_vpk, since outp - outn does not swing in the window"
+        return ({"started": 0}, faults + ["outp - outn does not swing in the window"],
+                {"settle_us": reason, "envelope_min_ratio": reason})
     spread = float((amplitudes.max() - amplitudes.min()) / settled)
     faults += amplitude_faults(amplitudes, spread)
     values = {"started": 0 if faults else 1}
+    reasons = {}
+    period = float(numpy.median(numpy.diff(window)))
     if not faults:
-        period = float(numpy.median(numpy.diff(window)))
         values["t90_us"] = 1e6 * settle_time(time, differential, crossings, settled, period)
     values["amp_vpk"] = settled
     values["peak_spread_pct"] = 100.0 * spread
     values["clk_swing_min_v"] = float(clock_swings(time, columns["clk"], window).min())
-    return values, faults
+    if faults:
+        reasons["settle_us"] = "the window is not settled, started = 0"
+    else:
+        values["settle_us"] = 1e6 * band_settling_time(time, differential, crossings,
+                                                       settled, period)
+    try:
+        values["envelope_min_ratio"] = envelope_ratio(time, differential, period, settled)
+    except osc.FigureError as error:
+        reasons["envelope_min_ratio"] = str(error)
+    return values, faults, reasons
 
 
 # command line
@@ -164,14 +236,14 @@ def main(arguments):
     path = os.path.join(folder, DATA_FILE)
     try:
         time, columns = read_table(path, "time", COLUMNS)
-        values, faults = figures(time, columns)
+        values, faults, reasons = figures(time, columns)
     except WaveError as error:
         print(f"startup: {path}: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
     # A dead or unsettled oscillator prints started = 0 and exits 0, because
-    # signoff voids every figure of a run whose post exits non-zero.
+    # signoff voids every figure of a run whose post exits non-zero; a
+    # figure without a value is left out, which fails its row.
+    print_figures("startup", folder, values, reasons)
     for fault in faults:
         print(f"startup: {folder}: not started: {fault}", file=sys.stderr)
     return 0

@@ -2,13 +2,14 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy
 import pytest
 from sweep_files import DAMAGES, damage, figure_lines
 
-from spec import startup
+from spec import osc, startup
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 3.3
@@ -28,6 +29,8 @@ AMPLITUDE = 0.55
 # first at 90%
 GROWTH_CYCLES = 40
 SETTLED_CYCLE = 36
+# and cycle 40 is the first within 1% of it
+BAND_CYCLE = 40
 # first cycle in the window
 WINDOW_CYCLE = math.ceil((STOP - startup.WINDOW - START) * FREQUENCY)
 
@@ -143,12 +146,15 @@ def irregular_grid():
 def test_clean_start(tmp_path, capsys, time):
     figures = started(capsys, write_run(tmp_path, time, record(time)))
     assert list(figures) == ["started", "t90_us", "amp_vpk", "peak_spread_pct",
-                             "clk_swing_min_v"]
+                             "clk_swing_min_v", "settle_us", "envelope_min_ratio"]
     assert figures["t90_us"] == pytest.approx(1e6 * cycle_start(SETTLED_CYCLE), abs=2e-3)
     # the sampled peaks alone would read up to 0.28% low at 4 ns
     assert figures["amp_vpk"] == pytest.approx(AMPLITUDE, rel=1e-4)
     assert figures["peak_spread_pct"] == pytest.approx(0.0, abs=0.01)
     assert figures["clk_swing_min_v"] == pytest.approx(VDD, rel=1e-9)
+    assert figures["settle_us"] == pytest.approx(1e6 * cycle_start(BAND_CYCLE), abs=2e-3)
+    # the envelope rises to AMPLITUDE and stays there
+    assert figures["envelope_min_ratio"] == pytest.approx(1.0, abs=1e-4)
 
 
 def test_t90_by_hand(tmp_path, capsys):
@@ -329,6 +335,163 @@ def test_late_start_that_never_settles(tmp_path, capsys):
     figures, _ = not_started(capsys, write_run(tmp_path, time, record(time, amplitudes)),
                              "not less than 2%")
     assert figures["peak_spread_pct"] > 2
+
+
+# settling time and least envelope
+
+def envelope_row():
+    with open(ROOT / "signoff" / "wien.toml", "rb") as handle:
+        rows = [row for row in tomllib.load(handle)["spec"]
+                if row["name"] == "envelope_min_ratio"]
+    assert len(rows) == 1
+    return rows[0]
+
+
+def dipped(dips, length=4):
+    """A clean start with LENGTH cycles from each cycle of DIPS at the fraction
+    of AMPLITUDE that DIPS gives it."""
+    amplitudes = growing()
+    for first, fraction in dips.items():
+        for cycle in range(first, first + length):
+            amplitudes[cycle] = fraction * AMPLITUDE
+    return amplitudes
+
+
+def test_envelope_row():
+    row = envelope_row()
+    assert row["figure"] == "startup.envelope_min_ratio"
+    assert row["min"] == 0.3 and "max" not in row
+    assert row["at"] == {"temp": [-40, 125]}
+
+
+@pytest.mark.parametrize("fraction, passes", [(0.31, True), (0.29, False)])
+def test_envelope_ratio_limit(tmp_path, capsys, fraction, passes):
+    time = grid()
+    figures = started(capsys, write_run(tmp_path, time, record(time, dipped({100: fraction}))))
+    assert figures["envelope_min_ratio"] == pytest.approx(fraction, abs=1e-4)
+    assert (figures["envelope_min_ratio"] >= envelope_row()["min"]) == passes
+    # the dip's last cycle is the last one outside 1%
+    assert figures["settle_us"] == pytest.approx(1e6 * cycle_start(104), abs=2e-3)
+
+
+@pytest.mark.parametrize("time", [grid(), irregular_grid()], ids=["4ns", "irregular"])
+@pytest.mark.parametrize("order", ["deeper_first", "deeper_second"])
+def test_least_envelope(tmp_path, capsys, order, time):
+    depths = (0.2, 0.6) if order == "deeper_first" else (0.6, 0.2)
+    amplitudes = dipped({80: depths[0], 150: depths[1]})
+    figures = started(capsys, write_run(tmp_path, time, record(time, amplitudes)))
+    assert figures["envelope_min_ratio"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["settle_us"] == pytest.approx(1e6 * cycle_start(154), abs=2e-3)
+
+
+def test_envelope_dip_without_crossings(tmp_path, capsys):
+    # for 12 cycles outp - outn is 0.3 uV with 0.1 uV of swing on it, so it
+    # crosses neither 0 nor clk vdd/2, and clk stays low
+    first, stop = 100, 112
+    time = grid()
+    inside = (time >= cycle_start(first)) & (time < cycle_start(stop))
+    differential = differential_wave(time, growing())
+    differential[inside] = 3e-7 + 1e-7 * numpy.sin(2 * math.pi * FREQUENCY * time[inside])
+    clock = clock_wave(time, highs={cycle: 0.0 for cycle in range(first, stop)})
+    columns = record(time, clk=clock, outp=2.7 + 0.5 * differential,
+                     outn=2.7 - 0.5 * differential)
+    assert osc.rising_crossings(time, clock, columns["vdd"]).size == cycle_count() - 12
+    figures = started(capsys, write_run(tmp_path, time, columns))
+    assert figures["envelope_min_ratio"] == pytest.approx(4e-7 / AMPLITUDE, rel=1e-3)
+    # the one cycle of clk that spans the dip is unsettled
+    assert figures["settle_us"] == pytest.approx(1e6 * cycle_start(stop), abs=2e-3)
+
+
+@pytest.mark.parametrize("offset, later", [(0.0099, False), (-0.0099, False),
+                                           (0.011, True), (-0.011, True)])
+def test_settling_band(tmp_path, capsys, offset, later):
+    # at exactly 1.0% the cycle amplitudes' own error of about 5e-6 of the
+    # amplitude decides the side, so the inside case is at 0.99%
+    amplitudes = growing()
+    amplitudes[120] = (1 + offset) * AMPLITUDE
+    time = grid()
+    figures = started(capsys, write_run(tmp_path, time, record(time, amplitudes)))
+    expected = cycle_start(121) if later else cycle_start(BAND_CYCLE)
+    assert figures["settle_us"] == pytest.approx(1e6 * expected, abs=2e-3)
+    assert figures["t90_us"] == pytest.approx(1e6 * cycle_start(SETTLED_CYCLE), abs=2e-3)
+
+
+def test_settling_in_the_window(tmp_path, capsys):
+    # 1.5% off is within the 2% spread of started but outside the 1% band
+    cycle = WINDOW_CYCLE + 50
+    amplitudes = growing()
+    amplitudes[cycle] = 1.015 * AMPLITUDE
+    time = grid()
+    figures = started(capsys, write_run(tmp_path, time, record(time, amplitudes)))
+    assert figures["settle_us"] == pytest.approx(1e6 * cycle_start(cycle + 1), abs=2e-3)
+
+
+def test_no_settling_time_when_not_started(tmp_path, capsys):
+    time = grid()
+    figures, err = not_started(capsys, write_run(tmp_path, time, record(time, steady(0.399))),
+                               "outside 0.4 to 0.8 V")
+    assert "settle_us" not in figures
+    assert "settle_us has no value: the window is not settled" in err
+    # amp_vpk exists, so the least envelope is printed
+    assert figures["envelope_min_ratio"] == pytest.approx(1.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("kind, message", [("dead", "clk rises through vdd/2 0 times"),
+                                           ("flat", "does not swing in the window")],
+                         ids=["dead", "flat"])
+def test_no_new_figures_without_amplitude(tmp_path, capsys, kind, message):
+    time = grid()
+    if kind == "dead":
+        columns = record(time, steady(1e-9), clk=numpy.zeros(time.size))
+    else:
+        columns = record(time, steady(0.0))
+    figures, err = not_started(capsys, write_run(tmp_path, time, columns), message)
+    assert figures == {"started": 0}
+    for name in ("settle_us", "envelope_min_ratio"):
+        assert f"{name} has no value: no amp_vpk" in err
+
+
+def test_envelope_that_keeps_rising(tmp_path, capsys):
+    # growth from 35 us to the end: amp_vpk exists but the envelope has no peak
+    time = grid()
+    amplitudes = [AMPLITUDE * min(1.0, max(1e-3, (cycle - 190) / 200))
+                  for cycle in range(cycle_count())]
+    figures, err = not_started(capsys, write_run(tmp_path, time, record(time, amplitudes)),
+                               "not less than 2%")
+    assert "amp_vpk" in figures
+    assert "envelope_min_ratio" not in figures and "settle_us" not in figures
+    assert "envelope_min_ratio has no value: the envelope of outp - outn does not fall" in err
+
+
+def test_envelope_under_half(capsys):
+    # amp_vpk never exceeds the largest |outp - outn| of the window, so a run
+    # can't show this; the function is given a settled amplitude it never nears
+    time = grid()
+    differential = differential_wave(time, steady(0.49 * AMPLITUDE))
+    with pytest.raises(osc.FigureError, match="never exceeds 0.5 of amp_vpk"):
+        startup.envelope_ratio(time, differential, PERIOD, AMPLITUDE)
+    differential = differential_wave(time, steady(0.51 * AMPLITUDE))
+    assert startup.envelope_ratio(time, differential, PERIOD, AMPLITUDE) == pytest.approx(
+        0.51, abs=1e-4)
+
+
+def test_envelope_by_hand():
+    # |sin| of period 2 over 0 to 10 s in steps of 0.25 s and windows of 2 s
+    time = numpy.arange(0.0, 10.0001, 0.25)
+    starts, values = startup.envelope(time, numpy.sin(math.pi * time), 2.0)
+    assert starts[-1] == 8.0 and starts.size == 33
+    assert values == pytest.approx(1.0, abs=1e-2)
+
+
+@pytest.mark.parametrize("kind", DAMAGES)
+def test_damaged_data_with_a_dip(tmp_path, capsys, kind):
+    # a run that would print both new figures prints none once its file is spoilt
+    time = grid()
+    folder = write_run(tmp_path, time, record(time, dipped({100: 0.29})))
+    damage(folder / startup.DATA_FILE, kind)
+    status, figures, err = run(capsys, folder)
+    assert status == 1 and figures == {}
+    assert str(folder / startup.DATA_FILE) in err
 
 
 # files that must fail
