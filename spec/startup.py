@@ -12,7 +12,7 @@ from spec.waves import WaveError, print_figures, read_table, run_folder
 
 DATA_FILE = "startup.dat"
 COLUMNS = ("clk", "outp", "outn", "vdd")
-RUN = 60e-6
+RUN = 40e-6
 WINDOW = 20e-6
 AMPLITUDE_LOW = 0.4
 AMPLITUDE_HIGH = 0.8

@@ -18,7 +18,7 @@ FREQUENCY = 6e6
 PERIOD = 1.0 / FREQUENCY
 # first rise of clk, placed so that no cycle starts on the window's edge at 40 us
 START = 3.05e-6
-STOP = 60e-6
+STOP = 40e-6
 # 4 ns does not divide the period, so the samples drift across the peaks
 STEP = 4e-9
 # each edge of clk lasts a tenth of a period, so that the samples either
@@ -296,19 +296,19 @@ def test_t90_follows_the_last_dip(tmp_path, capsys, order):
     # two cycles under 90% after the clean start, of which the later one counts
     dips = (0.3, 0.45) if order == "deeper_first" else (0.45, 0.3)
     amplitudes = growing()
-    amplitudes[80], amplitudes[150] = dips
+    amplitudes[50], amplitudes[80] = dips
     time = grid()
     figures = started(capsys, write_run(tmp_path, time, record(time, amplitudes)))
-    assert figures["t90_us"] == pytest.approx(1e6 * cycle_start(151), abs=2e-3)
+    assert figures["t90_us"] == pytest.approx(1e6 * cycle_start(81), abs=2e-3)
 
 
 @pytest.mark.parametrize("fraction, later", [(0.899, True), (0.901, False)])
 def test_t90_threshold(tmp_path, capsys, fraction, later):
     amplitudes = growing()
-    amplitudes[120] = fraction * AMPLITUDE
+    amplitudes[70] = fraction * AMPLITUDE
     time = grid()
     figures = started(capsys, write_run(tmp_path, time, record(time, amplitudes)))
-    expected = cycle_start(121) if later else cycle_start(SETTLED_CYCLE)
+    expected = cycle_start(71) if later else cycle_start(SETTLED_CYCLE)
     assert figures["t90_us"] == pytest.approx(1e6 * expected, abs=2e-3)
 
 
@@ -328,9 +328,9 @@ def test_dead_oscillator(tmp_path, capsys):
 
 
 def test_late_start_that_never_settles(tmp_path, capsys):
-    # growth starts at 35 us and is still going at the end
+    # growth starts at 23 us and is still going at the end
     time = grid()
-    amplitudes = [AMPLITUDE * min(1.0, max(1e-3, (cycle - 190) / 200))
+    amplitudes = [AMPLITUDE * min(1.0, max(1e-3, (cycle - 120) / 200))
                   for cycle in range(cycle_count())]
     figures, _ = not_started(capsys, write_run(tmp_path, time, record(time, amplitudes)),
                              "not less than 2%")
@@ -367,27 +367,27 @@ def test_envelope_row():
 @pytest.mark.parametrize("fraction, passes", [(0.31, True), (0.29, False)])
 def test_envelope_ratio_limit(tmp_path, capsys, fraction, passes):
     time = grid()
-    figures = started(capsys, write_run(tmp_path, time, record(time, dipped({100: fraction}))))
+    figures = started(capsys, write_run(tmp_path, time, record(time, dipped({60: fraction}))))
     assert figures["envelope_min_ratio"] == pytest.approx(fraction, abs=1e-4)
     assert (figures["envelope_min_ratio"] >= envelope_row()["min"]) == passes
     # the dip's last cycle is the last one outside 1%
-    assert figures["settle_us"] == pytest.approx(1e6 * cycle_start(104), abs=2e-3)
+    assert figures["settle_us"] == pytest.approx(1e6 * cycle_start(64), abs=2e-3)
 
 
 @pytest.mark.parametrize("time", [grid(), irregular_grid()], ids=["4ns", "irregular"])
 @pytest.mark.parametrize("order", ["deeper_first", "deeper_second"])
 def test_least_envelope(tmp_path, capsys, order, time):
     depths = (0.2, 0.6) if order == "deeper_first" else (0.6, 0.2)
-    amplitudes = dipped({80: depths[0], 150: depths[1]})
+    amplitudes = dipped({50: depths[0], 80: depths[1]})
     figures = started(capsys, write_run(tmp_path, time, record(time, amplitudes)))
     assert figures["envelope_min_ratio"] == pytest.approx(0.2, abs=1e-4)
-    assert figures["settle_us"] == pytest.approx(1e6 * cycle_start(154), abs=2e-3)
+    assert figures["settle_us"] == pytest.approx(1e6 * cycle_start(84), abs=2e-3)
 
 
 def test_envelope_dip_without_crossings(tmp_path, capsys):
     # for 12 cycles outp - outn is 0.3 uV with 0.1 uV of swing on it, so it
     # crosses neither 0 nor clk vdd/2, and clk stays low
-    first, stop = 100, 112
+    first, stop = 60, 72
     time = grid()
     inside = (time >= cycle_start(first)) & (time < cycle_start(stop))
     differential = differential_wave(time, growing())
@@ -408,10 +408,10 @@ def test_settling_band(tmp_path, capsys, offset, later):
     # at exactly 1.0% the cycle amplitudes' own error of about 5e-6 of the
     # amplitude decides the side, so the inside case is at 0.99%
     amplitudes = growing()
-    amplitudes[120] = (1 + offset) * AMPLITUDE
+    amplitudes[70] = (1 + offset) * AMPLITUDE
     time = grid()
     figures = started(capsys, write_run(tmp_path, time, record(time, amplitudes)))
-    expected = cycle_start(121) if later else cycle_start(BAND_CYCLE)
+    expected = cycle_start(71) if later else cycle_start(BAND_CYCLE)
     assert figures["settle_us"] == pytest.approx(1e6 * expected, abs=2e-3)
     assert figures["t90_us"] == pytest.approx(1e6 * cycle_start(SETTLED_CYCLE), abs=2e-3)
 
@@ -452,9 +452,9 @@ def test_no_new_figures_without_amplitude(tmp_path, capsys, kind, message):
 
 
 def test_envelope_that_keeps_rising(tmp_path, capsys):
-    # growth from 35 us to the end: amp_vpk exists but the envelope has no peak
+    # growth from 23 us to the end: amp_vpk exists but the envelope has no peak
     time = grid()
-    amplitudes = [AMPLITUDE * min(1.0, max(1e-3, (cycle - 190) / 200))
+    amplitudes = [AMPLITUDE * min(1.0, max(1e-3, (cycle - 120) / 200))
                   for cycle in range(cycle_count())]
     figures, err = not_started(capsys, write_run(tmp_path, time, record(time, amplitudes)),
                                "not less than 2%")
@@ -506,10 +506,10 @@ def test_damaged_data(tmp_path, capsys, kind):
 
 
 def test_record_ends_early(tmp_path, capsys):
-    time = grid(stop=59.9e-6)
+    time = grid(stop=39.9e-6)
     status, figures, err = run(capsys, write_run(tmp_path, time, record(time)))
     assert status == 1 and figures == {}
-    assert "the record ends at 59.9 us, before 60 us" in err
+    assert "the record ends at 39.9 us, before 40 us" in err
 
 
 @pytest.mark.parametrize("column", ["clk", "outn", "vdd"])
@@ -524,7 +524,7 @@ def test_missing_column(tmp_path, capsys, column):
 def test_supply_lost_in_the_window(tmp_path, capsys):
     time = grid()
     vdd = record(time)["vdd"]
-    vdd[time > 50e-6] = 0.0
+    vdd[time > 30e-6] = 0.0
     status, figures, err = run(capsys, write_run(tmp_path, time, record(time, vdd=vdd)))
     assert status == 1 and figures == {}
     assert "in the last 20 us" in err
