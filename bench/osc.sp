@@ -1,14 +1,15 @@
 osc: frequency, amplitude and supply current of the running oscillator
 * The supply ramps in 1 us, since the operating point alone can settle with
 * the bias core off at ss and -40 C. The integrator and the bridge gate are
-* held until 3 us, when the bias has settled at every corner, a little above
-* the highest settled bridge gate of the corners at the run's supply, so that
-* the oscillation grows at once from a kick and the regulator pulls it down;
-* the record starts 6 us later. Separate copies of wien_res and wien_cap give
-* the arms at the run's corner and temperature.
+* held until 6 us, a little above the highest settled bridge gate of the
+* corners at the run's supply, so that the oscillation grows at once from a
+* kick and the regulator pulls it down; the record starts 8 us later. A
+* release at 3 us left amp_drift_pct at -1.4% to -8.8%, since vbn is still
+* 0.1 to 0.2 V high then. Separate copies of wien_res and wien_cap give the
+* arms at the run's corner and temperature.
 .param supply = {vdd}
 .param preset = {vdd < 3.15 ? 1.245 : (vdd > 3.45 ? 1.165 : 1.24)}
-.param release = 3u
+.param release = 6u
 .include $ROOT/bench/osc_core.inc
 
 * arms at this corner and temperature, each held at its level in the oscillator
@@ -47,7 +48,7 @@ set wr_vecnames
 save all @n.xsink_copy.nsg13_hv_nmos[vdss]
 * A largest step of 2.5 ns reads the frequency 0.025% below a 2 ns run at tt
 * 27 C and 0.018% below at ss 125 C, and saves a fifth of the time.
-tran 1n 13.6u 9u 2.5n uic
+tran 1n 18.6u 14u 2.5n uic
 let vdsat = @n.xsink_copy.nsg13_hv_nmos[vdss]
 let last = length(vdsat) - 1
 let vdsat_end = vdsat[last]

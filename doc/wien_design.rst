@@ -393,9 +393,11 @@ Amplitude regulator
 
 The replica is string 1 of ``resarray_reg``, 24 ``rppd`` units of 0.5/20 µm from ``vdd`` to ``vrep``, which carries the current of one finger of the tail sink, 0.75/1.5 µm with its gate on the tail mirror's line ``itail``. It therefore drops a fixed fraction of ``I_tail R``, so the amplitude follows the tail current and the arms, and the ratio of the current peak to the tail stays put (finding DR3). A pmos of 2/1 µm, diode-connected from ``vrep`` to ``vpk``, carries the current of a 0.5/10 µm sink on the same line and sets the gates of the detectors and of the pull-up a threshold below ``vrep``.
 
-Each detector is a pmos of 1/1 µm with its source on an output, its gate on ``vpk`` and its drain on an nmos diode of 0.5/2 µm. The pull-down of 2/2 µm mirrors the detectors' current into the bridge gate four times over. The pull-up is a third pmos of 1/1 µm from ``vrep`` with its gate on ``vpk``, which carries what a detector would carry with its source at ``vrep``. In regulation the detectors' average current is a quarter of the pull-up's, which puts the peaks of ``x`` near ``vrep``. The bridge gate is the integrator node. String 2 of ``resarray_reg``, 6 units, runs from the bridge gate to the port ``integrator``, and ``caparray_reg``, four units of 17.5 µm, about 1.84 pF, ties that node to ``vdd``, so the string is the proportional path in series with the integrator. A 12 µm ``cap_cmim`` of about 0.22 pF from the bridge gate to ``vdd`` takes the ripple of the detectors' pulses.
+Each detector is a pmos of 1/1 µm with its source on an output, its gate on ``vpk`` and its drain on an nmos diode of 0.5/2 µm. The pull-down of 2/2 µm mirrors the detectors' current four times over, and it reaches the bridge gate through ``xlimit``, an nmos of 2/2.5 µm with its gate on ``itail``, which caps the discharge. The pull-up is a third pmos of 1/1 µm from ``vrep`` with its gate on ``vpk``, which carries what a detector would carry with its source at ``vrep``. In regulation the detectors' average current is a quarter of the pull-up's, which puts the peaks of ``x`` near ``vrep``, and ``xlimit`` stays out of the way. The bridge gate is the integrator node. String 2 of ``resarray_reg``, 18 units, runs from the bridge gate to the port ``integrator``, and ``caparray_reg``, four units of 17.5 µm, about 1.84 pF, ties that node to ``vdd``, so the string is the proportional path in series with the integrator. A 12 µm ``cap_cmim`` of about 0.22 pF from the bridge gate to ``vdd`` takes the ripple of the detectors' pulses.
 
-Both capacitors return to ``vdd``, so at power-up the bridge gate rises with the supply and the oscillator starts at the high-gain end (finding DR11). While the tails are off, ``x`` sits at ``vdd`` and the replica carries no current either, so ``vrep`` also sits at ``vdd`` and the detectors see no peak above their reference. The supply ramps were run on a deck outside the repository that places ``build/spice/wien_osc.spice`` with 50 fF on ``clk`` and ramps ``vdd`` from 0 V in 1 µs, for 30 µs, at tt and 27 °C, ss and 125 °C, and ff and -40 °C. While the supply passes about 1.8 V the replica comes up before the tails pull ``x`` down, the detectors conduct, and the proportional path pulls the bridge gate down to 0.28 V at tt, 0.34 V at ss and 0.72 V at ff for a few tenths of a microsecond. By the end of the ramp the bridge gate is back at 1.6 V or more, the oscillation grows, and the amplitude settles at 0.531, 0.482 and 0.611 V. The ``startup`` bench makes this a row at every corner, in the section Start-up.
+Both capacitors return to ``vdd``, so at power-up the bridge gate rises with the supply and the oscillator starts at the high-gain end (finding DR11). The oscillation grows during the ramp and clips at 1.6 to 2.1 V differential. The detectors then pull as hard as ``xlimit`` lets them, and the integrator slews down at 0.15 to 0.27 V/µs, so the envelope stays clipped until the bridge gate nears its regulated level, 7 to 14 µs after the ramp. When the peaks fall, the limited current through string 2 lets go, about 0.1 V, and the envelope settles from above without undershoot. The section Start-up gives the figures.
+
+The first design had no ``xlimit`` and 6 units in string 2. During the first burst its detectors, mirrored four times, pulled 8 to 13 µA and dragged the bridge gate down by 0.3 to 0.5 V within a microsecond. At the same time ``vbn`` stood 0.1 to 0.3 V above its settled value, because the ramp pushes the gate nodes up through the series capacitors and ``vbn`` relaxes through the replica's string with a time constant of about 1.5 µs. The higher source nodes take gate drive from the bridge switch, so the loop gain fell below one, and the envelope collapsed to 24 mV at ss and -40 °C in the ``startup`` bench (finding DR18), and to under 1 µV in runs at crossing corners. With the discharge capped, the integrator is still high while ``vbn`` settles, and the burst charge no longer decides the start.
 
 .. list-table:: ports of ``wien_reg``
    :header-rows: 1
@@ -451,7 +453,7 @@ The parallel arms carry two trim units each. With the 5.36 µm units of the firs
 The osc bench
 -------------
 
-``bench/osc.sp`` places ``wien_osc`` with 50 fF on ``clk`` and ramps the supply in 1 µs with every node at 0 V, since an operating point alone can settle with the bias core off at ss and -40 °C. Two switches hold the bridge gate and ``integrator`` at a preset until 6 µs, when the bias has settled at every corner: 1.235 V at 3.0 V, 1.225 V at 3.3 V and 1.155 V at 3.6 V, a little above the settled bridge gate of each supply. A 20 ns current of 2 µA into ``na`` then starts the oscillation, which grows at once and which the regulator pulls down within a few microseconds. ``wrdata`` keeps the record from 14 to 18.6 µs, which holds at least 21 rising edges of ``clk`` at the slowest corner. The largest step is 2.5 ns, which reads the frequency 0.025% lower than 2 ns at tt and 27 °C and 0.018% lower at ss and 125 °C, with the other figures within 0.2% of theirs but ``amp_drift_pct``, which moved from -0.72% to -0.65% at ss and 125 °C and from -0.10% to -0.13% at tt. Separate copies of ``wien_res`` and ``wien_cap``, with both halves joined, give the arms' DC resistances and the series arm's capacitance at 6 MHz at the run's corner and temperature, and one finger of the tail sink at the oscillator's own gate line gives the model's saturation voltage at the end of the run.
+``bench/osc.sp`` places ``wien_osc`` with 50 fF on ``clk`` and ramps the supply in 1 µs with every node at 0 V, since an operating point alone can settle with the bias core off at ss and -40 °C. Two switches hold the bridge gate and ``integrator`` at a preset until 6 µs: 1.245 V at 3.0 V, 1.24 V at 3.3 V and 1.165 V at 3.6 V, 0.02 V above the highest settled bridge gate of the corners at each supply. The deck knows the supply and the temperature but not the corner, and at 3.3 V the settled gate lies 0.04 V lower at fs than at sf. A preset by supply and temperature would gain nothing over this, since the settled gate moves by less than 0.025 V over temperature at every corner. The release stays at 6 µs although the tail currents settle 1.85 µs after the ramp: ``vbn`` is still 0.1 to 0.2 V high at 3 µs, and a release then left ``amp_drift_pct`` at -1.4% to -8.8% in the window from 9 to 13.6 µs. A 20 ns current of 2 µA into ``na`` then starts the oscillation, which grows at once and which the regulator pulls down within a few microseconds. ``wrdata`` keeps the record from 14 to 18.6 µs, which holds at least 21 rising edges of ``clk`` at the slowest corner. The largest step is 2.5 ns, which reads the frequency 0.025% lower than 2 ns at tt and 27 °C and 0.018% lower at ss and 125 °C, with the other figures within 0.2% of theirs but ``amp_drift_pct``, which moved from -0.72% to -0.65% at ss and 125 °C and from -0.10% to -0.13% at tt. Separate copies of ``wien_res`` and ``wien_cap``, with both halves joined, give the arms' DC resistances and the series arm's capacitance at 6 MHz at the run's corner and temperature, and one finger of the tail sink at the oscillator's own gate line gives the model's saturation voltage at the end of the run.
 
 ``spec/osc.py`` reads ``osc.dat`` and the values that the deck prints into ``run.log``. Its window is the last 20 cycles of ``clk``, bounded by 21 rising crossings of ``vdd/2``. ``clk`` switches from rail to rail within one time step, so its crossings scatter by up to a step, which is up to 0.08% on 20 cycles. The cycles are therefore counted on ``clk`` and timed on the outputs, which cross zero slowly. In one run at tt and 27 °C, windows of 20 cycles that started at 10, 11, 12, 13 and 14 µs gave frequencies spread over 0.03% when timed on ``clk``, and over 0.005% when timed on the outputs, which is the amplitude still settling.
 
