@@ -453,7 +453,7 @@ The parallel arms carry two trim units each. With the 5.36 µm units of the firs
 The osc bench
 -------------
 
-``bench/osc.sp`` places ``wien_osc`` with 50 fF on ``clk`` and ramps the supply in 1 µs with every node at 0 V, since an operating point alone can settle with the bias core off at ss and -40 °C. Two switches hold the bridge gate and ``integrator`` at a preset until 6 µs: 1.245 V at 3.0 V, 1.24 V at 3.3 V and 1.165 V at 3.6 V, 0.02 V above the highest settled bridge gate of the corners at each supply. The deck knows the supply and the temperature but not the corner, and at 3.3 V the settled gate lies 0.04 V lower at fs than at sf. A preset by supply and temperature would gain nothing over this, since the settled gate moves by less than 0.025 V over temperature at every corner. The release stays at 6 µs although the tail currents settle 1.85 µs after the ramp: ``vbn`` is still 0.1 to 0.2 V high at 3 µs, and a release then left ``amp_drift_pct`` at -1.4% to -8.8% in the window from 9 to 13.6 µs. A 20 ns current of 2 µA into ``na`` then starts the oscillation, which grows at once and which the regulator pulls down within a few microseconds. ``wrdata`` keeps the record from 14 to 18.6 µs, which holds at least 21 rising edges of ``clk`` at the slowest corner. The largest step is 2.5 ns, which reads the frequency 0.025% lower than 2 ns at tt and 27 °C and 0.018% lower at ss and 125 °C, with the other figures within 0.2% of theirs but ``amp_drift_pct``, which moved from -0.72% to -0.65% at ss and 125 °C and from -0.10% to -0.13% at tt. Separate copies of ``wien_res`` and ``wien_cap``, with both halves joined, give the arms' DC resistances and the series arm's capacitance at 6 MHz at the run's corner and temperature, and one finger of the tail sink at the oscillator's own gate line gives the model's saturation voltage at the end of the run.
+``bench/osc.sp`` places ``wien_osc`` with 50 fF on ``clk`` and ramps the supply in 1 µs with every node at 0 V, since an operating point alone can settle with the bias core off at ss and -40 °C. Two switches hold the bridge gate and ``integrator`` at a preset until 6 µs: 1.245 V at 3.0 V, 1.24 V at 3.3 V and 1.165 V at 3.6 V, about 0.02 V above the highest settled bridge gate of the corners at each supply, read from 25 µs runs of the ``startup`` deck outside the repository. The deck knows the supply and the temperature but not the corner, and at 3.3 V the settled gate lies 0.04 V lower at fs than at sf. A preset by supply and temperature would gain nothing over this, since in the same runs the settled gate moved by at most 0.026 V over temperature at every corner. The release stays at 6 µs although the tail currents settle 1.85 µs after the ramp: ``vbn`` is still 0.1 to 0.2 V high at 3 µs, and a release then left ``amp_drift_pct`` at -1.4% to -8.8% in the window from 9 to 13.6 µs. A 20 ns current of 2 µA into ``na`` then starts the oscillation, which grows at once and which the regulator pulls down within a few microseconds. ``wrdata`` keeps the record from 14 to 18.6 µs, which holds at least 21 rising edges of ``clk`` at the slowest corner. The largest step is 2.5 ns, which reads the frequency 0.025% lower than 2 ns at tt and 27 °C and 0.018% lower at ss and 125 °C, with the other figures within 0.2% of theirs but ``amp_drift_pct``, which moved from -0.72% to -0.65% at ss and 125 °C and from -0.10% to -0.13% at tt. Separate copies of ``wien_res`` and ``wien_cap``, with both halves joined, give the arms' DC resistances and the series arm's capacitance at 6 MHz at the run's corner and temperature, and one finger of the tail sink at the oscillator's own gate line gives the model's saturation voltage at the end of the run.
 
 ``spec/osc.py`` reads ``osc.dat`` and the values that the deck prints into ``run.log``. Its window is the last 20 cycles of ``clk``, bounded by 21 rising crossings of ``vdd/2``. ``clk`` switches from rail to rail within one time step, so its crossings scatter by up to a step, which is up to 0.08% on 20 cycles. The cycles are therefore counted on ``clk`` and timed on the outputs, which cross zero slowly. In one run at tt and 27 °C, windows of 20 cycles that started at 10, 11, 12, 13 and 14 µs gave frequencies spread over 0.03% when timed on ``clk``, and over 0.005% when timed on the outputs, which is the amplitude still settling.
 
