@@ -178,6 +178,53 @@ test sizing-loop-no-crossing {a loop below unity everywhere is an error} -body {
     sizing::crossover 1e-15 1.0 1e-9 0.0 1.0
 } -returnCodes error -result {the regulator loop does not cross unity between 1e2 and 1e9 rad/s}
 
+test sizing-detector-gain {the regulated amplitude and slope of an exponential discharge} -body {
+    set regulator [dict create pullup 4e-8]
+    set index 0
+    foreach amplitude $sizing::detector_amplitudes {
+        dict set regulator discharge_$index [expr {4e-8 * exp(($amplitude - 0.29) / 0.04)}]
+        incr index
+    }
+    lassign [sizing::detector_gain $regulator] regulated slope
+    list [format %.6f $regulated] [format %.6g $slope]
+} -result [list 0.290000 [format %.6g [expr {4e-8 / 0.04}]]]
+
+test sizing-detector-gain-short {a discharge below the pull-up at every amplitude is an error} -body {
+    set regulator [dict create pullup 4e-8]
+    set index 0
+    foreach amplitude $sizing::detector_amplitudes {
+        dict set regulator discharge_$index 1e-8
+        incr index
+    }
+    sizing::detector_gain $regulator
+} -returnCodes error -match glob -result {the detectors' discharge does not reach the pull-up of 40.0 nA*}
+
+# with a loop far above the zero the envelope follows the string and the
+# integrator alone, 1 / (1 + s R C), which leaves the band at R C ln(10)
+test sizing-envelope-step {a fast loop's step settles as R C} -body {
+    lassign [sizing::envelope_step 1e3 0.0 1e5 1e-11 1e-14] overshoot settle
+    list [format %.1f $overshoot] [expr {abs($settle / (1e-6 * log(10)) - 1) < 0.02}]
+} -result {0.0 1}
+
+test sizing-envelope-step-ringing {a loop of little margin overshoots} -body {
+    lassign [sizing::envelope_step 90.0 0.0 1e4 1e-11 1e-12] overshoot settle
+    expr {$overshoot > 20}
+} -result 1
+
+test sizing-burst {burst figures by hand} -body {
+    set regulator [dict create pullup 4e-8 integrator 2e-12 zero 2e5 limit 1e-6 \
+        discharge_[llength $sizing::detector_amplitudes] 4.4e-7]
+    set figures [sizing::burst_figures 9.0 0.27 $regulator]
+    set omega0 [expr {2 * acos(-1) * $sizing::frequency}]
+    set slew [expr {4e-7 / 2e-12}]
+    set decay [expr {sqrt(4 * log($sizing::burst_amplitude / 0.27) / (9.0 * $omega0 * $slew))}]
+    set bound [expr {sqrt(4 * log(1 / 0.3) * 4e-8 / (2e-12 * 9.0 * $omega0))}]
+    list [format %.4f [dict get $figures slew]] [format %.2f [dict get $figures release]] \
+        [format %.4f [dict get $figures decay]] \
+        [format %.3f [dict get $figures undershoot]] [format %.3f [dict get $figures undershoot_bound]]
+} -result [list 0.2000 80.00 [format %.4f [expr {$decay * 1e6}]] \
+    [format %.3f [expr {($slew * $decay - 0.08) * 1e3}]] [format %.3f [expr {$bound * 1e3}]]]
+
 test sizing-margin {a band's margin is to its nearer edge, negative outside} -body {
     list [sizing::margin 1.25 1.2 1.6] [sizing::margin 1.65 1.2 1.6] \
         [sizing::margin 1.0 1.2 1.6] [sizing::margin -2e5 magnitude 1000] \
@@ -188,10 +235,11 @@ test sizing-margin {a band's margin is to its nearer edge, negative outside} -bo
 test sizing-summary-worst {the worst point is found whichever order the points come in} -body {
     set keys {g_off_r startup peak_tail rout_low rout_f0 sink_trough sink_headroom
         input_headroom lower_headroom upper_headroom capacitance_a capacitance_b phase tail
-        phase_margin}
+        phase_margin undershoot_margin}
     set good [dict create g_off_r 2.0 startup 1.4 peak_tail 0.6 rout_low 1e8 rout_f0 -1e5 \
         sink_trough 0.35 sink_headroom 0.15 input_headroom 0.5 lower_headroom 0.4 \
-        upper_headroom 0.4 capacitance_a 20 capacitance_b 20 phase -0.3 tail 15 phase_margin 65]
+        upper_headroom 0.4 capacitance_a 20 capacitance_b 20 phase -0.3 tail 15 phase_margin 65 \
+        undershoot_margin 10]
     set low [dict replace $good startup 1.19 phase -0.2]
     set lines {}
     foreach order [list [list {tt 27} $good {ss 125} $low] [list {ss 125} $low {tt 27} $good]] {

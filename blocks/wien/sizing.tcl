@@ -33,15 +33,29 @@ namespace eval sizing {
     # amplitude regulator, as wien_reg draws it
     variable long_rppd_unit {w=0.5u l=20u b=0}
     variable replica_units 24
-    variable zero_units 6
+    variable zero_units 18
     variable threshold {w=2u l=1u}
     variable threshold_sink {w=0.5u l=10u}
     variable pullup {w=1u l=1u}
+    variable detector {w=1u l=1u}
+    variable detector_diode {w=0.5u l=2u}
+    variable pulldown {w=2u l=2u}
+    variable limit {w=2u l=2.5u}
     # pull-down 2/2 um against the diode 0.5/2 um of the detector mirror
     variable mirror_gain 4
     variable integrator {w=17.5u l=17.5u}
     variable integrator_units 4
     variable ripple {w=12u l=12u}
+    # detector drive, one side: the sweep about the regulated peak, and the
+    # first burst of a ramp start (finding DR23), whose peaks stop at vdd
+    variable detector_amplitudes {0.22 0.24 0.26 0.28 0.30 0.32}
+    variable burst_amplitude 0.95
+    # least envelope after the first peak over the settled amplitude, the
+    # row envelope_min_ratio
+    variable envelope_floor 0.3
+    # an envelope step has settled once it stays within this fraction of its
+    # change, as in spec/regloop.py
+    variable settle_band 0.1
 
     # ideal gain boosters: 40 dB, one pole at 1 MHz
     variable booster_gain 100
@@ -542,34 +556,76 @@ proc sizing::source_capacitance {point op gate} {
 # transient of four cycles after two. In the loop each gate carries a third
 # of the output swing, since the network passes a third at f0. Its slope,
 # -d(G R)/d(A) with A the output swing of one side, is the compression that
-# sets the amplitude within a few cycles.
-proc sizing::compression {point op gate} {
+# sets the amplitude within a few cycles. Its slope over the bridge gate at
+# the regulated swing is the bridge's part of the envelope gain, which lies
+# below the AC slope since the sources' swing modulates the bridge switch.
+proc sizing::large_signal {point op gate} {
     variable amplitude
-    variable frequency
-    set period [expr {1.0 / $frequency}]
+    variable bridge_step
     set values {}
-    foreach name {small large} scale {0.9 1.1} {
+    foreach name {small large low high} scale {0.9 1.1 1.0 1.0} \
+            offset [list 0.0 0.0 -$bridge_step $bridge_step] {
         set swing [expr {$scale * $amplitude / 3}]
-        set control [list "tran [expr {$period / 400}] [expr {6 * $period}] [expr {2 * $period}]" \
-            "linearize" "let phase = 2 * pi * $frequency * time" \
-            "let current = [differential_current]" \
-            "let inphase = 2 * mean(current * sin(phase))" \
-            "let quadrature = 2 * mean(current * cos(phase))" \
-            "let g_$name = sqrt(inphase ^ 2 + quadrature ^ 2) / [expr {2 * $swing}]" \
-            "print g_$name"]
-        set deck [deck [circuit $point [dict replace $op bridge $gate] \
-            [dict create gates 0 outputs held inject 0 swing $swing]] $control]
-        dict set values $name [dict get [run $point compression_$name $deck g_$name] g_$name]
+        dict set values $name [describing_function $point $op [expr {$gate + $offset}] $swing $name]
     }
-    set step [expr {0.2 * $amplitude}]
-    return [expr {-([dict get $values large] - [dict get $values small]) \
-        * [dict get $op resistance] / $step}]
+    set resistance [dict get $op resistance]
+    return [dict create \
+        compression [expr {-([dict get $values large] - [dict get $values small]) \
+            * $resistance / (0.2 * $amplitude)}] \
+        slope [expr {([dict get $values high] - [dict get $values low]) \
+            * $resistance / (2 * $bridge_step)}]]
 }
 
-# regulator at its settled bridge gate: the pull-up current, which the
-# detectors' average matches through the mirror, the threshold device's
-# gm/Id, the zero string and both capacitors
+proc sizing::describing_function {point op gate swing name} {
+    variable frequency
+    set period [expr {1.0 / $frequency}]
+    set control [list "tran [expr {$period / 400}] [expr {6 * $period}] [expr {2 * $period}]" \
+        "linearize" "let phase = 2 * pi * $frequency * time" \
+        "let current = [differential_current]" \
+        "let inphase = 2 * mean(current * sin(phase))" \
+        "let quadrature = 2 * mean(current * cos(phase))" \
+        "let g_$name = sqrt(inphase ^ 2 + quadrature ^ 2) / [expr {2 * $swing}]" \
+        "print g_$name"]
+    set deck [deck [circuit $point [dict replace $op bridge $gate] \
+        [dict create gates 0 outputs held inject 0 swing $swing]] $control]
+    return [dict get [run $point large_signal_$name $deck g_$name] g_$name]
+}
+
+# regulator at its settled bridge gate: the pull-up current, the zero string,
+# both capacitors, the detectors' average discharge at each amplitude of the
+# sweep and of the burst, and the limit with the detector diode driven hard
 proc sizing::regulator_op {point op gate} {
+    variable frequency
+    variable detector_amplitudes
+    set period [expr {1.0 / $frequency}]
+    set lines [regulator_circuit $point $op $gate]
+    set names {}
+    set index 0
+    foreach amplitude [concat $detector_amplitudes burst] {
+        lappend lines {*}[detector_copy $index $amplitude [dict get $op v_x] $gate]
+        lappend names discharge_$index
+        incr index
+    }
+    set omega [expr {2 * acos(-1) * 1e5}]
+    set control [concat op [measure [dict create \
+        pullup "i(vbridge)" vrep "v(vrep)" zero "0.01 / -i(vzero_top)" \
+        limit "-i(vdrain_hard)" \
+        gm_id "@n.xthreshold.nsg13_hv_pmos\[gm\] / @n.xthreshold.nsg13_hv_pmos\[ids\]"]] \
+        [list "ac lin 1 1e5 1e5"] [measure [dict create \
+        integrator "imag(-i(vintegrator)) / $omega" ripple "imag(-i(vripple)) / $omega"]] \
+        [list "tran [expr {$period / 200}] [expr {10 * $period}] [expr {2 * $period}]"]]
+    foreach name $names {
+        set drain vdrain_[lindex [split $name _] end]
+        lappend control "meas tran average_$name avg i($drain) from=[expr {6 * $period}]\
+            to=[expr {10 * $period}]"
+        lappend control {*}[measure [dict create $name "-average_$name"]]
+    }
+    return [run $point regulator [deck $lines $control] \
+        [concat pullup vrep zero limit gm_id integrator ripple $names]]
+}
+
+# replica, threshold and pull-up at the tail of the op, the bridge held
+proc sizing::regulator_circuit {point op gate} {
     variable corners
     variable sink
     variable sink_fingers
@@ -582,6 +638,9 @@ proc sizing::regulator_op {point op gate} {
     variable integrator
     variable integrator_units
     variable ripple
+    variable detector_diode
+    variable pulldown
+    variable limit
     lassign $point corner temperature
     set setting [dict get $corners $corner]
     set lines [list "wien regulator sizing, [point_name $point]" \
@@ -606,22 +665,51 @@ proc sizing::regulator_op {point op gate} {
     lappend lines {*}[resistor_string replica vdd vrep [list rppd $replica_units] $long_rppd_unit]
     lappend lines {*}[resistor_string zero zero_top zero_bottom [list rppd $zero_units] \
         $long_rppd_unit]
-    set omega [expr {2 * acos(-1) * 1e5}]
-    set control [concat op [measure [dict create \
-        pullup "i(vbridge)" vrep "v(vrep)" zero "0.01 / -i(vzero_top)" \
-        gm_id "@n.xthreshold.nsg13_hv_pmos\[gm\] / @n.xthreshold.nsg13_hv_pmos\[ids\]"]] \
-        [list "ac lin 1 1e5 1e5"] [measure [dict create \
-        integrator "imag(-i(vintegrator)) / $omega" ripple "imag(-i(vripple)) / $omega"]]]
-    return [run $point regulator [deck $lines $control] \
-        {pullup vrep zero gm_id integrator ripple}]
+    # detector diode driven hard: 20 uA, the limit alone holds the discharge
+    lappend lines "idrive_hard vdd det_hard 20u" \
+        "xdiode_hard det_hard det_hard 0 0 sg13_hv_nmos $detector_diode" \
+        "xpulldown_hard limited_hard det_hard 0 0 sg13_hv_nmos $pulldown" \
+        "xlimit_hard drain_hard tail_line limited_hard 0 sg13_hv_nmos $limit" \
+        "vdrain_hard drain_hard 0 $gate"
+    return $lines
+}
+
+# Detectors, diode, pull-down and limit of one amplitude, their drain held at
+# the bridge gate. The burst's outputs stop at vdd, where the pair's current
+# stops.
+proc sizing::detector_copy {index amplitude level gate} {
+    variable frequency
+    variable burst_amplitude
+    variable detector
+    variable detector_diode
+    variable pulldown
+    variable limit
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set lines {}
+    foreach side {a b} sign {1 -1} {
+        if {$amplitude eq "burst"} {
+            lappend lines "bx${side}_$index x${side}_$index 0 v = min($level + $sign *\
+                $burst_amplitude * sin($omega * time), v(vdd))"
+        } else {
+            lappend lines "vx${side}_$index x${side}_$index 0 dc $level sin($level\
+                [expr {$sign * $amplitude}] $frequency)"
+        }
+        lappend lines "xpeak_${side}_$index det_$index vpk x${side}_$index vdd sg13_hv_pmos $detector"
+    }
+    lappend lines "xdiode_$index det_$index det_$index 0 0 sg13_hv_nmos $detector_diode" \
+        "xpulldown_$index limited_$index det_$index 0 0 sg13_hv_nmos $pulldown" \
+        "xlimit_$index drain_$index tail_line limited_$index 0 sg13_hv_nmos $limit" \
+        "vdrain_$index drain_$index 0 $gate"
+    return $lines
 }
 
 # The loop, from the detectors' average current to the bridge gate and
 # through the oscillator's envelope back to the peaks, for s = j omega:
-# L = I_u (gm/Id) Z(s) k A omega0 / (2 (s + p)), where Z is the zero string
-# in series with the integrator, both beside the ripple capacitor. The
-# envelope of a Wien loop of gain G R grows at (G R - 3) omega0 / 2, and the
-# compression c = -d(G R)/d(A) puts its pole at p = c A omega0 / 2.
+# L = D Z(s) k A omega0 / (2 (s + p)), where D is the detectors' slope,
+# d(discharge)/d(A), and Z the zero string in series with the integrator,
+# both beside the ripple capacitor. The envelope of a Wien loop of gain G R
+# grows at (G R - 3) omega0 / 2, and the compression c = -d(G R)/d(A) puts its
+# pole at p = c A omega0 / 2.
 proc sizing::loop_gain {omega detector zero integrator ripple envelope {pole 0.0}} {
     # Z = 1 / (j w C2 + 1 / (Rz - j / (w C)))
     set real $zero
@@ -662,24 +750,57 @@ proc sizing::crossover {detector zero integrator ripple envelope {pole 0.0}} {
     return [list $low [expr {180.0 + atan2($im, $re) * 180 / acos(-1)}]]
 }
 
-proc sizing::regulator_figures {op slope compression regulator} {
-    variable amplitude
+# Regulated amplitude, one side, where the detectors' average discharge meets
+# the pull-up, and the discharge's slope there, each taken between the two
+# amplitudes of the sweep that bracket the pull-up with the discharge
+# exponential between them.
+proc sizing::detector_gain {regulator} {
+    variable detector_amplitudes
+    set pullup [dict get $regulator pullup]
+    set before ""
+    set index 0
+    foreach amplitude $detector_amplitudes {
+        set discharge [dict get $regulator discharge_$index]
+        incr index
+        if {$before ne "" && $discharge >= $pullup && [lindex $before 1] > 0} {
+            lassign $before low low_discharge
+            set rate [expr {log($discharge / $low_discharge) / ($amplitude - $low)}]
+            set regulated [expr {$low + log($pullup / $low_discharge) / $rate}]
+            return [list $regulated [expr {$pullup * $rate}]]
+        }
+        set before [list $amplitude $discharge]
+    }
+    error "the detectors' discharge does not reach the pull-up of\
+        [format %.1f [expr {$pullup * 1e9}]] nA between the amplitudes $detector_amplitudes V"
+}
+
+proc sizing::regulator_figures {op slope large regulator} {
     variable frequency
     variable mirror_gain
     set two_pi [expr {2 * acos(-1)}]
+    set compression [dict get $large compression]
+    set large_slope [dict get $large slope]
+    set omega0 [expr {$two_pi * $frequency}]
     set pullup [dict get $regulator pullup]
     set zero [dict get $regulator zero]
     set integrator [dict get $regulator integrator]
     set ripple [dict get $regulator ripple]
-    set detector [expr {$pullup * [dict get $regulator gm_id]}]
-    set envelope [expr {$slope * $amplitude * $two_pi * $frequency / 2}]
-    set pole [expr {$compression * $amplitude * $two_pi * $frequency / 2}]
+    lassign [detector_gain $regulator] amplitude slope_one_side
+    # detector and envelope gains on the differential amplitude, as the bench
+    # reads it: twice the swing of one side
+    set detector [expr {$slope_one_side / 2}]
+    set envelope [expr {$large_slope * 2 * $amplitude * $omega0 / 2}]
+    set pole [expr {$compression * $amplitude * $omega0 / 2}]
     lassign [crossover $detector $zero $integrator $ripple $envelope] ideal_omega ideal_margin
     lassign [crossover $detector $zero $integrator $ripple $envelope $pole] omega margin
+    lassign [envelope_step [expr {$detector * $envelope}] $pole $zero $integrator $ripple] \
+        overshoot settle
     # narrow pulses at each peak: the fundamental is twice the average
     set conductance [expr {2 * $pullup / (2 * $mirror_gain) / $amplitude}]
-    return [dict create \
-        bridge_slope $slope pullup [expr {$pullup * 1e9}] vrep [dict get $regulator vrep] \
+    return [dict merge [dict create \
+        bridge_slope $slope large_slope $large_slope pullup [expr {$pullup * 1e9}] vrep [dict get $regulator vrep] \
+        regulated [expr {2 * $amplitude}] detector [expr {$detector * 1e6}] \
+        threshold_detector [expr {$pullup * [dict get $regulator gm_id] / 2 * 1e6}] \
         integrator_gain [expr {$detector / $integrator / $two_pi / 1e3}] \
         envelope_gain [expr {$envelope / $two_pi / 1e3}] \
         zero [expr {1.0 / ($two_pi * $zero * $integrator) / 1e3}] \
@@ -687,8 +808,83 @@ proc sizing::regulator_figures {op slope compression regulator} {
         compression $compression envelope_pole [expr {$pole / $two_pi / 1e3}] \
         ideal_crossover [expr {$ideal_omega / $two_pi / 1e3}] ideal_margin $ideal_margin \
         crossover [expr {$omega / $two_pi / 1e3}] phase_margin $margin \
+        step_overshoot $overshoot step_settle [expr {$settle * 1e6}] \
         x_conductance [expr {$conductance * 1e9}] \
-        x_conductance_r [expr {$conductance * [dict get $op resistance]}]]
+        x_conductance_r [expr {$conductance * [dict get $op resistance]}]] \
+        [burst_figures $large_slope $amplitude $regulator]]
+}
+
+# Envelope after a unit current step into the integrator, as a fraction of
+# its final change, for the loop G Z(s) / (s + pole) with G the detector gain
+# times the envelope gain. States: the bridge gate, the integrator and the
+# detectors' discharge, by fourth-order Runge-Kutta over 8 us in 1 ns steps.
+# Returns the overshoot in percent and the end of the last excursion outside
+# the settling band in s.
+proc sizing::envelope_step {gain pole string integrator ripple} {
+    variable settle_band
+    set step 1e-9
+    set state {0.0 0.0 0.0}
+    set peak 0.0
+    set settle 0.0
+    for {set index 1} {$index <= 8000} {incr index} {
+        set state [runge_kutta $state $step $gain $pole $string $integrator $ripple]
+        set response [lindex $state 2]
+        set peak [expr {max($peak, $response)}]
+        if {abs($response - 1.0) > $settle_band} {
+            set settle [expr {$index * $step}]
+        }
+    }
+    return [list [expr {100.0 * max(0.0, $peak - 1.0)}] $settle]
+}
+
+proc sizing::derivative {state gain pole string integrator ripple} {
+    lassign $state bridge top discharge
+    set through [expr {($top - $bridge) / $string}]
+    return [list [expr {($through - $discharge) / $ripple}] \
+        [expr {(1.0 - $through) / $integrator}] \
+        [expr {$gain * $bridge - $pole * $discharge}]]
+}
+
+proc sizing::runge_kutta {state step gain pole string integrator ripple} {
+    set first [derivative $state $gain $pole $string $integrator $ripple]
+    set second [derivative [lmap x $state d $first {expr {$x + $step / 2 * $d}}] \
+        $gain $pole $string $integrator $ripple]
+    set third [derivative [lmap x $state d $second {expr {$x + $step / 2 * $d}}] \
+        $gain $pole $string $integrator $ripple]
+    set fourth [derivative [lmap x $state d $third {expr {$x + $step * $d}}] \
+        $gain $pole $string $integrator $ripple]
+    return [lmap x $state a $first b $second c $third d $fourth {
+        expr {$x + $step / 6 * ($a + 2 * $b + 2 * $c + $d)}}]
+}
+
+# The first burst of a ramp start against the burst-charge bound (finding
+# DR23). While the burst lasts the limit holds the discharge, the integrator
+# slews down at S and the bridge gate sits the release Vp = R I below it. The
+# envelope peaks when the bridge gate passes its regulated level, and then
+# falls by ln(burst / regulated) in T = sqrt(4 ln(burst / regulated) / (k w0 S)).
+# The integrator then lies S T - Vp below its level, and the envelope keeps
+# falling until the pull-up has brought it back, by k w0 U^2 / (4 Iu / C), so
+# the undershoot U may reach sqrt(4 ln(1 / floor) Iu / (C k w0)).
+proc sizing::burst_figures {slope amplitude regulator} {
+    variable frequency
+    variable burst_amplitude
+    variable envelope_floor
+    variable detector_amplitudes
+    set omega0 [expr {2 * acos(-1) * $frequency}]
+    set pullup [dict get $regulator pullup]
+    set integrator [dict get $regulator integrator]
+    set burst [dict get $regulator discharge_[llength $detector_amplitudes]]
+    set net [expr {$burst - $pullup}]
+    set slew [expr {$net / $integrator}]
+    set release [expr {$net * [dict get $regulator zero]}]
+    set decay [expr {sqrt(4 * log($burst_amplitude / $amplitude) / ($slope * $omega0 * $slew))}]
+    set undershoot [expr {$slew * $decay - $release}]
+    set bound [expr {sqrt(4 * log(1.0 / $envelope_floor) * $pullup / ($integrator * $slope * $omega0))}]
+    return [dict create limit [expr {[dict get $regulator limit] * 1e9}] \
+        burst_discharge [expr {$burst * 1e9}] slew [expr {$slew * 1e-6}] \
+        release [expr {$release * 1e3}] decay [expr {$decay * 1e6}] \
+        undershoot [expr {$undershoot * 1e3}] undershoot_bound [expr {$bound * 1e3}] \
+        undershoot_margin [expr {($bound - $undershoot) * 1e3}]]
 }
 
 # figures of one point
@@ -701,10 +897,10 @@ proc sizing::point {point} {
     set output [output $point $op $gate]
     set capacitance [source_capacitance $point $op $gate]
     set regulator [regulator_op $point $op $gate]
-    set compression [compression $point $op $gate]
+    set large [large_signal $point $op $gate]
     return [dict merge [gain_figures $point $op $gain $output] \
         [signal_figures $op $gate $regulation] \
-        [regulator_figures $op $slope $compression $regulator] \
+        [regulator_figures $op $slope $large $regulator] \
         [dict create capacitance_a [expr {[dict get $capacitance capacitance_a] * 1e15}] \
             capacitance_b [expr {[dict get $capacitance capacitance_b] * 1e15}]]]
 }
@@ -818,8 +1014,12 @@ namespace eval sizing {
         capacitance_a "sa, fF [at most 50]" %.1f
         capacitance_b "sb, fF [at most 50]" %.1f
         bridge_slope "d(G R)/d(gate), 1/V" %.2f
+        large_slope "... at the regulated swing, 1/V" %.2f
         pullup "regulator pull-up, nA" %.2f
         vrep "replica level, V" %.3f
+        regulated "regulated amplitude, V" %.3f
+        detector "detector gain, uA/V" %.3f
+        threshold_detector "... as Iu gm/Id, uA/V" %.3f
         integrator_gain "integrator pole at 0, gain, kHz/V" %.1f
         envelope_gain "envelope gain, kHz/V" %.0f
         compression "compression -d(G R)/d(A), 1/V" %.2f
@@ -830,6 +1030,16 @@ namespace eval sizing {
         ideal_margin "margin, envelope pole at 0, deg" %.1f
         crossover "crossover, kHz [near 50]" %.1f
         phase_margin "phase margin, deg [at least 60]" %.1f
+        step_overshoot "integrator step, overshoot, %" %.1f
+        step_settle "integrator step, settling, us" %.2f
+        limit "limit, detector diode hard, nA" %.0f
+        burst_discharge "discharge in the burst, nA" %.0f
+        slew "integrator slew in the burst, V/us" %.3f
+        release "proportional release, mV" %.1f
+        decay "envelope decay from the burst, us" %.3f
+        undershoot "integrator undershoot, mV" %.1f
+        undershoot_bound "undershoot bound, mV" %.1f
+        undershoot_margin "... bound less undershoot, mV" %.1f
         x_conductance "regulator conductance at x, nS" %.2f
         x_conductance_r "... times R" %.5f
     }
@@ -882,6 +1092,7 @@ namespace eval sizing {
         capacitance_a "source node sa at most 50 fF" {} 50
         capacitance_b "source node sb at most 50 fF" {} 50
         phase_margin "regulator phase margin at least 60 deg" 60 {}
+        undershoot_margin "integrator undershoot after the first burst within its bound" 0 {}
     }
     variable phase_spread 0.15
     variable tail_spread 0.05
