@@ -220,10 +220,10 @@ test sizing-burst {burst figures by hand} -body {
     set decay [expr {sqrt(4 * log($sizing::burst_amplitude / 0.27) / (9.0 * $omega0 * $slew))}]
     set bound [expr {sqrt(4 * log(1 / 0.3) * 4e-8 / (2e-12 * 9.0 * $omega0))}]
     list [format %.4f [dict get $figures slew]] [format %.2f [dict get $figures release]] \
-        [format %.4f [dict get $figures decay]] \
-        [format %.3f [dict get $figures undershoot]] [format %.3f [dict get $figures undershoot_bound]]
-} -result [list 0.2000 80.00 [format %.4f [expr {$decay * 1e6}]] \
-    [format %.3f [expr {($slew * $decay - 0.08) * 1e3}]] [format %.3f [expr {$bound * 1e3}]]]
+        [expr {abs([dict get $figures decay] / ($decay * 1e6) - 1) < 1e-9}] \
+        [expr {abs([dict get $figures undershoot] - ($slew * $decay - 0.08) * 1e3) < 1e-9}] \
+        [expr {abs([dict get $figures undershoot_bound] / ($bound * 1e3) - 1) < 1e-9}]
+} -result {0.2000 80.00 1 1 1}
 
 test sizing-margin {a band's margin is to its nearer edge, negative outside} -body {
     list [sizing::margin 1.25 1.2 1.6] [sizing::margin 1.65 1.2 1.6] \
