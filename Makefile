@@ -61,8 +61,12 @@ check-mismatch: cells
 	@$(PYTHON) spec/mismatch.py
 
 # the sizing's start-up gain at tt 27 C against the loopgain bench of the
-# last wien sign-off
+# last wien sign-off, and its regulator loop against the regloop bench, which
+# no row runs, so it runs here at tt 27 C
 check-sizing:
+	@mkdir -p build/log
+	@signoff sim signoff/wien.toml regloop --corner tt --schematic > build/log/regloop.log 2>&1 \
+		|| { tail -20 build/log/regloop.log; exit 1; }
 	@$(PYTHON) spec/sizing_check.py
 
 # each term of the pnoise bench of the last wien sign-off against equation

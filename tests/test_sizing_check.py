@@ -16,8 +16,24 @@ def gain_row(value, where="tt temp=27", netlist="schematic"):
     return f"startup_gain,{where},{value},,{netlist}\n"
 
 
-def run(tmp_path, text, capsys):
+# the loop rows of the case table, and bench figures that pass against them
+HAND = {"detector_ua_per_v": 0.513, "settle_us": 0.82, "crossover_khz": 1146.6}
+BENCH = {"detector_ua_per_v": 0.5439, "settle_us": 1.109, "crossover_khz": 951.4}
+
+
+def regloop(tmp_path, figures=None, header=sizing_check.REGLOOP_HEADER, post=None):
+    folder = tmp_path / "regloop"
+    folder.mkdir(exist_ok=True)
+    (folder / sizing_check.REGLOOP_DECK).write_text(header + "\n.lib models\n")
+    if post is None:
+        post = "".join(f"{name} = {value}\n" for name, value in (figures or BENCH).items())
+    (folder / sizing_check.REGLOOP_FIGURES).write_text("amp_vpk = 0.538\n" + post)
+    return str(folder)
+
+
+def run(tmp_path, text, capsys, loop=None):
     status = sizing_check.main(["--values", values(tmp_path, text),
+                                "--regloop", loop or regloop(tmp_path),
                                 "--table", f"{CASES}/sizing_table_tt27.txt"])
     out = capsys.readouterr()
     return status, out.out, out.err
@@ -32,6 +48,22 @@ def test_band_edges(tmp_path, capsys, bench, status):
     code, out, _ = run(tmp_path, HEADER + gain_row(f"{bench:.6f}"), capsys)
     assert code == status
     assert out.startswith("check-sizing: " + ("pass" if status == 0 else "fail"))
+    assert out.count("check-sizing: pass") == 4 - status
+
+
+# each loop figure by hand over the bench: 0.7 to 1.4, just inside and just past
+@pytest.mark.parametrize("name", list(HAND))
+@pytest.mark.parametrize("ratio, status", [
+    (0.7001, 0), (0.6999, 1), (1.3999, 0), (1.4001, 1),
+])
+def test_loop_band_edges(tmp_path, capsys, name, ratio, status):
+    figures = dict(BENCH, **{name: HAND[name] / ratio})
+    code, out, _ = run(tmp_path, HEADER + gain_row("1.40"), capsys, regloop(tmp_path, figures))
+    assert code == status
+    words = [words for _, figure, words, _ in sizing_check.LOOP_FIGURES if figure == name][0]
+    line = [line for line in out.splitlines() if f", {words} at" in line][0]
+    assert line.startswith("check-sizing: " + ("pass" if status == 0 else "fail"))
+    assert out.count("check-sizing: fail") == status
 
 
 def test_other_points_are_ignored(tmp_path, capsys):
@@ -78,3 +110,52 @@ def test_missing_table_fails(tmp_path, capsys):
                               "--table", str(tmp_path / "none.txt")])
     assert code == 1
     assert "none.txt" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"header": "* run at ss, 3.0 V, -40 C"}, "not '* run at tt, 3.3 V, 27 C'"),
+    ({"header": ""}, "starts ''"),
+    ({"post": "detector_ua_per_v = 0.54\nsettle_us = 1.1\n"}, "0 lines 'crossover_khz = NUMBER'"),
+    ({"post": "".join(f"{k} = {v}\n" for k, v in BENCH.items()) + "settle_us = 1.2\n"},
+     "2 lines 'settle_us = NUMBER'"),
+    ({"post": "detector_ua_per_v = 0.54\nsettle_us = nan\ncrossover_khz = 951\n"},
+     "settle_us is 'nan', not a positive number"),
+    ({"post": "detector_ua_per_v = 0.54\nsettle_us = 1.1\ncrossover_khz = 9x1\n"},
+     "crossover_khz is '9x1'"),
+    ({"post": "detector_ua_per_v = 0\nsettle_us = 1.1\ncrossover_khz = 951\n"},
+     "detector_ua_per_v is '0', not a positive number"),
+])
+def test_bad_regloop_fails(tmp_path, capsys, change, words):
+    code, out, err = run(tmp_path, HEADER + gain_row("1.40"), capsys, regloop(tmp_path, **change))
+    assert code == 1
+    assert out == ""
+    assert words in err
+
+
+@pytest.mark.parametrize("missing", [sizing_check.REGLOOP_DECK, sizing_check.REGLOOP_FIGURES])
+def test_missing_regloop_fails(tmp_path, capsys, missing):
+    folder = regloop(tmp_path)
+    (tmp_path / "regloop" / missing).unlink()
+    code, out, err = run(tmp_path, HEADER + gain_row("1.40"), capsys, folder)
+    assert code == 1
+    assert out == ""
+    assert f"{missing}: no such file" in err
+
+
+@pytest.mark.parametrize("label", [label for label, _, _, _ in sizing_check.LOOP_FIGURES])
+def test_garbled_loop_row_fails(label):
+    with pytest.raises(sizing_check.CheckError, match="no value"):
+        sizing_check.sizing_value(f"{label}   nan\n", label)
+    with pytest.raises(sizing_check.CheckError, match="0 lines"):
+        sizing_check.sizing_value("GR/3 on   1.4\n", label)
+
+
+def test_negative_hand_figure_fails(tmp_path, capsys):
+    table = tmp_path / "table.txt"
+    with open(f"{CASES}/sizing_table_tt27.txt", encoding="utf-8") as handle:
+        text = handle.read()
+    table.write_text(text.replace("1146.6", "-1146.6"))
+    code = sizing_check.main(["--values", values(tmp_path, HEADER + gain_row("1.40")),
+                              "--regloop", regloop(tmp_path), "--table", str(table)])
+    assert code == 1
+    assert "the sizing's crossover -1146.6 kHz is not positive" in capsys.readouterr().err
