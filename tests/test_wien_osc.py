@@ -69,7 +69,9 @@ def test_regulator_ports_and_feedback():
     # each peak detector's source is an output, its drain the mirror's diode
     assert instances["xpeak_a"][:3] == ["det", "vpk", "xa"]
     assert instances["xpeak_b"][:3] == ["det", "vpk", "xb"]
-    assert instances["xpulldown"][:3] == ["bridge", "det", "vss"]
+    # the pull-down reaches the bridge gate through the limit on the tail line
+    assert instances["xpulldown"][:3] == ["limited", "det", "vss"]
+    assert instances["xlimit"][:3] == ["bridge", "itail", "limited"]
     assert instances["xpullup"][:3] == ["bridge", "vpk", "vrep"]
     # the integrator's top plate on the zero string, its bottom plate on vdd
     assert instances["xintegrator"] == ["integrator", "vdd", "vss", "caparray_reg"]
