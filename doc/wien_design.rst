@@ -393,7 +393,7 @@ Amplitude regulator
 
 The replica is string 1 of ``resarray_reg``, 24 ``rppd`` units of 0.5/20 µm from ``vdd`` to ``vrep``, which carries the current of one finger of the tail sink, 0.75/1.5 µm with its gate on the tail mirror's line ``itail``. It therefore drops a fixed fraction of ``I_tail R``, so the amplitude follows the tail current and the arms, and the ratio of the current peak to the tail stays put (finding DR3). A pmos of 2/1 µm, diode-connected from ``vrep`` to ``vpk``, carries the current of a 0.5/10 µm sink on the same line and sets the gates of the detectors and of the pull-up a threshold below ``vrep``.
 
-Each detector is a pmos of 1/1 µm with its source on an output, its gate on ``vpk`` and its drain on an nmos diode of 0.5/2 µm. The pull-down of 2/2 µm mirrors the detectors' current into the bridge gate four times over. The pull-up is a third pmos of 1/1 µm from ``vrep`` with its gate on ``vpk``, which carries what a detector would carry with its source at ``vrep``. In regulation the detectors' average current is a quarter of the pull-up's, which puts the peaks of ``x`` near ``vrep``. The bridge gate is the integrator node. String 2 of ``resarray_reg``, 6 units, runs from the bridge gate to the port ``integrator``, and ``caparray_reg``, four units of 17.5 µm, about 1.84 pF, ties that node to ``vdd``, so the string is the proportional path in series with the integrator. A 12 µm ``cap_cmim`` of about 0.22 pF from the bridge gate to ``vdd`` takes the ripple of the detectors' pulses.
+Each detector is a pmos of 1/1 µm with its source on an output, its gate on ``vpk`` and its drain on an nmos diode of 0.5/2 µm. The pull-down of 2/2 µm mirrors the detectors' current four times over and reaches the bridge gate through an nmos of 2/2.5 µm with its gate on ``itail``, which limits the discharge to about 1.1 µA at tt and 27 °C with the detector diode driven hard, where finding DR23 found 7.9 to 12.7 µA in a burst without it. The pull-up is a third pmos of 1/1 µm from ``vrep`` with its gate on ``vpk``, which carries what a detector would carry with its source at ``vrep``. In regulation the detectors' average current is a quarter of the pull-up's, which puts the peaks of ``x`` near ``vrep``. The bridge gate is the integrator node. String 2 of ``resarray_reg``, 18 units, about 185 kΩ, runs from the bridge gate to the port ``integrator``, and ``caparray_reg``, four units of 17.5 µm, about 1.84 pF, ties that node to ``vdd``, so the string is the proportional path in series with the integrator. While the limited discharge flows, the bridge gate sits below the integrator by its drop across the string, and that drop lets go when the peaks fall back. A 12 µm ``cap_cmim`` of about 0.22 pF from the bridge gate to ``vdd`` takes the ripple of the detectors' pulses.
 
 Both capacitors return to ``vdd``, so at power-up the bridge gate rises with the supply and the oscillator starts at the high-gain end (finding DR11). While the tails are off, ``x`` sits at ``vdd`` and the replica carries no current either, so ``vrep`` also sits at ``vdd`` and the detectors see no peak above their reference. The supply ramps were run on a deck outside the repository that places ``build/spice/wien_osc.spice`` with 50 fF on ``clk`` and ramps ``vdd`` from 0 V in 1 µs, for 30 µs, at tt and 27 °C, ss and 125 °C, and ff and -40 °C. While the supply passes about 1.8 V the replica comes up before the tails pull ``x`` down, the detectors conduct, and the proportional path pulls the bridge gate down to 0.28 V at tt, 0.34 V at ss and 0.72 V at ff for a few tenths of a microsecond. By the end of the ramp the bridge gate is back at 1.6 V or more, the oscillation grows, and the amplitude settles at 0.531, 0.482 and 0.611 V. The ``startup`` bench makes this a row at every corner, in the section Start-up.
 
@@ -952,13 +952,35 @@ Timing errors of the transient itself add a floor. The deck with every amplitude
 Regulator loop
 --------------
 
-``make sizing`` adds the regulator's rows to its table. It runs the regulator's replica and threshold at the tail current of the hand sizing with the bridge gate held at the value that gives ``G R = 3``, for the pull-up current and the threshold device's ``gm/Id``, measures the zero string and both capacitors, and takes ``d(G R)/d(gate)`` from its own sweep of the bridge gate. A transient of the transconductor with its gates driven at 0.9 and 1.1 times the regulated swing gives the compression ``-d(G R)/d(A)``, with ``A`` the output swing of one side. The loop is then
+The loop runs from the detectors' average discharge through the bridge gate and the oscillator's envelope back to the peaks. For small signals the limit device is a cascode on the pull-down, and the loop is
 
 .. math::
 
-   L(s) = I_u \frac{g_m}{I_d} Z(s) \frac{k A \omega_0 / 2}{s + c A \omega_0 / 2}
+   L(s) = D \, Z(s) \frac{k A \omega_0 / 2}{s + c A \omega_0 / 2}
 
-with ``I_u`` the pull-up current, ``Z`` the zero string in series with the integrator and both beside the ripple capacitor, ``k`` the bridge's slope and ``c`` the compression. With ``c`` taken as zero it is the plan's loop of two integrating poles and one zero. The table below is an extract of ``build/sizing/table.txt`` from the run of ``make sizing`` on the committed script.
+with ``D`` the detectors' gain, the change of the average discharge per volt of the differential amplitude ``A``, and ``Z`` the string in series with the integrator, both beside the ripple capacitor. ``k`` is the bridge's slope ``d(G R)/d(gate)`` and ``c`` the compression ``-d(G R)/d(A)``, so the envelope grows at ``(G R - 3) omega0 / 2`` and its pole lies at ``c A omega0 / 2``. The string of 18 units puts the zero at about 465 kHz, and above it the loop crosses unity near ``D R k A omega0 / 2``.
+
+A current step into ``integrator`` reaches the bridge gate through the string, so the envelope answers it with
+
+.. math::
+
+   \frac{\Delta A(s)}{I(s)} = \frac{1}{D} \, \frac{L(s)}{1 + L(s)} \, \frac{1}{1 + s R C}
+
+and settles at ``I / D``. The zero of the loop does not appear in this response, and when the loop is fast the response follows the string and the integrator alone.
+
+Sizing of the loop
+~~~~~~~~~~~~~~~~~~
+
+``make sizing`` adds the regulator's rows to its table. It runs the replica, the threshold and the pull-up at the tail current of the hand sizing with the bridge gate held at the value that gives ``G R = 3``, for the pull-up current, and measures the string and both capacitors. Two figures of the loop are measured rather than taken from small-signal slopes.
+
+* The detectors' gain ``D``. A transient drives copies of the detectors, the diode, the pull-down and the limit with sines of 0.22 to 0.32 V a side about the level of ``x``, with their drain held at the bridge gate. The regulated amplitude is where the average discharge meets the pull-up, and ``D`` is the slope there, taken between the two amplitudes that bracket it with the discharge exponential between them. The former figure, ``I_u gm/Id`` of the threshold device, is printed beside it.
+* The bridge's slope ``k`` at the regulated swing. The fundamental of the output current is taken from transients with the gates driven at the regulated swing and the bridge gate 10 mV either side of its regulated value. At the regulated swing ``k`` is 7.70/V at tt and 27 °C, against 8.94/V from the AC sweep, since the sources' swing modulates the bridge switch.
+
+The compression comes from the same transients at 0.9 and 1.1 times the swing. The script then integrates the closed loop's response to a step into ``integrator`` over 8 µs in 1 ns steps and prints its overshoot and its settling time, the end of the last excursion outside 10% of the final change, as the bench reads them.
+
+The burst-charge rows follow finding DR23. While the first burst of a ramp start lasts, the limit holds the discharge, the integrator slews down at ``S``, and the bridge gate sits below it by the proportional release ``Vp``, the net discharge times the string. The envelope peaks when the bridge gate passes its regulated level and falls back to the regulated amplitude in ``T = sqrt(4 ln(B / A) / (k omega0 S))``, with ``B`` the burst's 0.95 V a side. The integrator then lies ``U = S T - Vp`` below its level, and a negative ``U`` means that the release has already brought the bridge gate above it. While the pull-up restores a positive ``U`` the envelope falls by a further ``k omega0 U^2 C / (4 I_u)``, so ``U`` may reach ``sqrt(4 ln(1 / 0.3) I_u / (C k omega0))`` before the envelope drops below 0.3 of its settled value, the bound of the row ``envelope_min_ratio``. The discharge in the burst is the average through the limit with the detectors driven at 0.95 V a side, their peaks held at ``vdd``, the most the outputs reach. The limit alone, with the detector diode driven by 20 µA, is printed beside it.
+
+The table below is an extract of ``build/sizing/table.txt`` from the run of ``make sizing`` on the committed script.
 
 .. list-table::
    :header-rows: 1
@@ -967,36 +989,147 @@ with ``I_u`` the pull-up current, ``Z`` the zero string in series with the integ
      - tt, 27 °C
      - ss, -40 °C
      - ff, 125 °C
-   * - ``d(G R)/d(gate)`` (1/V)
-     - 8.94
-     - 12.75
-     - 3.82
+   * - ``d(G R)/d(gate)``, AC and at the regulated swing (1/V)
+     - 8.94, 7.70
+     - 12.75, 10.22
+     - 3.82, 3.55
    * - pull-up (nA)
      - 37.4
      - 24.4
      - 51.6
-   * - compression (1/V)
-     - 0.36
-     - -0.03
-     - 0.57
+   * - regulated amplitude (V)
+     - 0.579
+     - 0.637
+     - 0.511
+   * - detectors' gain ``D`` (µA/V)
+     - 0.513
+     - 0.448
+     - 0.566
+   * - ``I_u gm/Id`` on the same scale (µA/V)
+     - 0.399
+     - 0.340
+     - 0.408
+   * - compression (1/V of one side's swing) and envelope pole (kHz)
+     - 0.36, 312
+     - -0.03, -32
+     - 0.57, 433
    * - zero (kHz)
-     - 1394
-     - 1164
-     - 1684
-   * - crossover and margin, envelope pole at 0
-     - 713 kHz, 24.0°
-     - 776 kHz, 29.7°
-     - 478 kHz, 14.1°
-   * - crossover and margin, with the compression
-     - 680 kHz, 46.6°
-     - 775 kHz, 27.6°
-     - 375 kHz, 62.4°
-   * - conductance at ``x`` (nS), times ``R``
-     - 34.0, 0.0013
-     - 22.1, 0.0009
-     - 46.9, 0.0016
+     - 464.5
+     - 388.0
+     - 561.5
+   * - crossover (kHz) and margin
+     - 1146.6, 68.6°
+     - 1510.4, 52.1°
+     - 526.6, 77.0°
+   * - step into ``integrator``, settling (µs) and overshoot
+     - 0.82, 0.0%
+     - 0.76, 0.0%
+     - 1.00, 0.4%
+   * - limit, diode driven hard, and discharge in the burst (nA)
+     - 1077, 756
+     - 812, 571
+     - 1318, 907
+   * - slew (V/µs) and release (mV)
+     - 0.389, 133.1
+     - 0.269, 110.3
+     - 0.514, 145.6
+   * - envelope's fall from the burst (µs)
+     - 0.205
+     - 0.205
+     - 0.276
+   * - undershoot ``U`` and its bound (mV)
+     - -53.4, 18.3
+     - -55.1, 12.2
+     - -3.6, 33.4
 
-Over the 15 points the model puts the crossover at 375 to 860 kHz and the margin at 14° to 37° with the envelope pole at 0 and at 28° to 62° with the compression, against the plan's crossover near 50 kHz and at least 60°. The row stays on ``signoff/pending``. The transients do not show what this model predicts: in the ``osc`` runs and the supply ramps above, the amplitude of each cycle falls towards its settled value without overshoot, with a time constant of about 2 µs at tt and 27 °C, which is what a crossover near 80 kHz with a wide margin would give. The model's detector gain, ``I_u gm/Id``, treats the pulses at the peaks as a small signal around their average, and the compression from the ideal boosters of the sizing is smaller than the bench's settling implies. Neither was measured on its own, and a bench that measures the loop on the running oscillator is not built. At 125 °C, the plan's point for the conductance at ``x``, the regulator loads each output with at most 47 nS, 0.18% of ``1/R``.
+Over the 15 points the model puts the crossover at 527 to 1510 kHz and the margin at 52° to 78°, below the plan's 60° at 4 points, and the crossover is some 10 to 30 times the plan's 50 kHz. ``U`` is negative at every point, so the release brings the bridge gate back above its level before the envelope has returned, and the bound is met with at least 37.0 mV to spare (ff, 125 °C). At 125 °C the regulator loads each output with at most 50.5 nS, 0.18% of ``1/R``.
+
+The regloop bench
+~~~~~~~~~~~~~~~~~
+
+``bench/regloop.sp`` measures the loop on the running oscillator. It starts as ``osc`` does, with the preset released at 3 µs. At 19 µs a current of 2 nA, about 5% of the pull-up, enters ``integrator`` through a 10 ns edge, and at 22.5 µs it leaves again, so one run holds a rising and a falling edge. The first burst moves the bias line ``vbn``, which then settles with a time constant of about 1.9 µs and drags the amplitude with it, so the step waits until 19 µs. Copies of ``resarray_reg``, ``caparray_reg`` and the ripple capacitor give the string, the integrator and the ripple capacitor at the run's corner. ``wrdata`` keeps ``clk``, the outputs, ``vdd`` and the step current from 17 to 26 µs. The largest step is 2.5 ns, and one run took 80 to 90 s on one core of the shared machine.
+
+``spec/regloop.py`` finds the step's edges in the recorded current and takes the amplitude of each cycle of ``clk`` as ``startup`` does, placed at the cycle's middle. The level before the step is the mean of the cycles in the last microsecond before the rising edge, and the final level of each edge the mean of the cycles in the last microsecond before the next edge or the end. It refuses a level of fewer than 4 cycles, an edge whose change has the wrong sign, and an edge whose last microsecond spreads over more than 10% of its change. Each cycle's response is its change from the level before its edge over the edge's final change.
+
+.. list-table:: figures of ``regloop``
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``amp_vpk``
+     - amplitude before the step (V)
+   * - ``step_na``
+     - the step current (nA)
+   * - ``rise_change_mv``, ``fall_change_mv``
+     - final change of the amplitude at each edge (mV)
+   * - ``change_ratio``
+     - the falling edge's change over the rising edge's, 1 for a linear loop
+   * - ``detector_ua_per_v``
+     - ``D``, the step over the mean size of the two changes (µA/V)
+   * - ``overshoot_pct``
+     - the largest response past 1, in percent, the worse edge
+   * - ``settle_us``
+     - the end of the last cycle whose response lies more than 10% from 1, after its edge, the worse edge (µs)
+   * - ``envelope_gain_khz``, ``envelope_pole_khz``
+     - ``k A omega0 / 2`` and ``c A omega0 / 2`` of the fitted loop, over 2 pi (kHz/V, kHz)
+   * - ``crossover_khz``, ``phase_margin_deg``
+     - crossover and margin of the fitted loop
+   * - ``fit_rms_pct``
+     - rms misfit of the fitted response, in percent of the change
+
+The fit takes ``L(s)`` above with the measured string and capacitors. The normalised response depends only on the product of ``D`` and the envelope gain and on the envelope pole, so those two are fitted to the responses of both edges at once, on a grid in ``log`` of each that is narrowed around the best point four times. The envelope gain is the fitted product over ``D``. In the run at tt and 27 °C the misfit is 1.28%. Doubling both fitted figures together raises it only to 2.40%, while doubling the product alone raises it to 4.94% and the pole alone to 7.32%, so the response fixes their ratio more closely than their size, and the crossover is known to within some tens of percent.
+
+``make check-sizing`` runs the bench at tt and 27 °C through ``signoff sim signoff/wien.toml regloop --corner tt --schematic``, since no row of the locked limits uses it, and compares the sizing's ``D``, step settling and crossover with its figures. Each must lie from 0.7 to 1.4 times the bench's, which catches a factor of two. The check fails when the run's deck is not the one at tt, 3.3 V and 27 °C, or when its figures are missing or not positive numbers.
+
+.. list-table:: regloop against make sizing; bench from ``signoff sim`` at tt 27 °C and at ss and ff, -40 and 125 °C, on the committed cells
+   :header-rows: 1
+
+   * - Point
+     - ``D`` (µA/V), bench and sizing
+     - settling (µs)
+     - crossover (kHz)
+     - margin
+     - envelope gain (kHz/V)
+     - envelope pole (kHz)
+   * - tt, 27 °C
+     - 0.544, 0.513
+     - 1.11, 0.82
+     - 951, 1147
+     - 82.9°, 68.6°
+     - 11337, 13377
+     - 574, 312
+   * - ss, -40 °C
+     - 0.414, 0.448
+     - 0.97, 0.76
+     - 922, 1510
+     - 66.2°, 52.1°
+     - 12040, 19532
+     - 214, -32
+   * - ss, 125 °C
+     - 0.580, 0.521
+     - 2.09, 1.16
+     - 244, 889
+     - 82.7°, 75.9°
+     - 2085, 9455
+     - 332, 375
+   * - ff, -40 °C
+     - 0.543, 0.432
+     - 0.44, 0.59
+     - 1756, 1049
+     - 54.0°, 61.4°
+     - 21799, 14887
+     - 0.8, 205
+   * - ff, 125 °C
+     - 0.650, 0.566
+     - 1.25, 1.00
+     - 559, 527
+     - 96.2°, 77.0°
+     - 7434, 5442
+     - 873, 433
+
+At tt and 27 °C the sizing lies within the check's band: ``D`` at 0.94 times the bench's, the settling at 0.74 times and the crossover at 1.21 times. The two edges changed the amplitude by +3.633 and -3.722 mV, a ratio of 1.025, and the largest overshoot, 1.5%, is within the cycles' scatter of about 0.01% of the amplitude. At ss, 125 °C the bench's envelope gain is a quarter of the sizing's, and its loop crosses at 244 kHz against 889 kHz. The sizing's tail is an ideal 15 µA, where ``bias_gen`` sets about 14% less at ss, so the oscillator regulates at another bridge gate than the sizing, but that cause was not run on its own. At ss, -40 °C the sizing's crossover is 1.64 times the bench's, and at ff, -40 °C 0.60 times, where the fit put the envelope pole at the edge of its grid. These misses stay on ``signoff/pending``.
+
+Two scratch runs outside the repository, on the deck of ``regloop`` at tt and 27 °C, show where the former model went wrong. With 6 string units that model put the crossover at 375 to 860 kHz, while the ``osc`` runs settle with a time constant of about 2 µs, as a loop near 80 kHz would. The first run recorded the bias lines without a step. ``vbn`` fell from 1.227 V at 6 µs to 1.190 V at 16.5 µs, each microsecond's change 0.6 of the one before, which is a time constant of 1.9 µs, and the amplitude followed it with the same time constant. The slow settling is therefore that of the bias line after the burst, and the loop itself settles the small step in 1.1 µs. The former detector gain, ``I_u gm/Id``, is not too large but 22% below the measured ``D``. The second run held the bridge gate with a source at 1.163 V, the settled level, and stepped it by 2 mV at 22 µs. The amplitude rose from 0.5271 to 0.5562 V with a time constant of about 0.18 µs, which puts the envelope pole near 880 kHz and the envelope gain near 12.7 MHz/V. The gain agrees with the sizing's 13.4 MHz/V within 5%, but the pole is nearly three times the 312 kHz that the compression of the transconductor alone gives. Driving the outputs in the compression transients as well did not change it, so the extra compression lies outside the transconductor's output. With a pole of 880 kHz the sizing's loop would cross at 896 kHz and settle in 1.26 µs, closer to the bench. No figure of the sizing stands for that pole yet.
 
 Deviation budget
 ----------------
