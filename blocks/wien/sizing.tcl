@@ -599,12 +599,9 @@ proc sizing::regulator_op {point op gate} {
     variable detector_amplitudes
     set period [expr {1.0 / $frequency}]
     set lines [regulator_circuit $point $op $gate]
-    set names {}
-    set index 0
-    foreach amplitude [concat $detector_amplitudes burst] {
-        lappend lines {*}[detector_copy $index $amplitude [dict get $op v_x] $gate]
-        lappend names discharge_$index
-        incr index
+    set amplitudes [concat $detector_amplitudes burst]
+    for {set index 0} {$index < [llength $amplitudes]} {incr index} {
+        lappend lines {*}[detector_copy $index [lindex $amplitudes $index] [dict get $op v_x] $gate]
     }
     set omega [expr {2 * acos(-1) * 1e5}]
     set control [concat op [measure [dict create \
@@ -614,11 +611,13 @@ proc sizing::regulator_op {point op gate} {
         [list "ac lin 1 1e5 1e5"] [measure [dict create \
         integrator "imag(-i(vintegrator)) / $omega" ripple "imag(-i(vripple)) / $omega"]] \
         [list "tran [expr {$period / 200}] [expr {10 * $period}] [expr {2 * $period}]"]]
-    foreach name $names {
-        set drain vdrain_[lindex [split $name _] end]
-        lappend control "meas tran average_$name avg i($drain) from=[expr {6 * $period}]\
-            to=[expr {10 * $period}]"
-        lappend control {*}[measure [dict create $name "-average_$name"]]
+    # average over the last four cycles
+    set names {}
+    for {set index 0} {$index < [llength $amplitudes]} {incr index} {
+        lappend names discharge_$index
+        lappend control "meas tran average_$index avg i(vdrain_$index)\
+            from=[expr {6 * $period}] to=[expr {10 * $period}]"
+        lappend control {*}[measure [dict create discharge_$index "-average_$index"]]
     }
     return [run $point regulator [deck $lines $control] \
         [concat pullup vrep zero limit gm_id integrator ripple $names]]
