@@ -1127,7 +1127,7 @@ The fit takes ``L(s)`` above with the measured string and capacitors. The normal
      - 7434, 5442
      - 873, 433
 
-At tt and 27 °C the sizing lies within the check's band: ``D`` at 0.94 times the bench's, the settling at 0.74 times and the crossover at 1.21 times. The two edges changed the amplitude by +3.633 and -3.722 mV, a ratio of 1.025, and the largest overshoot, 1.5%, is within the cycles' scatter of about 0.01% of the amplitude. At the other corners the ratio lies from 0.999 to 1.084, and at ss, 125 °C, where the loop is slowest, it is 1.198. At ss, 125 °C the bench's envelope gain is a quarter of the sizing's, and its loop crosses at 244 kHz against 889 kHz. The sizing's tail is an ideal 15 µA, where ``bias_gen`` sets about 14% less at ss, so the oscillator regulates at another bridge gate than the sizing, but that cause was not run on its own. At ss, -40 °C the sizing's crossover is 1.64 times the bench's, and at ff, -40 °C 0.60 times, where the fit put the envelope pole at the edge of its grid. These misses stay on ``signoff/pending``.
+At tt and 27 °C the sizing lies within the check's band: ``D`` at 0.94 times the bench's, the settling at 0.74 times and the crossover at 1.21 times. The two edges changed the amplitude by +3.633 and -3.722 mV, a ratio of 1.025, and the largest overshoot, 1.5%, is within the cycles' scatter of about 0.01% of the amplitude. At the other corners the ratio lies from 0.999 to 1.084, and at ss, 125 °C, where the loop is slowest, it is 1.198. At ss, 125 °C the bench's envelope gain is a quarter of the sizing's, and its loop crosses at 244 kHz against 889 kHz. The sizing's tail is an ideal 15 µA, where ``bias_gen`` sets about 14% less at ss, so the oscillator regulates at another bridge gate than the sizing, but that cause was not run on its own. At ss, -40 °C the sizing's crossover is 1.64 times the bench's, and at ff, -40 °C 0.60 times, where the fit put the envelope pole at 0.8 kHz, near 0. These misses stay on ``signoff/pending``.
 
 Scratch runs outside the repository, on the deck of ``regloop`` at tt and 27 °C, show where the former model went wrong. With 6 string units that model put the crossover at 375 to 860 kHz, while the ``osc`` runs settle with a time constant of about 2 µs, as a loop near 80 kHz would. The first recorded the bias lines without a step. ``vbn`` fell from 1.227 V at 6 µs to 1.190 V at 16.5 µs, each microsecond's change 0.6 of the one before, which is a time constant of 1.9 µs, and the amplitude followed it with the same time constant. The slow settling is therefore that of the bias line after the burst, and the loop itself settles the small step in 1.1 µs. The former detector gain, ``I_u gm/Id``, is not too large but 22% below the measured ``D``. The second held the bridge gate with a source at 1.163 V, the settled level, and stepped it by 2 mV at 22 µs. The amplitude rose from 0.5271 to 0.5562 V with a time constant of about 0.18 µs, which puts the envelope pole near 880 kHz and the envelope gain near 12.7 MHz/V. The gain agrees with the sizing's 13.4 MHz/V within 5%, but the pole is nearly three times the 312 kHz that the compression of the transconductor alone gives. Two further scratch runs looked for the difference. The sizing's transients with the outputs swung as well as the gates gave the same compression. A deck of the drawn ``wien_amp`` with ``bias_gen`` and ``wien_res``, its gates driven about ``vbn`` at 0.9 and 1.1 times the swing and its bridge gate at 1.163 V, gave 0.42/V against the sizing's 0.36/V, with the outputs held or swung, and a slope of 7.61/V against 7.70/V. The extra compression therefore lies outside the transconductor's response to a sine, and its source was not found. With a pole of 880 kHz the sizing's loop would cross at 896 kHz and settle in 1.26 µs, closer to the bench, but no figure of the sizing stands for that pole.
 
