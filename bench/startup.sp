@@ -19,7 +19,7 @@ set wr_vecnames
 * on a time step too small.
 * The record ends 40 us after the start of the ramp: the slowest settling
 * time on the schematic, 15.5 us at ss and 125 C, the 20 us window of
-* spec/startup.py and a margin of about 5 us.
+* spec/startup.py and a margin of 4.5 us.
 tran 3n 40u 0 3n uic
 let clk = v(clk)
 let outp = v(outp)
