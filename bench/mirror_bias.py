@@ -9,6 +9,7 @@ SETS = [
     ("bias_replica", "nmos", "1u", [1]),
     ("bias_start", "nmos", "1u", [4]),
     ("bias_kick", "pmos", "1u", [1]),
+    ("bias_drop", "pmos", "0.1u", [2]),
 ]
 
 

@@ -57,6 +57,12 @@ iref_bias_kick in_bias_kick 0 1u
 e1_bias_kick hold1_bias_kick 0 in_bias_kick 0 1
 v1_bias_kick out1_bias_kick hold1_bias_kick 0
 
+* bias_drop, 0.1u reference
+xbias_drop in_bias_drop out1_bias_drop vdd vdd mirror_bias_drop
+iref_bias_drop in_bias_drop 0 0.1u
+e1_bias_drop hold1_bias_drop 0 in_bias_drop 0 1
+v1_bias_drop out1_bias_drop hold1_bias_drop 0
+
 .control
 op
 let err_pct_bias_sink = 100 * (i(v1_bias_sink) / (2 * 0.75u) - 1)
@@ -103,5 +109,9 @@ let err_pct_bias_kick = 100 * (i(v1_bias_kick) / (1 * 1u) - 1)
 print err_pct_bias_kick
 let err_pct_bias_kick_out1 = err_pct_bias_kick
 print err_pct_bias_kick_out1
+let err_pct_bias_drop = 100 * (i(v1_bias_drop) / (2 * 0.1u) - 1)
+print err_pct_bias_drop
+let err_pct_bias_drop_out1 = err_pct_bias_drop
+print err_pct_bias_drop_out1
 .endc
 .end

@@ -43,6 +43,18 @@ elaprim::define diffpair wien_boost_pair {
     ring ptap
 }
 
+# bias_gen start-up pull-up, A and B in series with both gates on cref:
+# sa drop, da pull_mid, ga cref, sb pull_mid, db start, gb cref, b vdd
+elaprim::define diffpair bias_pull {
+    type pmos
+    w 0.35
+    l 10.0
+    fingers 2
+    dummies 1
+    tail none
+    ring ntap
+}
+
 # minimum devices, no dummies, no ring
 elaprim::define diffpair min_n {
     type nmos

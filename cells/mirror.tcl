@@ -315,6 +315,19 @@ elaprim::define mirror bias_kick {
     ring ntap
 }
 
+# start-up drop diode in three fingers, the top of the DC start-up path:
+# in drop, out1 drop, s vdd, b vdd
+elaprim::define mirror bias_drop {
+    type pmos
+    w 0.3
+    l 10.0
+    fingers 1
+    ratio {2}
+    dummies 1
+    style interdigitated
+    ring ntap
+}
+
 # wien_amp booster tails, a second diode on itail: in itail, out1 t1,
 # out2 t2, s vss, b vss
 elaprim::define mirror wien_boost_tail {

@@ -21,7 +21,8 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
          f"{PDK_ROOT}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"]
 SUB_CELLS = ["mirror_bias_sink", "mirror_bias_core", "mirror_bias_cascode", "mirror_bias_source",
-             "mirror_bias_replica", "mirror_bias_start", "mirror_bias_kick", "resarray_bias"]
+             "mirror_bias_replica", "mirror_bias_start", "mirror_bias_kick", "mirror_bias_drop",
+             "diffpair_bias_pull", "resarray_bias"]
 
 
 def build_copy(folder, leave_out=()):
@@ -84,6 +85,21 @@ def test_pin_off_metal2_stops_the_layout(tmp_path):
     run = run_layout(folder)
     assert run.returncode == 1
     assert "mirror_bias_start: port in is not on metal2" in run.stdout + run.stderr
+    assert not (folder / "mag" / "bias_gen.mag").exists()
+    assert not (folder / "gds" / "bias_gen.gds").exists()
+
+
+def test_pair_pin_off_metal3_stops_the_layout(tmp_path):
+    # a diffpair's pins are reached on its Metal3 risers
+    folder = build_copy(tmp_path / "build")
+    path = folder / "mag" / "diffpair_bias_pull.mag"
+    text, count = re.subn(r"^rlabel metal3 (.*) db$", r"rlabel metal2 \1 db", path.read_text(),
+                          flags=re.M)
+    assert count == 1
+    path.write_text(text)
+    run = run_layout(folder)
+    assert run.returncode == 1
+    assert "diffpair_bias_pull: port db is not on metal3" in run.stdout + run.stderr
     assert not (folder / "mag" / "bias_gen.mag").exists()
     assert not (folder / "gds" / "bias_gen.gds").exists()
 

@@ -102,3 +102,28 @@ N 480 220 460 220 {lab=start}
 C {lab_pin.sym} 460 220 0 0 {name=l39 sig_type=std_logic lab=start}
 N 480 240 460 240 {lab=vdd}
 C {lab_pin.sym} 460 240 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {DC start-up path} 80 320 0 0 0.4 0.4 {}
+C {mirror_bias_drop.sym} 200 400 0 0 {name=xdrop}
+N 120 400 100 400 {lab=drop}
+C {lab_pin.sym} 100 400 0 0 {name=l41 sig_type=std_logic lab=drop}
+N 280 400 300 400 {lab=drop}
+C {lab_pin.sym} 300 400 0 1 {name=l42 sig_type=std_logic lab=drop}
+N 120 420 100 420 {lab=vdd}
+C {lab_pin.sym} 100 420 0 0 {name=l43 sig_type=std_logic lab=vdd}
+N 120 440 100 440 {lab=vdd}
+C {lab_pin.sym} 100 440 0 0 {name=l44 sig_type=std_logic lab=vdd}
+C {diffpair_bias_pull.sym} 560 400 0 0 {name=xpull}
+N 640 400 660 400 {lab=pull_mid}
+C {lab_pin.sym} 660 400 0 1 {name=l45 sig_type=std_logic lab=pull_mid}
+N 480 400 460 400 {lab=cref}
+C {lab_pin.sym} 460 400 0 0 {name=l46 sig_type=std_logic lab=cref}
+N 480 420 460 420 {lab=drop}
+C {lab_pin.sym} 460 420 0 0 {name=l47 sig_type=std_logic lab=drop}
+N 640 420 660 420 {lab=start}
+C {lab_pin.sym} 660 420 0 1 {name=l48 sig_type=std_logic lab=start}
+N 480 440 460 440 {lab=cref}
+C {lab_pin.sym} 460 440 0 0 {name=l49 sig_type=std_logic lab=cref}
+N 480 460 460 460 {lab=pull_mid}
+C {lab_pin.sym} 460 460 0 0 {name=l50 sig_type=std_logic lab=pull_mid}
+N 480 480 460 480 {lab=vdd}
+C {lab_pin.sym} 460 480 0 0 {name=l51 sig_type=std_logic lab=vdd}

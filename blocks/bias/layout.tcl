@@ -3,6 +3,9 @@ namespace eval bias {
     variable script_folder [file dirname [file normalize [info script]]]
     # spacing and widths, um
     variable cell_gap 1.0
+    # two cells with ntap rings carry nBuLay under their wells, which must lie
+    # 1.5 um apart (NBL.b)
+    variable ntap_gap 1.6
     variable channel_margin 1.0
     variable rail_width 2.0
     variable rail_clearance 0.7
@@ -19,12 +22,14 @@ namespace eval bias {
     # bottom to its top. Each column is stacked upwards in the order given, and
     # each entry names the net on every port of its cell. The start-up cells
     # come last in their columns, so that the fault no_startup moves no other
-    # cell.
+    # cell. A diffpair cell has its pins on Metal3 risers at both of its
+    # sides, and stands upright in the right column (see bias::pair_outline).
     variable columns {
         left {
             {xsink mirror_bias_sink inverted {in nmos_gate out1 iclk out2 start s vss b vss}}
             {xresistor resarray_bias upright {p1 resistor n1 vss p2 replica_source n2 vss p3 cref n3 vbn sub vss}}
             {xstart mirror_bias_start upright {in start out1 pmos_gate s vss b vss}}
+            {xdrop mirror_bias_drop upright {in drop out1 drop s vdd b vdd}}
         }
         right {
             {xsource mirror_bias_source upright {in pmos_gate out1 nmos_gate out2 itail out3 ireg out4 cref s vdd b vdd}}
@@ -32,12 +37,13 @@ namespace eval bias {
             {xcascode mirror_bias_cascode upright {in vbn out1 pmos_gate s multiplier_drain b vss}}
             {xreplica mirror_bias_replica upright {in vbn out1 vbn s replica_source b vss}}
             {xkick mirror_bias_kick inverted {in start out1 start s start b vdd}}
+            {xpull diffpair_bias_pull upright {da pull_mid ga cref sa drop db start gb cref sb pull_mid b vdd}}
         }
     }
     # ports in subcircuit order, the rails first
     variable ports {vdd inout vss inout itail out iclk out ireg out vbn out cref out}
     variable rails {vss left vdd right}
-    variable probes {nmos_gate pmos_gate start}
+    variable probes {nmos_gate pmos_gate start drop}
     variable ring_nets {ptap vss ntap vdd}
 }
 
@@ -66,14 +72,19 @@ proc bias::outline {name} {
                 [expr {$x1 - $llx}] [expr {$y1 - $lly}] $width]
         }
     }
+    set generator ""
+    catch {set generator [property elaprim_generator]}
     # pin centres from the lower-left
     set pins [dict create]
     foreach label [elaprim::label_names] {
-        # Stubs land on the pins with Via2, so a pin off Metal2 is refused.
+        # Stubs land on the pins with Via2, so a pin off Metal2 is refused,
+        # except the Metal3 risers of a diffpair, which bias::pair_outline
+        # reaches on Metal3 and Metal4.
+        set layer [expr {$generator eq "diffpair" ? "metal3" : "metal2"}]
         if {![dict exists $rings $label]
-                && ![regexp -line "^rlabel metal2 .* $label\$" $text]} {
+                && ![regexp -line "^rlabel $layer .* $label\$" $text]} {
             load $cell
-            error "sub-cell $name: port $label is not on metal2"
+            error "sub-cell $name: port $label is not on $layer"
         }
         findlabel $label
         lassign [box values] x0 y0 x1 y1
@@ -84,7 +95,84 @@ proc bias::outline {name} {
         error "sub-cell $name in $path has no ports"
     }
     return [dict create width [expr {$urx - $llx}] height [expr {$ury - $lly}] \
-                pins $pins rings $rings]
+                pins $pins rings $rings generator $generator ports [dict keys $pins]]
+}
+
+# The pins of a diffpair lie on Metal3 risers on both sides of its array, all
+# at one height, and a Metal3 stub from an inner riser would cross the outer
+# ones. Each net of the cell therefore gets its own height near the labels.
+# A net on the outermost left riser alone takes a Metal3 stub from it. Every
+# other net takes a Metal4 line with a Via3 on each of its risers: a net of
+# this cell alone ends there, and a net that leaves the cell runs on to a
+# Via3 half the channel margin left of the cell, where its Metal3 stub
+# starts. The cell stands upright in the right column, so its left side
+# faces the channel.
+proc bias::pair_outline {instance side orientation outline nets counts} {
+    variable stub_pitch
+    variable channel_margin
+    if {$side ne "right" || $orientation ne "upright"} {
+        error "$instance: a diffpair cell stands upright in the right column"
+    }
+    set rings [dict get $outline rings]
+    set risers {}
+    set pins [dict create]
+    dict for {port point} [dict get $outline pins] {
+        if {[dict exists $rings $port]} {
+            dict set pins $port $point
+        } else {
+            lappend risers [list $port {*}$point]
+        }
+    }
+    set risers [lsort -real -index 1 $risers]
+    lassign [lindex $risers 0] - outermost middle
+    set bynet [dict create]
+    foreach riser $risers {
+        lassign $riser port x
+        dict lappend bynet [dict get $nets $port] [list $port $x]
+    }
+    set hop [expr {-$channel_margin / 2.0}]
+    set lines {}
+    set kinds [dict create]
+    set index 0
+    set count [dict size $bynet]
+    dict for {net members} $bynet {
+        set y [expr {$middle + ($index - ($count - 1) / 2.0) * $stub_pitch}]
+        incr index
+        set port [lindex $members 0 0]
+        set xs [lmap member $members {lindex $member 1}]
+        set inside [expr {[dict get $counts $net] == 1}]
+        if {!$inside && [llength $xs] == 1 && abs([lindex $xs 0] - $outermost) < 1e-6} {
+            dict set pins $port [list $outermost $y]
+            dict set kinds $port metal3
+        } else {
+            lappend lines [list $y $xs [expr {$inside ? {} : $hop}]]
+            if {!$inside} {
+                dict set pins $port [list $hop $y]
+                dict set kinds $port hop
+            }
+        }
+    }
+    dict set outline pins $pins
+    dict set outline kinds $kinds
+    dict set outline lines $lines
+    return $outline
+}
+
+# Metal4 lines of a placed diffpair, from its lower-left corner (x, y)
+proc bias::pair_lines {outline x y} {
+    variable wire
+    foreach line [dict get $outline lines] {
+        lassign $line ly xs hop
+        set ends $xs
+        if {$hop ne ""} {
+            lappend ends $hop
+        }
+        foreach riser $xs {
+            elaprim::via via3 [expr {$x + $riser}] [expr {$y + $ly}]
+        }
+        elaprim::wire metal4 $wire [expr {$x + [tcl::mathfunc::min {*}$ends]}] [expr {$y + $ly}] \
+            [expr {$x + [tcl::mathfunc::max {*}$ends]}] [expr {$y + $ly}]
+    }
 }
 
 # stub starts of a placed cell
@@ -101,6 +189,9 @@ proc bias::stubs_of {outline side orientation x y} {
             set px [expr {$x0 - $bar / 2.0}]
             set py [expr {$y0 - $bar / 2.0}]
             set ring 1
+        }
+        if {[dict exists $outline kinds $port]} {
+            set ring [dict get {metal3 3 hop 2} [dict get $outline kinds $port]]
         }
         set px [expr {$side eq "left" ? $x + $width - $px : $x + $px}]
         if {$orientation eq "inverted"} {
@@ -120,7 +211,7 @@ proc bias::net_stubs {stubs nets} {
 # ports against the floorplan nets
 proc bias::check_connections {instance outline nets} {
     variable ring_nets
-    set ports [dict keys [dict get $outline pins]]
+    set ports [dict get $outline ports]
     foreach port $ports {
         if {![dict exists $nets $port]} {
             error "$instance: port $port of its cell has no net"
@@ -142,18 +233,33 @@ proc bias::check_connections {instance outline nets} {
 }
 
 # both columns, right cells raised clear
+proc bias::ntap {outline} {
+    dict for {label ring} [dict get $outline rings] {
+        if {[lindex $ring 0] eq "ntap"} {
+            return 1
+        }
+    }
+    return 0
+}
+
 proc bias::place {outlines} {
     variable columns
     variable cell_gap
+    variable ntap_gap
     variable stub_pitch
     variable nudge
     set placed {}
     set left_stubs {}
     foreach side {left right} {
         set y 0.0
+        set previous ""
         foreach entry [dict get $columns $side] {
             lassign $entry instance name orientation nets
             set outline [dict get $outlines $instance]
+            if {$previous ne "" && [ntap $previous] && [ntap $outline]} {
+                set y [expr {$y - $cell_gap + $ntap_gap}]
+            }
+            set previous $outline
             for {set tries 0} {1} {incr tries} {
                 set stubs [net_stubs [stubs_of $outline $side $orientation 0.0 $y] $nets]
                 set clash 0
@@ -282,6 +388,9 @@ proc bias::route {placed outlines} {
         getcell $name [dict get {left,upright h left,inverted 180 right,upright 0 right,inverted v} \
                            $side,$orientation]
         identify $instance
+        if {[dict exists $outline lines]} {
+            pair_lines $outline $x $y
+        }
     }
 
     # stubs in place
@@ -298,10 +407,13 @@ proc bias::route {placed outlines} {
     # stubs, tracks and rails
     foreach stub $routed {
         lassign $stub net x y to ring
-        if {$ring} {
-            elaprim::stack 1 3 $x $y
-        } else {
-            elaprim::via via2 $x $y
+        # 1 a ring corner, 2 a diffpair net's Metal4 line, 3 a diffpair's
+        # Metal3 riser, 0 a Metal2 pin
+        switch -- $ring {
+            1 {elaprim::stack 1 3 $x $y}
+            2 {elaprim::via via3 $x $y}
+            3 {}
+            default {elaprim::via via2 $x $y}
         }
         elaprim::wire metal3 $wire $x $y $to $y
         elaprim::via via3 $to $y
@@ -404,6 +516,25 @@ proc bias::main {} {
             set outline [outline $name]
             check_connections $instance $outline $nets
             dict set outlines $instance $outline
+        }
+    }
+    # nets of the diffpair cells, from the number of cells on each net
+    set counts [dict create]
+    foreach side {left right} {
+        foreach entry [dict get $columns $side] {
+            foreach net [lsort -unique [dict values [lindex $entry 3]]] {
+                dict incr counts $net
+            }
+        }
+    }
+    foreach side {left right} {
+        foreach entry [dict get $columns $side] {
+            lassign $entry instance name orientation nets
+            set outline [dict get $outlines $instance]
+            if {[dict get $outline generator] eq "diffpair"} {
+                dict set outlines $instance \
+                    [pair_outline $instance $side $orientation $outline $nets $counts]
+            }
         }
     }
     # floorplan, routing, views

@@ -37,6 +37,9 @@ PMOS = (8.0, 4.0)
 REPLICA = (0.33, 0.5)
 START = (1.0, 1.0)
 KICK = (5.0, 10.0)
+# DC start-up path: the drop diode and the pull-up pair, whose gates are on cref
+DROP = (0.3, 10.0)
+PULL = (0.35, 10.0)
 RSIL = (0.5, 50.0)
 RPPD = (0.5, 50.0)
 
@@ -49,6 +52,9 @@ START_FINGERS = {"reference": 1, "injector": 4}
 # two fingers a branch, so that both branches of each set centre
 REPLICA_FINGERS = 4
 KICK_FINGERS = 4
+# drop diode in three fingers; each device of the pair in two, A and B in series
+DROP_FINGERS = 3
+PULL_FINGERS = 2
 # cref sits about 0.25 V over vbn for the upper booster of wien_amp
 CREF_UNITS = 10
 
@@ -153,6 +159,11 @@ def block(core_units, replica_units):
         mos("start_injector", "n", "injector_drain", "start", "0", "0", START, START_FINGERS["injector"]),
         "vstart pmos_gate injector_drain 0",
         mos("kick", "p", "start", "start", "start", "vdd", KICK, KICK_FINGERS),
+        # DC start-up path, from vdd through the drop diode and the pair into start
+        "vpath vdd path_top 0",
+        mos("drop", "p", "drop", "drop", "path_top", "vdd", DROP, DROP_FINGERS),
+        mos("pull_a", "p", "pull_mid", "cref", "drop", "vdd", PULL, PULL_FINGERS),
+        mos("pull_b", "p", "start", "cref", "pull_mid", "vdd", PULL, PULL_FINGERS),
     ]
     lines += string("core", "rsil", RSIL, core_units, "resistor", "0")
     lines += string("replica", "rppd", RPPD, replica_units, "replica_source", "0")
@@ -189,6 +200,7 @@ def bench(core_units, replica_units, corner, temperatures):
                   f"let ireg_{index} = i(vregulator)",
                   f"let branch_{index} = i(vbranch)", f"let gate_{index} = i(vgate)",
                   f"let replica_{index} = i(vreplica)", f"let start_{index} = i(vstart)",
+                  f"let path_{index} = i(vpath)",
                   f"let sinkreference_{index} = i(vsink)", f"let corereference_{index} = i(vcore)",
                   f"let vbn_{index} = v(vbn)", f"let cref_{index} = v(cref)",
                   f"let inputgate_{index} = v(input_gate)",
@@ -197,7 +209,8 @@ def bench(core_units, replica_units, corner, temperatures):
                   f"let rsilunit_{index} = -1 / i(vunit_rsil)",
                   f"let rppdunit_{index} = -1 / i(vunit_rppd)",
                   f"print itail_{index} iclk_{index} ireg_{index} branch_{index} gate_{index}"
-                  f" replica_{index} start_{index} sinkreference_{index} corereference_{index}"
+                  f" replica_{index} start_{index} path_{index} sinkreference_{index}"
+                  f" corereference_{index}"
                   f" vbn_{index} cref_{index} inputgate_{index} resistor_{index}"
                   f" replicasource_{index} rsilunit_{index} rppdunit_{index}"]
     lines += [".endc", ".end", ""]
@@ -302,8 +315,10 @@ def table(folder, core, replica):
         ("cref R", f"{CREF_UNITS} rppd units, {CREF_UNITS * room['rppdunit'] / 1e3:.0f} kOhm"),
         ("core current (two branches)", f"{1e6 * (room['branch'] + room['gate']):.2f} uA"),
         ("replica current", f"{1e6 * room['replica']:.2f} uA"),
-        ("start-up current in operation, 27 / 125 C",
+        ("start-up injector current in operation, 27 / 125 C",
          f"{1e12 * room['start']:.3g} / {1e12 * hot['start']:.3g} pA"),
+        ("DC start-up path current in operation, -40 / 27 / 125 C",
+         f"{1e9 * cold['path']:.3g} / {1e9 * room['path']:.3g} / {1e9 * hot['path']:.3g} nA"),
     ]
     ports = {"itail": ("tail", SOURCE), "iclk": ("clock", SINK), "ireg": ("regulator", SOURCE)}
     for name, (output, mirror) in ports.items():
