@@ -37,7 +37,7 @@ Figures
 
 A figure that a deck prints several times under one name pools all its values over the samples, so a mirror's one sigma would mix outputs of different sizes. ``bench/mirror_bias.sp`` (written by ``bench/mirror_bias.py``) therefore prints each output's error a second time under its own name, ``err_pct_SET_outK``. ``bench/mirror_centroid.sp`` and ``bench/mirror_interdigitated.sp`` do the same for ``cc_tail`` and ``id_tail``. The nominal rows keep the shared name. The offset benches of the pairs and the ratio benches of the arrays print each figure once already.
 
-The rows cover the outputs of the bias block's mirrors that set a current in ``bias_gen``. The sink's second output, which pulls the start-up node down, and the sets ``mirror_bias_cascode``, ``mirror_bias_start``, ``mirror_bias_replica`` and ``mirror_bias_kick`` have no sigma row, since no current of the block depends on their ratio. The replica's output is tied to its input, and the capacitor set carries no current. ``mirror_cc_tail`` and ``mirror_id_tail`` are the two styles of the same tail mirror.
+The rows cover the outputs of the bias block's mirrors that set a current in ``bias_gen``. The sink's second output, which pulls the start-up node down, and the sets ``mirror_bias_cascode``, ``mirror_bias_start``, ``mirror_bias_replica``, ``mirror_bias_kick`` and ``mirror_bias_drop`` have no sigma row, since no current of the block depends on their ratio. The outputs of the replica and of the start-up path's drop diode are tied to their inputs, and the capacitor set carries no current. ``mirror_cc_tail`` and ``mirror_id_tail`` are the two styles of the same tail mirror.
 
 Hand figures
 ------------
