@@ -239,12 +239,12 @@ Verification
      - operating point from zero, with no ``.nodeset`` and no shunt, with the input device of the oscillator at 15 µA and its source at 0.38 V
      - each output, ``source_v``, ``own_ua``, ``tail_frac``, ``startup_na``
    * - ``restart``
-     - one copy of the block at ``{vdd}``, ``nmos_gate`` clamped to ``vss`` and ``pmos_gate`` to the supply by two switches of 10 Ω from the operating point on, released at 2 µs, 32 µs transient
-     - ``restart_us``, ``held_path_na``, ``end_path_na``
+     - two copies of the block at ``{vdd}``, each with ``nmos_gate`` clamped to ``vss`` and ``pmos_gate`` to the supply by two switches of 10 Ω: ``xheld`` from the operating point on, released at 2 µs, and ``xbrief`` from 2 µs to 7 µs while it runs; 37 µs transient
+     - ``restart_us``, ``restart_held_us``, ``restart_brief_us``, ``held_path_na``, ``end_path_na``
 
-``spec/ramp.py`` reads the waveforms of the ``ramp`` bench. ``started`` is 1 only if every output, ``vbn`` and ``cref`` included, lies within 30% of its design value from 50 µs to 70 µs after the end of each ramp. ``t_start_us`` is the time after the ramp's end from which every output stays within that band to the end of the record, the larger of the two ramps. The ramp's end is taken from the supply waveform. ``spec/biasline.py`` gives the largest change of an output current from 3.0 to 3.6 V, as a percentage of its value at the corner's supply. ``spec/biastemp.py`` gives the deviation of ``itail`` that lies furthest from its 27 °C value over the sweep, with its sign. ``biasop`` has no post script. Its ``source_v`` is ``vbn`` less the input device's gate-source voltage at 15 µA, which is the level of the input device's source. Its operating point starts from zero, so ``tail_frac``, ``itail`` over its 3 µA design value, shows that ngspice finds the running core without help. ``startup_na`` is the current of the DC start-up path in nA. The path reaches ``vdd`` only through the drop diode, and the bench reads the current of a replica of that diode, three kit pmos fingers of 0.3/10 µm on their own supply, with gate and drain held at the probed net ``drop`` by a voltage-controlled source. ``restart`` reads the same replica while the core is held (``held_path_na``, at 1.9 µs) and at the record's end (``end_path_na``). The switches close at the operating point, so the block starts the transient with its core stopped and the start-up path settled.
+``spec/ramp.py`` reads the waveforms of the ``ramp`` bench. ``started`` is 1 only if every output, ``vbn`` and ``cref`` included, lies within 30% of its design value from 50 µs to 70 µs after the end of each ramp. ``t_start_us`` is the time after the ramp's end from which every output stays within that band to the end of the record, the larger of the two ramps. The ramp's end is taken from the supply waveform. ``spec/biasline.py`` gives the largest change of an output current from 3.0 to 3.6 V, as a percentage of its value at the corner's supply. ``spec/biastemp.py`` gives the deviation of ``itail`` that lies furthest from its 27 °C value over the sweep, with its sign. ``biasop`` has no post script. Its ``source_v`` is ``vbn`` less the input device's gate-source voltage at 15 µA, which is the level of the input device's source. Its operating point starts from zero, so ``tail_frac``, ``itail`` over its 3 µA design value, shows that ngspice finds the running core without help. ``startup_na`` is the current of the DC start-up path in nA. The path reaches ``vdd`` only through the drop diode, and the bench reads the current of a replica of that diode, three kit pmos fingers of 0.3/10 µm on their own supply, with gate and drain held at the probed net ``drop`` by a voltage-controlled source. ``restart`` reads the same replica on ``xheld`` while its core is held (``held_path_na``, at 1.9 µs) and at the record's end (``end_path_na``). The switches of ``xheld`` close at the operating point, so that copy starts the transient with its core stopped and the start-up path settled, the state that DR19 found. ``xbrief`` starts running and is stopped for 5 µs, so its start-up path must first take over from the running state, with ``cref`` falling and ``start`` rising through the capacitance of ``xkick``.
 
-``spec/restart.py`` reads the waveforms of the ``restart`` bench. It takes the release where the hold signal falls through half its starting value, and ``restart_us`` is the time after the release from which every output, ``vbn`` and ``cref`` included, stays within 30% of its design value to the end of the record, at least 20 µs after the release. The script refuses a record in which every output already lies in the band at the release, since the hold then did not stop the core, and prints no ``restart_us`` when an output is out of the band at the record's end.
+``spec/restart.py`` reads the waveforms of the ``restart`` bench. For each copy it takes the release where the hold signal falls through half its peak after the peak, and the restart time is the time after the release from which every output, ``vbn`` and ``cref`` included, stays within 30% of its design value to the end of the record, at least 20 µs after the release. It prints both, ``restart_held_us`` and ``restart_brief_us``, and the later of the two as ``restart_us``. The script refuses a record in which every output of a copy already lies in the band at its release, since the hold then did not stop the core, and prints no value when an output of either copy is out of the band at the record's end.
 
 The scripts print no value, and exit with status 1, for a missing, truncated or garbled file or a record that ends too early, and ``restart.py`` also for a hold signal that never holds or never releases. ``biasline.py`` and ``biastemp.py`` also refuse a block whose currents at the reference supply or temperature lie outside 30% of their design values. When the block never reaches the band, ``ramp.py`` prints ``started = 0`` and no ``t_start_us``, and exits with status 0, since ``signoff`` discards every figure of a run whose post script fails.
 
@@ -286,7 +286,7 @@ The scripts print no value, and exit with status 1, for a missing, truncated or 
 
 The fault ``no_startup`` (``tests/faults/no_startup.patch``) removes all four start-up cells, ``xstart``, ``xkick``, ``xdrop`` and ``xpull``, from the schematic and from the floorplan of ``layout.tcl``, together with the probe of ``drop``, and ``make bias`` remakes the netlist and the layout. The core then stays off at -40 and 27 °C, and ``spec:bias_startup`` must fail.
 
-``tests/test_bias_post.py`` tests the post scripts of ``ramp``, ``biasline`` and ``biastemp`` on synthetic waveforms, and ``tests/test_bias_restart.py`` tests ``spec/restart.py``: outputs just inside and just past 10 µs, the slowest of two unequal outputs in both orders, each output on its own, the band's edges, an output that drops out again, a block that never comes back, a hold that did not stop the core, and missing, empty, garbled, short and incomplete files. ``tests/test_bias_layout.py`` runs the layout script on copies of the cells that ``make test-tcl`` builds. It checks that a missing sub-cell, a pin off Metal2, a ``diffpair`` pin off Metal3 and a sub-cell whose GDS differs from its layout each stop the script with status 1 and leave no view, that a good run writes both views with the port labels in subcircuit order, and it tests ``compare_cells.py`` on small made-up inputs. ``tests/test_netlist.py`` tests ``blocks/netlist.py``.
+``tests/test_bias_post.py`` tests the post scripts of ``ramp``, ``biasline`` and ``biastemp`` on synthetic waveforms, and ``tests/test_bias_restart.py`` tests ``spec/restart.py``: each copy just inside and just past 10 µs, the later of two unequal copies and the slowest of two unequal outputs in both orders, each output of each copy on its own, the band's edges, an output that drops out again, a block that never comes back, a hold that did not stop the core, and missing, empty, garbled, short and incomplete files. ``tests/test_bias_layout.py`` runs the layout script on copies of the cells that ``make test-tcl`` builds. It checks that a missing sub-cell, a pin off Metal2, a ``diffpair`` pin off Metal3 and a sub-cell whose GDS differs from its layout each stop the script with status 1 and leave no view, that a good run writes both views with the port labels in subcircuit order, and it tests ``compare_cells.py`` on small made-up inputs. ``tests/test_netlist.py`` tests ``blocks/netlist.py``.
 
 Results
 -------
@@ -491,41 +491,53 @@ The figures below come from the layout of 213.60 by 119.24 µm, extracted by ``s
 
 Every operating point from zero lands on the running core, with ``itail`` at 0.85 to 1.22 of its design value, the spread of the ``rsil`` corners above. The DC start-up path carries 0.04 to 126 nA once the core runs, at most at ff and 125 °C, within the 200 nA of ``startup_static``.
 
-.. list-table:: ``signoff run signoff/bias.toml -v``, row ``restart_time``, with the path current ``held_path_na`` of the same runs while the core is held
+.. list-table:: ``signoff run signoff/bias.toml -v``, row ``restart_time`` (the later of ``restart_held_us`` and ``restart_brief_us``), with the path current ``held_path_na`` of the same runs while ``xheld`` is held
    :header-rows: 1
 
    * - Corner
-     - ``restart_us`` at -40 °C
+     - ``restart_held_us`` at -40 °C
+     - at 125 °C
+     - ``restart_brief_us`` at -40 °C
      - at 125 °C
      - ``held_path_na`` at -40 °C (nA)
      - at 125 °C
    * - tt
      - 2.72
      - 1.55
+     - 2.31
+     - 1.24
      - 384
      - 369
    * - ss
      - 6.06
      - 1.68
+     - 8.05
+     - 3.27
      - 171
      - 197
    * - ff
      - 2.58
      - 1.51
+     - 0.61
+     - 1.51
      - 654
      - 596
    * - sf
      - 2.56
-     - 1.53
+     - 1.52
+     - 2.22
+     - 1.18
      - 384
      - 382
    * - fs
      - 2.90
      - 1.58
+     - 2.40
+     - 1.42
      - 384
      - 353
 
-With the core held off, the start-up path feeds 171 to 654 nA into ``start``, least at ss, where ``vdd`` is 3.0 V. Every output is back within 30% of its design value 1.51 to 6.06 µs after the release, within the 10 µs of ``restart_time``. At ss and -40 °C the five outputs come back together, ``vbn`` first at 5.6 µs and ``iclk`` last at 6.06 µs after the release, so the core as a whole, and not one slow output, sets the slowest restart.
+With its core held off, ``xheld``'s start-up path feeds 171 to 654 nA into ``start``, least at ss, where ``vdd`` is 3.0 V. Every output of both copies is back within 30% of its design value 0.61 to 8.05 µs after the release, within the 10 µs of ``restart_time``. At ss and -40 °C the five outputs of a copy come back together, ``vbn`` first and ``iclk`` last, so the core as a whole, and not one slow output, sets the time. ``xbrief`` is the slower copy there: after its 5 µs stop ``cref`` has fallen only to 0.65 V, so the pair is not yet fully on at the release, and that copy comes back in 8.05 µs against 6.06 µs for ``xheld``.
 
 .. list-table:: ``signoff run signoff/bias.toml -v``, row ``bias_startup`` and the stretch row ``bias_start_time``, every run at 3.3 V
    :header-rows: 1
@@ -594,4 +606,4 @@ Changes from the first version
 
 The first signed-off version of ``bias_gen`` sank the two tails of the input pair itself, on ``itail1`` and ``itail2``, and sourced the tails of the gain boosters on ``iboost1`` and ``iboost2``. Finding DR13 moved all of these into a local mirror in ``wien_amp``. The sink mirror lost its two 40-finger outputs, and the source mirror lost the booster outputs and gained ``itail``, which feeds the local mirror. Finding DR15 lengthened the replica string, so that the input device's source meets its level at every corner and temperature and not only its old 0.3 V at tt. ``cref`` and its string are new, for the common mode of the upper gain booster. The core string now follows ``itail``. The ports, the loads of the benches, the rows of ``spec/mismatch.py`` and the sigma rows of ``signoff/prims.toml`` changed with them, and ``doc/mismatch.rst`` gives the new rows.
 
-Finding DR19 added the DC start-up path. Before it, the start-up acted only on a supply ramp, and the core had a stable state with no current: the ``restart`` bench, run with ``signoff sim signoff/bias.toml restart --at temp=-40,125`` on the layout of commit 91ff7a5, prints no ``restart_us`` at any of its ten points, since every output is still out of its band 30 µs after the release. The path added ``xdrop`` and ``xpull``, the probe of ``drop``, the benches ``restart`` and the new figures of ``biasop``, and the rows ``op_from_zero``, ``restart_time`` and ``startup_static``. The layout grew from 213.60 by 102.46 µm to 213.60 by 119.24 µm, and LVS from 180 to 193 devices. The outputs stayed the same to the third decimal.
+Finding DR19 added the DC start-up path. Before it, the start-up acted only on a supply ramp, and the core had a stable state with no current: the ``restart`` bench, without the lines of its drop replica, since that layout has no net ``drop``, and run with ``signoff sim signoff/bias.toml restart --at temp=-40,125`` on the layout of commit 91ff7a5, prints no ``restart_us`` at any of its ten points. ``itail`` of both copies is still under 1 nA 30 µs after the release. The path added ``xdrop`` and ``xpull``, the probe of ``drop``, the benches ``restart`` and the new figures of ``biasop``, and the rows ``op_from_zero``, ``restart_time`` and ``startup_static``. The layout grew from 213.60 by 102.46 µm to 213.60 by 119.24 µm, and LVS from 180 to 193 devices. The outputs stayed the same to the third decimal.

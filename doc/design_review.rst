@@ -154,8 +154,8 @@ A later review ran the benches outside CI on what had landed after the oscillato
      - ``bias_gen`` has a stable off state. Its start-up acted only while the supply rose, and with the supply held and the core off the core came back only on its leakage, after 78 to 346 µs at 125 °C and not within 2 s at -40 °C at tt, ss and fs. The oscillator's benches needed ``.nodeset`` guesses and a 1 TΩ shunt on every node.
      - a stopped bias stops the clock until the next power-up
      - A DC start-up path: a pmos diode (``mirror_bias_drop``) and a pmos pair in series (``diffpair_bias_pull``) whose gates sit on ``cref``, from ``vdd`` into the start-up reference at ``start``. With the core off ``cref`` is at ``vss`` and the path feeds 171 to 654 nA into ``start``; once the core runs it carries at most 126 nA, which the sink mirror's pull-down takes.
-     - ``restart`` under the row ``restart_time`` (at most 10 µs, every corner, -40 and 125 °C), ``biasop`` from zero with no ``.nodeset`` under ``op_from_zero`` and its path current under ``startup_static`` (at most 0.2 µA), all in ``signoff/bias.toml``; ``tests/test_bias_restart.py``
-     - yes, on the extracted ``bias_gen``: restart in 1.5 to 6.1 µs; the oscillator's benches still set their guesses and shunt
+     - ``restart`` under the row ``restart_time`` (at most 10 µs, every corner, -40 and 125 °C, after a hold from the operating point and after a 5 µs stop), ``biasop`` from zero with no ``.nodeset`` under ``op_from_zero`` and its path current under ``startup_static`` (at most 0.2 µA), all in ``signoff/bias.toml``; ``tests/test_bias_restart.py``
+     - yes, on the extracted ``bias_gen``: back within 30% 0.61 to 8.05 µs after the release, every operating point from zero on the running core, the path at 0.04 to 126 nA; the oscillator's benches still set their guesses and shunt
 
 Cases of the second review
 --------------------------

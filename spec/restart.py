@@ -11,11 +11,11 @@ from spec.ramp import BAND, DESIGN, in_band, settle_time
 from spec.waves import WaveError, data_path, read_table
 
 DATA_FILE = "restart.dat"
-# the deck's column of each output of spec.ramp.DESIGN, and of the hold signal
-COLUMNS = {"tail": "tail", "clock": "clock", "regulator": "regulator", "vbn": "vbn_v",
-           "cref": "cref_v"}
-HOLD = "hold_v"
-# the record must run this long after the release
+# xheld is held off from the operating point, xbrief stopped for a while
+# from running; each column is OUTPUT_COPY, with the hold signal hold_COPY_v
+COPIES = ("held", "brief")
+OUTPUTS = ("tail", "clock", "regulator", "vbn", "cref")
+# the record must run this long after each release
 RECORD_AFTER = 20e-6
 
 
@@ -23,17 +23,23 @@ class RestartError(ValueError):
     pass
 
 
+def column_names():
+    return [f"{output}_{copy}" for copy in COPIES for output in OUTPUTS] + [
+        f"hold_{copy}_v" for copy in COPIES]
+
+
 def release_time(time, hold):
-    """The time the hold signal first falls through half its starting value,
+    """The time the hold signal falls through half its peak after the peak,
     linearly between the samples either side."""
-    start = hold[0]
-    if start <= 0.0:
-        raise RestartError(f"the hold signal starts at {start:.3g} V, so the core is never held")
-    half = start / 2.0
-    fallen = numpy.nonzero(hold < half)[0]
+    peak = int(numpy.argmax(hold))
+    top = hold[peak]
+    if top <= 0.0:
+        raise RestartError(f"the hold signal peaks at {top:.3g} V, so the core is never held")
+    half = top / 2.0
+    fallen = numpy.nonzero(hold[peak:] < half)[0]
     if fallen.size == 0:
         raise RestartError("the hold signal never falls, so the core is never released")
-    after = fallen[0]
+    after = peak + fallen[0]
     before = after - 1
     fraction = (hold[before] - half) / (hold[before] - hold[after])
     return float(time[before] + fraction * (time[after] - time[before]))
@@ -57,6 +63,24 @@ def restart(time, columns, hold):
     return settle_time(time, columns, release)
 
 
+def figures(time, data):
+    """The restart time of each copy, restart_held_us and restart_brief_us,
+    and the later of the two, restart_us, in us; None when either copy is
+    not back at the record's end."""
+    result = {}
+    for copy in COPIES:
+        columns = {output: data[f"{output}_{copy}"] for output in OUTPUTS}
+        try:
+            seconds = restart(time, columns, data[f"hold_{copy}_v"])
+        except RestartError as error:
+            raise RestartError(f"copy {copy}: {error}") from None
+        if seconds is None:
+            return None
+        result[f"restart_{copy}_us"] = seconds * 1e6
+    result["restart_us"] = max(result.values())
+    return result
+
+
 def main(arguments):
     try:
         path = data_path(arguments, DATA_FILE, "restart.py")
@@ -64,9 +88,8 @@ def main(arguments):
         print(f"restart: {error}", file=sys.stderr)
         return 2
     try:
-        time, data = read_table(path, "time", list(COLUMNS.values()) + [HOLD])
-        columns = {output: data[column] for output, column in COLUMNS.items()}
-        result = restart(time, columns, data[HOLD])
+        time, data = read_table(path, "time", column_names())
+        result = figures(time, data)
     except (WaveError, RestartError) as error:
         print(f"restart: {path}: {error}", file=sys.stderr)
         return 1
@@ -75,7 +98,8 @@ def main(arguments):
               " its design value) at the record's end, so restart_us has no value",
               file=sys.stderr)
         return 1
-    print(f"restart_us = {result * 1e6:.4g}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 
