@@ -34,13 +34,13 @@ The replica's current reaches ``vbn`` through a string of 10 ``rppd`` units from
 Start-up
 ~~~~~~~~
 
-The core has a second operating point with no current in it, and the start-up takes the block out of it in two ways: on a supply ramp, and at DC with the supply held.
+The core alone has a second operating point with no current in it, and the start-up takes the block out of it in two ways: on a supply ramp, and at DC with the supply held.
 
 The ramp path has no static current. The node ``start`` is tied by a pmos capacitor of four fingers to ``vdd`` (set ``bias_kick``, gate, source and drain on ``start``, well on ``vdd``), so it follows the supply while it ramps. When it passes the threshold of the start-up reference (set ``bias_start``), the injector pulls ``pmos_gate`` down by four times that current, and the core turns on. The sink mirror's pull-down output then holds ``start`` at ``vss``, and the injector carries only leakage. The sizing script gives 0.05 pA at 27 °C and 32 pA at 125 °C at tt.
 
 On its own the ramp path acts only while the supply rises. With the supply held and the core stopped, nothing lifts ``start``, and finding DR19 of the design review measured on the extracted layout that the core then came back only on its leakage, after 78 to 346 µs at 125 °C, after 9 ms to 0.82 s at 27 and 0 °C, and not within 2 s at -40 °C at tt, ss and fs. An operating point with the core off existed, and the oscillator's benches set ``.nodeset`` guesses and a 1 TΩ shunt on every node to keep ngspice off it.
 
-The DC path lifts ``start`` whenever the core is off. It runs from ``vdd`` through a pmos diode of three fingers of 0.3/10 µm (set ``bias_drop``, on the net ``drop``) and two pmos devices in series (set ``diffpair_bias_pull``, device A from ``drop`` to ``pull_mid`` and device B from ``pull_mid`` to ``start``, each two fingers of 0.35/10 µm) whose gates are both on ``cref``. With the core off, ``cref`` is at ``vss``, the pair is fully on and the path feeds the start-up reference at ``start`` with the currents of the table ``restart`` under Results, whose injector then starts the core as on a ramp. Once the core runs, ``cref`` sits 1.35 to 1.53 V above ``vss``, the pair's gates with it, and the pair conducts only weakly: the path carries 0.04 to 126 nA. The sink mirror's pull-down output, which the design review puts at 0.63 to 0.89 µA, takes that current and holds ``start`` near ``vss``, so the injector stays off. The gates draw no current, so ``cref`` and ``vbn`` still carry no DC load.
+The DC path lifts ``start`` whenever the core is off. It runs from ``vdd`` through a pmos diode of three fingers of 0.3/10 µm (set ``bias_drop``, on the net ``drop``) and two pmos devices in series (set ``diffpair_bias_pull``, device A from ``drop`` to ``pull_mid`` and device B from ``pull_mid`` to ``start``, each two fingers of 0.35/10 µm) whose gates are both on ``cref``. With the core off, ``cref`` is at ``vss``, the pair is fully on and the path feeds 171 to 654 nA into the start-up reference at ``start`` (the ``held_path_na`` of the ``restart_time`` table under Results), whose injector then starts the core as on a ramp. Once the core runs, ``cref`` sits 1.35 to 1.53 V above ``vss``, the pair's gates with it, and the pair conducts only weakly: the path carries 0.04 to 126 nA. The sink mirror's pull-down output, which the design review puts at 0.63 to 0.89 µA, takes that current and holds ``start`` near ``vss``, so the injector stays off. The gates draw no current, so ``cref`` and ``vbn`` still carry no DC load.
 
 The sizes follow from two bounds at once: at most 0.2 µA in operation at ff, 3.6 V and 125 °C, and enough current with the core off at ss, 3.0 V and -40 °C that the core comes back within 10 µs. Small ngspice decks of kit devices at the five corners and -40, 27 and 125 °C showed that a pull-up of fixed bias within the generators' ranges is too strong or too weak somewhere. One pmos with its gate on ``vss`` carries 1.7 to 4.9 µA at the smallest width and the largest length. A chain of two pmos diodes to ``start`` carries 130 to 490 nA once the core runs. A chain of three carries 0.2 to 42 nA into ``start`` in operation but only 7 pA to 25 nA with the core off, since ``start`` then sits a diode drop up. A gate on ``cref`` takes about 1.4 V off the pair's drive once the core runs, and nothing while the core is off. A ``mirror`` set puts a diode on the net of its gates, which would load ``cref``, so the pair is a ``diffpair`` set with separate gates and sources (``tail none``). The diode above the pair takes a threshold off the supply. Without it the same decks put 0.36 to 1.13 µA through the pair in operation, more than the sink's pull-down takes at most corners, so that ``start`` stayed up and the injector kept running.
 
