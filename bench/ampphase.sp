@@ -8,9 +8,10 @@ xres arms vbn xa xb gb ga sa sb ba bb 0 wien_res
 vdd vdd 0 {vdd}
 
 * Newton's method starts from these guesses, which lie within about 0.1 V
-* of the operating point at every corner. From cruder ones it can end with
-* the bias core off, since the start-up branch acts only while the supply
-* ramps.
+* of the operating point at every corner. Without those of bias_gen,
+* loopgain found no operating point at 6 of 15 points, and nodecap at ff
+* -40 C ended with vbn at 0.05 V and the multiplier's cascode off
+* (miss:wien:op_from_zero).
 .nodeset v(xbias.nmos_gate)=0.65 v(xbias.pmos_gate)={vdd-0.87} v(xbias.multiplier_drain)=0.5 v(xbias.resistor)=0.045 v(xbias.start)=0 v(itail)=0.8 v(vbn)=1.25 v(cref)=1.49
 .nodeset v(xamp.g1a)=2.09 v(xamp.g1b)=2.09 v(xamp.g2a)=2.57 v(xamp.g2b)=2.57 v(xamp.p1)={vdd-0.92} v(xamp.p2)={vdd-0.88}
 .nodeset v(xamp.da)=1.06 v(xamp.db)=1.06 v(xamp.ca)=1.49 v(xamp.cb)=1.49 v(xamp.t1)=0.33 v(xamp.t2)=0.68 v(sa)=0.42 v(sb)=0.42 v(xa)={vdd-0.55} v(xb)={vdd-0.55}

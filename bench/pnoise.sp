@@ -31,6 +31,7 @@ bkelvin kelvin 0 v = temper + 273.15
 xbias vdd 0 itail iclk ireg vbn cref bias_gen
 xamp ga gb xa xb sa sb ba bb bridge vbn cref itail vdd 0 wien_amp
 xres vdd gates drain_a drain_b gates gates sa sb ba bb 0 wien_res
+* guesses as in ampphase, where the reason stands
 .nodeset v(xbias.nmos_gate)=0.65 v(xbias.pmos_gate)={vdd-0.87} v(xbias.multiplier_drain)=0.5 v(xbias.resistor)=0.045 v(xbias.start)=0 v(itail)=0.8 v(vbn)=1.25 v(cref)=1.49
 .nodeset v(xamp.g1a)=2.09 v(xamp.g1b)=2.09 v(xamp.g2a)=2.57 v(xamp.g2b)=2.57 v(xamp.p1)={vdd-0.92} v(xamp.p2)={vdd-0.88}
 .nodeset v(xamp.da)=1.06 v(xamp.db)=1.06 v(xamp.ca)=1.49 v(xamp.cb)=1.49 v(xamp.t1)=0.33 v(xamp.t2)=0.68 v(sa)=0.42 v(sb)=0.42 v(xa)={vdd-0.55} v(xb)={vdd-0.55}
