@@ -138,7 +138,7 @@ DR13 was read from the extracted ``bias_gen`` and run on a small deck, after the
 Findings of the review of the oscillator on the schematic
 ---------------------------------------------------------
 
-A later review ran the benches outside CI on what had landed after the oscillator's first three steps, among them ``bias_gen``'s extracted layout with the supply held while the core is off.
+A later review ran the benches outside CI on what had landed after the oscillator's first three steps: ``startup`` and ``osc`` at crossing corners and with a 100 µs ramp, and ``bias_gen``'s extracted layout with the supply held while the core is off.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,19 @@ A later review ran the benches outside CI on what had landed after the oscillato
      - a stopped bias stops the clock until the next power-up
      - A DC start-up path: a pmos diode (``mirror_bias_drop``) and a pmos pair in series (``diffpair_bias_pull``) whose gates sit on ``cref``, from ``vdd`` into the start-up reference at ``start``. With the core off ``cref`` is at ``vss`` and the path feeds 171 to 654 nA into ``start``; once the core runs it carries at most 126 nA, which the sink mirror's pull-down takes.
      - ``restart`` under the row ``restart_time`` (at most 10 µs, every corner, -40 and 125 °C, after a hold from the operating point and after a 5 µs stop), ``biasop`` from zero with no ``.nodeset`` under ``op_from_zero`` and its path current under ``startup_static`` (at most 0.2 µA), all in ``signoff/bias.toml``; ``tests/test_bias_restart.py``
-     - yes, on the extracted ``bias_gen``: back within 30% 0.61 to 8.05 µs after the release, every operating point from zero on the running core, the path at 0.04 to 126 nA; the oscillator's benches still set their guesses and shunt
+     - yes, on the extracted ``bias_gen``: back within 30% 0.61 to 8.05 µs after the release, every operating point from zero on the running core, the path at 0.04 to 126 nA. The oscillator's benches lost the 1 TΩ shunt but keep ``bias_gen``'s guesses, since beside ``wien_amp`` and ``wien_res`` an operating point from zero can still end with ``vbn`` at 0.05 V (``miss:wien:op_from_zero``)
+   * - DR18
+     - The first burst of a supply-ramp start reached 1.4 to 2.0 V. The detectors, mirrored four times, pulled the bridge gate down by up to 0.4 V while ``vbn`` was still high from the ramp, and the envelope fell to 0.1 mV at sf and -40 °C and to 24 mV at ss and -40 °C before it grew again. ``envelope_min_ratio`` read 0.0001 to 0.15 at four of the ten start-up points.
+     - a regulator that throws the amplitude away after a large disturbance
+     - ``xlimit``, an nmos of 2/2.5 µm on the tail line in series with the pull-down, caps the integrator's discharge (finding DR23), and string 2 grows from 6 to 18 units, so that the limited current's drop across it is the proportional path that lets go when the peaks fall. The integrator slews down for 7 to 14 µs after the ramp and the envelope settles from above.
+     - ``startup`` under the own row ``envelope_min_ratio`` (at least 0.3, every corner, -40 and 125 °C); ``regloop`` against ``make sizing`` in ``make check-sizing``; the burst rows of ``make sizing``
+     - yes, on the schematic: ``envelope_min_ratio`` 0.9997 or more at all ten points; the sizing's loop meets ``regloop`` at tt and 27 °C only (``miss:sizing:regulator_loop``)
+   * - DR4
+     - ``regulator_open`` was judged on ``freq_tt`` and ``regulator_open_sense`` on ``tempco``, where the specification names the amplitude row for a patch that opens the regulator's feedback.
+     - a required fault judged on another row
+     - Both faults go back to ``fails = "spec:amplitude"``. The dead oscillator prints its small amplitude, and the open sense drives full gain, where the pair alone limits above 0.8 V.
+     - the [[fault]] entries of ``signoff/wien.toml``
+     - yes, on the schematic
 
 Cases of the second review
 --------------------------

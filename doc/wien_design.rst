@@ -397,7 +397,7 @@ Each detector is a pmos of 1/1 µm with its source on an output, its gate on ``v
 
 Both capacitors return to ``vdd``, so at power-up the bridge gate rises with the supply and the oscillator starts at the high-gain end (finding DR11). The oscillation grows during the ramp and clips at 1.6 to 2.1 V differential. The detectors then pull as hard as ``xlimit`` lets them. In runs of the ``startup`` deck outside the repository at 19 corner points, the integrator slewed down at 0.15 to 0.27 V/µs, and the envelope stayed clipped until the bridge gate neared its regulated level, 7 to 14 µs after the ramp. When the peaks fall, the drop across string 2 lets go and the envelope settles from above without undershoot. The section Start-up gives the figures of the bench.
 
-The first design had no ``xlimit`` and 6 units in string 2. During the first burst its detectors, mirrored four times, pulled 8 to 13 µA and dragged the bridge gate down by 0.3 to 0.5 V within a microsecond. At the same time ``vbn`` stood 0.1 to 0.3 V above its settled value, because the ramp pushes the gate nodes up through the series capacitors and ``vbn`` relaxes through the replica's string with a time constant of 1.5 to 2 µs. The higher source nodes take gate drive from the bridge switch, so the loop gain fell below one, and the envelope collapsed to 24 mV at ss and -40 °C in the ``startup`` bench (finding DR18), and to under 1 µV in runs at crossing corners. With the discharge capped, the integrator is still high while ``vbn`` settles, and the burst charge no longer decides the start.
+The first design had no ``xlimit`` and 6 units in string 2. During the first burst its detectors, mirrored four times, pulled 8 to 13 µA and dragged the bridge gate down by up to 0.4 V within a microsecond. At the same time ``vbn`` stood 0.1 to 0.3 V above its settled value, because the ramp pushes the gate nodes up through the series capacitors and ``vbn`` relaxes through the replica's string with a time constant of 1.5 to 2 µs. The higher source nodes take gate drive from the bridge switch, so the loop gain fell below one, and the envelope collapsed to 24 mV at ss and -40 °C in the ``startup`` bench (finding DR18), and to under 1 µV in runs at crossing corners. With the discharge capped, the integrator is still high while ``vbn`` settles, and the burst charge no longer decides the start.
 
 .. list-table:: ports of ``wien_reg``
    :header-rows: 1
