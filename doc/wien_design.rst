@@ -683,7 +683,7 @@ The 40 samples of ``mismatch_sigma`` give sigma/mean of 0.152%, against 1%. ``ma
 Start-up
 --------
 
-``bench/startup.sp`` places ``wien_osc`` with 50 fF on ``clk``, ramps the supply from 0 V to ``vdd`` in 1 µs and runs 60 µs from 0 V on every node. Nothing is preset, so the regulator starts from wherever the power-up leaves it. ``wrdata`` writes ``clk``, ``outp``, ``outn``, ``vdd``, the bridge gate and ``integrator`` to ``startup.dat``.
+``bench/startup.sp`` places ``wien_osc`` with 50 fF on ``clk``, ramps the supply from 0 V to ``vdd`` in 1 µs and runs 40 µs from 0 V on every node. Nothing is preset, so the regulator starts from wherever the power-up leaves it. ``wrdata`` writes ``clk``, ``outp``, ``outn``, ``vdd``, the bridge gate and ``integrator`` to ``startup.dat``.
 
 A current pulse into ``na`` at the end of the ramp carries the kT/C noise charge of that node, sqrt(kTC) = 52 aC for the 664 fF of the series arm at 27 °C, about 79 µV. It is 1 nA for 51 ns. It keeps the start from resting on the netlist being slightly asymmetric, which a simulator needs before a differential oscillation can grow. The schematic turned out to be asymmetric enough without it. About 0.5 µV of differential voltage is present within the first 0.1 µs, and the oscillation grows from it while the supply still ramps. With and without the pulse, ``t90_us`` agreed within 0.001 µs at tt and 27 °C and at ff and -40 °C in plain ngspice runs at a 2 ns step.
 
@@ -713,7 +713,7 @@ The own row ``envelope_min_ratio`` asks for ``startup.envelope_min_ratio`` of at
 
 The period condition on ``t90_us`` is there because ``clk`` can stop toggling while the outputs grow, and one long cycle then spans the whole growth. At ss and 125 °C such a first cycle lasts 379 ns and would put ``t90_us`` at 0.76 µs in place of 1.13 µs. ``clk_swing_min_v`` can exceed ``vdd``, since ``clk`` overshoots each rail by 0.15 to 0.28 V at edges shorter than one step, and it is a check on the rail band rather than a measure of the overshoot.
 
-The script exits 1 with no figure on a missing, empty, truncated or garbled file and on a record that ends before 60 µs, which is what a run that ngspice stops early leaves. An oscillator that does not start prints ``started = 0`` and exits 0. ``tests/test_startup.py`` holds each limit just inside and just past on synthetic waveforms, the least and greatest amplitude, the least swing and the last unsettled cycle in both orders, a missed cycle, a dead oscillator, a start that has not settled by the end, and damaged files.
+The script exits 1 with no figure on a missing, empty, truncated or garbled file and on a record that ends before 40 µs, which is what a run that ngspice stops early leaves. An oscillator that does not start prints ``started = 0`` and exits 0. ``tests/test_startup.py`` holds each limit just inside and just past on synthetic waveforms, the least and greatest amplitude, the least swing and the last unsettled cycle in both orders, a missed cycle, a dead oscillator, a start that has not settled by the end, and damaged files.
 
 The largest step is 3 ns. It was first chosen against runs at 2 ns at tt and 27 °C, ss and 125 °C, and ff and -40 °C, on the arms that still held ``rsil``, where a step passed when ``started`` was the same and ``t90_us`` lay within 0.1 µs.
 
@@ -1230,3 +1230,41 @@ The plan's limit is 60 minutes for ``.ci/run`` on 2 cores, timed under ``taskset
 The faults took 845 s, most of it the 15 runs of ``osc`` under ``regulator_open_sense``. The run was within 60 minutes but not within the margin. Two changes followed it. ``regulator_open_sense`` is judged on ``tempco``, one run of about 4.3 minutes in place of 15 runs of ``osc`` (section The osc bench), and ``startup`` runs at a largest step of 3 ns in place of 2.5 ns, which took 11% less time (section Start-up). Together they take about 9 minutes off the run on 2 cores. A clean clone of commit 2e30fe8, which holds both changes, then ran ``.ci/run`` the same way in 2,540 s and exited 0. Its ``wien`` spec check took 1,941 s, with ``startup`` at 22.8 single-core minutes, and its faults 208 s. That is within the margin.
 
 Earlier savings are in the benches themselves. ``osc`` runs at a largest step of 2.5 ns, ``mc`` at 4 ns, and ``tempco``, ``line`` and ``mc`` use the short form, whose records end at 15.8 and 12.8 µs where ``osc`` ends at 18.6 µs. ``regulator_open`` is judged on ``freq_tt``, one run.
+
+Extraction slowdown
+~~~~~~~~~~~~~~~~~~~
+
+Steps 4 and 5 run every ``wien`` bench on extracted netlists. The slowdown was measured on what has a layout, ``bias_gen``, and on a scratch ``osc`` deck in which every library cell and ``bias_gen`` were replaced by their extracted netlists, without the wiring of the oscillator's own cells. Each run was ngspice alone on the run folder's deck, one at a time, on the 8-core machine under a load of other work, and the table gives the median.
+
+.. list-table:: run time of extracted against schematic netlists
+   :header-rows: 1
+
+   * - Deck
+     - Elements, schematic and extracted
+     - Schematic (s)
+     - Extracted (s)
+     - Ratio
+   * - ``ramp``, tt, 27 °C, two copies of ``bias_gen``
+     - 368, 1,972
+     - 2.91
+     - 8.45
+     - 2.86
+   * - ``ramp``, ss, 27 °C
+     - 368, 1,972
+     - 2.86
+     - 9.29
+     - 3.00
+   * - ``osc``, tt, 27 °C, extracted ``bias_gen`` only
+     - 942, 1,744
+     - 54.5
+     - 55.8
+     - 1.08
+   * - ``osc``, tt, 27 °C, every library cell and ``bias_gen`` extracted
+     - 942, 9,016
+     - 54.5
+     - 166.4
+     - 2.81
+
+The number of time steps hardly changes. The time goes into the matrix factorisation, where the coupling capacitors of the extraction fill in ngspice's sparse matrix, and it follows the matrix's non-zero entries (2.4 to 2.6 times) more closely than the element count. Scaled by 2.3 to 2.9, the single-core minutes of the ``wien`` benches above come to about 150 to 190 after steps 4 and 5, past what 2 cores give in 60 minutes, so those steps must cut run time by more than half. One pair of runs with ngspice's KLU solver (``.options klu``) ran the extracted ``osc`` deck 1.44 times and ``ramp`` 1.65 times faster than the default solver, with the same frequency and a different ``amp_drift_pct`` (-0.183% against -0.127%). It is the first candidate to try in step 4, through ``[spice] options``, once it is compared with the default solver at every corner.
+
+``osc`` and the other benches that place ``wien_osc`` whole take ``bias_gen`` from the schematic netlist of ``wien_osc``, since ``signoff`` extracts only the cells that a deck places by name. ``ampphase``, ``loopgain``, ``nodecap``, ``nodecap_osc`` and ``pnoise`` place ``bias_gen`` themselves and already run its extracted netlist.
