@@ -9,7 +9,8 @@ Two commands build and check everything from source:
 ```
 make          # every layout, netlist and view, into build/
 make check    # unit tests, the layout check, signoff run on every configuration
-              # and the hand checks of the mismatch rows and the start-up gain
+              # and the hand checks of the mismatch rows, the start-up gain,
+              # the regulator loop and the phase noise
 make sizing   # the oscillator's hand-sizing table, into build/sizing/
 make study    # the oscillator's tempco over the rsil share of its arms, into build/study/
 make mc       # the frequency over 500 mismatch samples, report into doc/mc/
