@@ -107,7 +107,7 @@ def test_garbled_table_fails(table, words):
 
 def test_missing_table_fails(tmp_path, capsys):
     code = sizing_check.main(["--values", values(tmp_path, HEADER + gain_row("1.4")),
-                              "--table", str(tmp_path / "none.txt")])
+                              "--regloop", regloop(tmp_path), "--table", str(tmp_path / "none.txt")])
     assert code == 1
     assert "none.txt" in capsys.readouterr().err
 
