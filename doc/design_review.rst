@@ -155,7 +155,7 @@ A later review ran the benches outside CI on what had landed after the oscillato
      - a stopped bias stops the clock until the next power-up
      - A DC start-up path: a pmos diode (``mirror_bias_drop``) and a pmos pair in series (``diffpair_bias_pull``) whose gates sit on ``cref``, from ``vdd`` into the start-up reference at ``start``. With the core off ``cref`` is at ``vss`` and the path feeds 171 to 654 nA into ``start``; once the core runs it carries at most 126 nA, which the sink mirror's pull-down takes.
      - ``restart`` under the row ``restart_time`` (at most 10 µs, every corner, -40 and 125 °C, after a hold from the operating point and after a 5 µs stop), ``biasop`` from zero with no ``.nodeset`` under ``op_from_zero`` and its path current under ``startup_static`` (at most 0.2 µA), all in ``signoff/bias.toml``; ``tests/test_bias_restart.py``
-     - yes, on the extracted ``bias_gen``: back within 30% 0.61 to 8.05 µs after the release, every operating point from zero on the running core, the path at 0.04 to 126 nA. The oscillator's benches lost the 1 TΩ shunt but keep ``bias_gen``'s guesses, since beside ``wien_amp`` and ``wien_res`` an operating point from zero can still end with ``vbn`` at 0.05 V (``miss:wien:op_from_zero``)
+     - yes, on the extracted ``bias_gen``: back within 30% 0.61 to 8.05 µs after the release, every operating point from zero on the running core, the path at 0.04 to 126 nA. The oscillator's benches keep ``bias_gen``'s guesses, since beside ``wien_amp`` and ``wien_res`` an operating point from zero can still end with ``vbn`` at 0.05 V (``miss:wien:op_from_zero``), and the 1 TΩ shunt, without which the ``osc`` transient under ``regulator_open_sense`` stopped at ff and 125 °C
    * - DR18
      - The first burst of a supply-ramp start reached 1.4 to 2.0 V. The detectors, mirrored four times, pulled the bridge gate down by up to 0.4 V while ``vbn`` was still high from the ramp, and the envelope fell to 0.1 mV at sf and -40 °C and to 24 mV at ss and -40 °C before it grew again. ``envelope_min_ratio`` read 0.0001 to 0.15 at four of the ten start-up points.
      - a regulator that throws the amplitude away after a large disturbance
