@@ -165,7 +165,7 @@ A later review ran the benches outside CI on what had landed after the oscillato
    * - DR4
      - ``regulator_open`` was judged on ``freq_tt`` and ``regulator_open_sense`` on ``tempco``, where the specification names the amplitude row for a patch that opens the regulator's feedback.
      - a required fault judged on another row
-     - Both faults go back to ``fails = "spec:amplitude"``. The dead oscillator prints its small amplitude, and the open sense drives full gain, where the pair alone limits the amplitude to 0.78 to 1.07 V, above 0.8 V at 13 of the 14 points that ran in the first sign-off run of this step.
+     - Both faults go back to ``fails = "spec:amplitude"``. The dead oscillator prints its small amplitude, and the open sense drives full gain, where the pair alone limits the amplitude to 0.78 to 1.07 V, above 0.8 V at 14 of 15 points in ``signoff run signoff/wien.toml --only faults``. The dead oscillator gave 1.5 to 6.1 nV.
      - the [[fault]] entries of ``signoff/wien.toml``
      - yes, on the schematic
 
