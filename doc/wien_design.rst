@@ -551,7 +551,7 @@ Three faults are run against these rows, each a patch that ``tests/faults/`` hol
      - ``spec:tempco``
      - the pair alone limits ``amp_vpk`` at 0.914 V at tt, and the frequency rises with temperature, ``tc_ppm`` of 454 ppm/°C
 
-The plan judges both regulator faults on ``amplitude``, whose 15 runs of ``osc`` took a quarter of CI's time on 2 cores. Each is judged instead on a row of one run. The dead oscillator of ``regulator_open`` gives ``freq_tt`` no value, and in the sign-off of the previous step it also failed ``amplitude`` at 3.4 nV. At full gain, ``regulator_open_sense`` gave 0.914 V and -6.9% of ``rc_dev_pct`` in ``osc`` at tt and 27 °C, but 5.846 MHz, inside the band of ``freq_tt``, and its frequency rises from 5.710 MHz at -20 °C to 5.989 MHz at 85 °C, which fails ``tempco``. The plan's ``regulator_open_sense`` held the detectors' inputs at the replica level. In this regulator that would make each detector draw as much as the pull-up and drive the bridge gate to the low-gain end, so the patch holds them where they draw nothing, which gives the full gain that the fault is meant to show. The layout of ``wien_osc`` is not drawn yet, so the patches hold the schematics alone. The figures below come from ``signoff run signoff/wien.toml`` on the committed cells, in which every row above holds at all 15 points.
+Both regulator faults are judged on ``amplitude``, as the specification asks for a patch that opens the regulator's feedback. ``regulator_open`` ties the bridge gate to ``vss``, and the dead oscillator prints its small amplitude, 1.5 to 6.1 nV at the 15 points of ``signoff run signoff/wien.toml --only faults``. ``regulator_open_sense`` cuts the detectors, the pull-up holds the bridge gate high and the pair alone limits the amplitude, to 0.78 to 1.07 V in the same run, above 0.8 V at every point but ss and 125 °C. The plan's ``regulator_open_sense`` held the detectors' inputs at the replica level. In this regulator that would make each detector draw as much as the pull-up and drive the bridge gate to the low-gain end, so the patch holds them where they draw nothing, which gives the full gain that the fault is meant to show. Without the 1 TΩ shunt of ``signoff/wien.toml`` the run under ``regulator_open_sense`` at ff and 125 °C stopped on a time step too small 17.2 µs into the run, so the shunt stays. The layout of ``wien_osc`` is not drawn yet, so the patches hold the schematics alone. The figures below come from ``signoff run signoff/wien.toml`` in the CI run named in the section Run time, in which every row above holds at all 15 points.
 
 .. list-table:: ``osc`` on the schematic: frequency (MHz), ``rc_dev_pct`` (%), ``amp_vpk`` (V), ``idd_ua`` (µA)
    :header-rows: 1
