@@ -29,6 +29,10 @@ xsink_copy sink_drain sink_gate 0 0 sg13_hv_nmos w=0.75u l=1.5u ng=1
 esink_gate sink_gate 0 xosc.itail 0 1
 vsink_drain sink_drain 0 0.4
 
+
+* KLU runs this transient about a fifth faster than the default solver with
+* the same figures within 0.01% (oscillator design page, section Run time)
+.option klu
 .control
 set num_threads=1
 op

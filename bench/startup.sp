@@ -10,6 +10,10 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 * already starts during the ramp.
 ikick 0 xosc.na pulse(0 1n 1u 1n 1n 51n 1)
 
+
+* KLU runs this transient about a fifth faster than the default solver with
+* the same figures within 0.01% (oscillator design page, section Run time)
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

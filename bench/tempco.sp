@@ -10,6 +10,10 @@ tempco: frequency of the running oscillator at five temperatures
 .param release = 3u
 .include $ROOT/bench/osc_core.inc
 
+
+* KLU runs this transient about a fifth faster than the default solver with
+* the same figures within 0.01% (oscillator design page, section Run time)
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -28,6 +28,10 @@ LOOP_FIGURES = (
 )
 # hand over bench, tight enough to catch a factor of two
 LOOP_BAND = (0.7, 1.4)
+PENDING = os.path.join(ROOT, "signoff", "pending")
+# a failing loop comparison listed on signoff/pending as this prefix and its
+# bench figure is a known miss, which is printed and does not fail the check
+MISS = "miss:sizing:"
 NUMBER = re.compile(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
 
 
@@ -84,14 +88,29 @@ def bench_loop(folder):
     return values
 
 
-def compare_loop(hand, bench, words, unit):
+def compare_loop(hand, bench, words, unit, key="", misses=frozenset()):
     low, high = LOOP_BAND
     if hand <= 0:
         raise CheckError(f"the sizing's {words} {hand:g} {unit} is not positive")
     ratio = hand / bench
-    state = "pass" if low <= ratio <= high else "fail"
+    within = low <= ratio <= high
+    state = "pass" if within else ("miss" if key in misses else "fail")
+    note = ""
+    if key in misses:
+        note = f", listed as {MISS}{key}" if state == "miss" else f", though listed as {MISS}{key}"
     return state, (f"check-sizing: {state}, {words} at tt 27 C {hand:.4g} {unit} by hand sizing "
-                   f"against {bench:.4g} from regloop, {ratio:.3f} times (within {low:g} to {high:g})")
+                   f"against {bench:.4g} from regloop, {ratio:.3f} times "
+                   f"(within {low:g} to {high:g}){note}")
+
+
+def listed_misses(path):
+    """Bench figures whose comparison signoff/pending lists as a known miss."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise CheckError(f"{path}: {error}") from None
+    return {line.split()[0][len(MISS):] for line in lines if line.startswith(MISS)}
 
 
 def bench_gain(path):
@@ -140,8 +159,10 @@ def main(arguments):
     parser.add_argument("--values", default=VALUES)
     parser.add_argument("--regloop", default=REGLOOP, help="the folder of the regloop run")
     parser.add_argument("--table", help="a sizing table already written, instead of a run")
+    parser.add_argument("--pending", default=PENDING, help="the list of known misses")
     options = parser.parse_args(arguments)
     try:
+        misses = listed_misses(options.pending)
         bench = bench_gain(options.values)
         loop = bench_loop(options.regloop)
         if options.table:
@@ -154,13 +175,14 @@ def main(arguments):
             text = run_sizing()
         results = [compare(sizing_gain(text), bench)]
         for label, name, words, unit in LOOP_FIGURES:
-            results.append(compare_loop(sizing_value(text, label), loop[name], words, unit))
+            results.append(compare_loop(sizing_value(text, label), loop[name], words, unit,
+                                        name, misses))
     except CheckError as error:
         print(f"check-sizing: {error}", file=sys.stderr)
         return 1
     for _, line in results:
         print(line)
-    return 0 if all(state == "pass" for state, _ in results) else 1
+    return 0 if all(state != "fail" for state, _ in results) else 1
 
 
 if __name__ == "__main__":

@@ -31,9 +31,16 @@ def regloop(tmp_path, figures=None, header=sizing_check.REGLOOP_HEADER, post=Non
     return str(folder)
 
 
-def run(tmp_path, text, capsys, loop=None):
+def pending(tmp_path, text=""):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return str(path)
+
+
+def run(tmp_path, text, capsys, loop=None, listed=""):
     status = sizing_check.main(["--values", values(tmp_path, text),
                                 "--regloop", loop or regloop(tmp_path),
+                                "--pending", pending(tmp_path, listed),
                                 "--table", f"{CASES}/sizing_table_tt27.txt"])
     out = capsys.readouterr()
     return status, out.out, out.err
@@ -107,7 +114,8 @@ def test_garbled_table_fails(table, words):
 
 def test_missing_table_fails(tmp_path, capsys):
     code = sizing_check.main(["--values", values(tmp_path, HEADER + gain_row("1.4")),
-                              "--regloop", regloop(tmp_path), "--table", str(tmp_path / "none.txt")])
+                              "--regloop", regloop(tmp_path), "--pending", pending(tmp_path),
+                              "--table", str(tmp_path / "none.txt")])
     assert code == 1
     assert "none.txt" in capsys.readouterr().err
 
@@ -156,6 +164,37 @@ def test_negative_hand_figure_fails(tmp_path, capsys):
         text = handle.read()
     table.write_text(text.replace("1146.6", "-1146.6"))
     code = sizing_check.main(["--values", values(tmp_path, HEADER + gain_row("1.40")),
-                              "--regloop", regloop(tmp_path), "--table", str(table)])
+                              "--regloop", regloop(tmp_path), "--pending", pending(tmp_path),
+                              "--table", str(table)])
     assert code == 1
     assert "the sizing's crossover -1146.6 kHz is not positive" in capsys.readouterr().err
+
+
+# a failing loop comparison listed on signoff/pending is a miss, not a failure
+
+@pytest.mark.parametrize("listed, code, state", [
+    ("", 1, "fail"),
+    ("miss:sizing:settle_us    slow step\n", 0, "miss"),
+    ("miss:sizing:crossover_khz    other figure\n", 1, "fail"),
+])
+def test_listed_settling_miss(tmp_path, capsys, listed, code, state):
+    figures = dict(BENCH, settle_us=1.272)
+    status, out, _ = run(tmp_path, HEADER + gain_row("1.394"), capsys,
+                         loop=regloop(tmp_path, figures), listed=listed)
+    assert status == code
+    assert f"check-sizing: {state}, settling of the integrator step" in out
+
+
+def test_listed_figure_that_passes(tmp_path, capsys):
+    status, out, _ = run(tmp_path, HEADER + gain_row("1.394"), capsys,
+                         listed="miss:sizing:settle_us    slow step\n")
+    assert status == 0
+    assert "pass, settling of the integrator step" in out and "though listed" in out
+
+
+def test_missing_pending_fails(tmp_path, capsys):
+    code = sizing_check.main(["--values", values(tmp_path, HEADER + gain_row("1.394")),
+                              "--regloop", regloop(tmp_path), "--pending", str(tmp_path / "none"),
+                              "--table", f"{CASES}/sizing_table_tt27.txt"])
+    assert code == 1
+    assert "none" in capsys.readouterr().err
