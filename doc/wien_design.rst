@@ -561,25 +561,25 @@ Both regulator faults are judged on ``amplitude``, as the specification asks for
      - 27 °C
      - 125 °C
    * - tt
-     - 6.298, +0.49, 0.546, 46.8
-     - 6.284, +0.12, 0.533, 46.1
-     - 6.229, -0.41, 0.518, 46.1
+     - 6.296, +0.45, 0.554, 46.9
+     - 6.281, +0.07, 0.539, 46.1
+     - 6.228, -0.43, 0.524, 46.1
    * - ss
-     - 5.314, +0.93, 0.500, 39.5
-     - 5.299, +0.59, 0.493, 39.2
-     - 5.250, +0.12, 0.483, 39.3
+     - 5.312, +0.89, 0.508, 39.4
+     - 5.297, +0.54, 0.500, 39.2
+     - 5.249, +0.11, 0.490, 39.4
    * - ff
-     - 7.582, -0.06, 0.614, 57.4
-     - 7.570, -0.46, 0.590, 55.6
-     - 7.510, -1.07, 0.569, 55.2
+     - 7.579, -0.10, 0.622, 57.5
+     - 7.566, -0.51, 0.596, 55.8
+     - 7.508, -1.09, 0.574, 55.7
    * - sf
-     - 6.300, +0.52, 0.547, 46.9
-     - 6.286, +0.15, 0.533, 46.1
-     - 6.231, -0.38, 0.518, 46.0
+     - 6.298, +0.49, 0.555, 46.9
+     - 6.283, +0.10, 0.539, 46.2
+     - 6.231, -0.39, 0.524, 46.0
    * - fs
-     - 6.296, +0.46, 0.546, 47.1
-     - 6.282, +0.08, 0.532, 46.2
-     - 6.227, -0.45, 0.518, 46.2
+     - 6.294, +0.42, 0.553, 46.9
+     - 6.279, +0.04, 0.539, 46.3
+     - 6.226, -0.47, 0.524, 46.1
 
 .. list-table:: ``osc`` on the schematic: ``ratio_peak_tail``, ``tail_vds_min_v`` (V), ``tail_margin_v`` (V), ``amp_drift_pct`` (%)
    :header-rows: 1
@@ -589,27 +589,27 @@ Both regulator faults are judged on ``amplitude``, as the specification asks for
      - 27 °C
      - 125 °C
    * - tt
-     - 0.626, 0.360, 0.221, -0.06
-     - 0.619, 0.356, 0.181, -0.13
-     - 0.598, 0.359, 0.134, -0.22
+     - 0.634, 0.359, 0.221, -0.18
+     - 0.626, 0.355, 0.181, -0.18
+     - 0.605, 0.358, 0.133, -0.27
    * - ss
-     - 0.623, 0.348, 0.215, -0.41
-     - 0.617, 0.346, 0.178, -0.43
-     - 0.596, 0.350, 0.132, -0.70
+     - 0.633, 0.348, 0.214, -0.54
+     - 0.625, 0.346, 0.177, -0.53
+     - 0.605, 0.350, 0.131, -0.91
    * - ff
-     - 0.633, 0.377, 0.232, -0.05
-     - 0.625, 0.370, 0.189, -0.04
-     - 0.605, 0.373, 0.139, -0.10
+     - 0.641, 0.376, 0.231, -0.07
+     - 0.632, 0.369, 0.188, -0.05
+     - 0.610, 0.372, 0.138, +0.00
    * - sf
-     - 0.627, 0.363, 0.224, -0.09
-     - 0.620, 0.359, 0.184, -0.12
-     - 0.599, 0.362, 0.136, -0.18
+     - 0.636, 0.362, 0.223, -0.11
+     - 0.627, 0.358, 0.183, -0.13
+     - 0.606, 0.362, 0.135, -0.30
    * - fs
-     - 0.624, 0.357, 0.219, -0.08
-     - 0.618, 0.352, 0.179, -0.12
-     - 0.598, 0.355, 0.131, -0.17
+     - 0.632, 0.356, 0.218, -0.16
+     - 0.625, 0.352, 0.178, -0.17
+     - 0.604, 0.355, 0.131, -0.27
 
-The amplitude still falls slowly through the window at every point, most at ss and 125 °C, where it loses 0.70% over the 20 cycles.
+The amplitude still falls slowly through the window at most points, most at ss and 125 °C, where it loses 0.91% over the 20 cycles against the own row's 1%.
 
 .. list-table:: ``nodecap_osc`` on the schematic: ``load_ff``, ``cx + cn/2`` of the larger half (fF)
    :header-rows: 1
@@ -743,7 +743,7 @@ The largest step is 3 ns. It was first chosen against runs at 2 ns at tt and 27 
 
 At ff and -40 °C the first burst reaches 1.96 V and the oscillation then falls to about 20 mV before it grows again. At 3 ns ``clk`` stopped for one cycle there and ``t90_us`` moved by one cycle, and at 4 ns the run stopped during the burst, so 2.5 ns was taken first. To keep CI within its time, 3 ns was then run at all ten points of the row on the committed arms with ``signoff sim``. It gave the same ``started`` and ``t90_us`` within 0.003 µs of the 2.5 ns runs at every point, ff and -40 °C included, and it took 11% less time.
 
-The figures below come from the same ``signoff run signoff/wien.toml`` as the ``osc`` tables, with the bench still at 2.5 ns. The last column is the largest ``|outp - outn|`` in the first 8 µs, read from ``startup.dat``.
+The figures below come from ``signoff run signoff/wien.toml`` in the 2-core run of commit 955b0d5 named in the section Run time. The last column is ``envelope_min_ratio`` of the first regulator, from ``signoff sim signoff/wien.toml startup --schematic`` on commit aeeb967.
 
 .. list-table:: ``startup`` on the schematic
    :header-rows: 1
@@ -752,92 +752,103 @@ The figures below come from the same ``signoff run signoff/wien.toml`` as the ``
      - Temperature
      - ``started``
      - ``t90_us`` (µs)
+     - ``settle_us`` (µs)
      - ``amp_vpk`` (V)
      - ``peak_spread_pct`` (%)
-     - ``clk_swing_min_v`` (V)
-     - first burst (V)
+     - ``envelope_min_ratio``
+     - ``envelope_min_ratio`` before
    * - tt
      - -40 °C
      - 1
-     - 2.51
-     - 0.546
-     - 0.018
-     - 3.57
-     - 1.89
+     - 0.77
+     - 12.4
+     - 0.553
+     - 0.040
+     - 0.9998
+     - 0.148
    * - tt
-     - 125 °C
-     - 1
-     - 0.98
-     - 0.517
-     - 0.050
-     - 3.48
-     - 1.83
-   * - ss
-     - -40 °C
-     - 1
-     - 3.32
-     - 0.498
-     - 0.023
-     - 3.28
-     - 1.77
-   * - ss
-     - 125 °C
-     - 1
-     - 1.13
-     - 0.479
-     - 0.027
-     - 3.27
-     - 1.44
-   * - ff
-     - -40 °C
-     - 1
-     - 2.26
-     - 0.614
-     - 0.042
-     - 3.81
-     - 2.01
-   * - ff
-     - 125 °C
-     - 1
-     - 0.85
-     - 0.569
-     - 0.020
-     - 3.87
-     - 1.95
-   * - sf
-     - -40 °C
-     - 1
-     - 3.36
-     - 0.547
-     - 0.054
-     - 3.55
-     - 1.86
-   * - sf
-     - 125 °C
-     - 1
-     - 1.00
-     - 0.517
-     - 0.026
-     - 3.44
-     - 1.75
-   * - fs
-     - -40 °C
-     - 1
-     - 0.74
-     - 0.545
-     - 0.025
-     - 3.58
-     - 1.93
-   * - fs
      - 125 °C
      - 1
      - 0.87
-     - 0.517
-     - 0.062
-     - 3.58
-     - 1.87
+     - 13.1
+     - 0.522
+     - 0.033
+     - 0.9999
+     - 1.000
+   * - ss
+     - -40 °C
+     - 1
+     - 0.89
+     - 14.2
+     - 0.505
+     - 0.075
+     - 0.9998
+     - 0.047
+   * - ss
+     - 125 °C
+     - 1
+     - 1.01
+     - 15.5
+     - 0.485
+     - 0.141
+     - 0.9996
+     - 0.9999
+   * - ff
+     - -40 °C
+     - 1
+     - 1.08
+     - 10.4
+     - 0.622
+     - 0.032
+     - 0.9999
+     - 0.020
+   * - ff
+     - 125 °C
+     - 1
+     - 0.77
+     - 10.7
+     - 0.574
+     - 0.027
+     - 0.9999
+     - 0.9999
+   * - sf
+     - -40 °C
+     - 1
+     - 0.88
+     - 12.3
+     - 0.554
+     - 0.035
+     - 0.9999
+     - 0.0001
+   * - sf
+     - 125 °C
+     - 1
+     - 0.99
+     - 13.1
+     - 0.523
+     - 0.039
+     - 0.9999
+     - 1.000
+   * - fs
+     - -40 °C
+     - 1
+     - 0.94
+     - 12.6
+     - 0.552
+     - 0.021
+     - 0.9999
+     - 0.9999
+   * - fs
+     - 125 °C
+     - 1
+     - 0.84
+     - 13.1
+     - 0.522
+     - 0.045
+     - 0.9998
+     - 0.9999
 
-``startup_ok`` holds at all ten points and ``startup_time`` as well, with ``t90_us`` at most 3.36 µs (sf, -40 °C) against 50 µs. The oscillation starts during the ramp at every point, and ``clk`` first rises between 0.58 and 0.77 µs. While the supply passes about 1.6 to 2.4 V the proportional path pulls the bridge gate down, as the section Amplitude regulator describes, and just after the end of the ramp it is back at 1.3 to 2.0 V. The first burst then reaches 1.44 to 2.01 V, up to 3.3 times the settled amplitude. At 125 °C and at fs and -40 °C the amplitude falls from the burst to its settled value. At -40 °C at tt, ss, ff and sf, and at tt and 27 °C in the runs of the bench's step choice, the regulator overshoots, and the oscillation falls below 0.1 V before it grows again, at sf and -40 °C so far that ``clk`` stops for a cycle. This puts ``t90_us`` there between 2.3 and 3.4 µs, against 0.7 to 1.1 µs at the others. That large-signal overshoot is what the regulator's loop model in the section Regulator loop does not describe either. Every cycle stays within 1% of the settled amplitude from 9.2 to 14.1 µs on, and ``peak_spread_pct`` in the window is at most 0.062%.
+``startup_ok`` and ``envelope_min_ratio`` hold at all ten points, and ``startup_time`` as well. The oscillation starts during the ramp and clips, and the limited discharge brings the bridge gate down to its regulated level, as the section Amplitude regulator describes. The envelope then settles from above and never falls below 0.9997 of the settled amplitude, where the first regulator let it fall to 0.0001 at sf and -40 °C. ``t90_us`` is under 1.1 µs at every point, since the clipped first burst already lies above 90% of the settled amplitude. The slowest settling within 1%, 15.5 µs at ss and 125 °C, sets the record length of 40 µs.
 
 Phase noise
 -----------
@@ -1136,7 +1147,7 @@ Scratch runs outside the repository, on the deck of ``regloop`` at tt and 27 °C
 Deviation budget
 ----------------
 
-The plan's frequency budget allows ±1.96% in all. On the schematic, after the trim, ``rc_dev_pct`` lies between -1.07% (ff, 125 °C) and +0.93% (ss, -40 °C) in the ``osc`` table above. The runs separate the contributions only partly.
+The plan's frequency budget allows ±1.96% in all. On the schematic, after the trim, ``rc_dev_pct`` lies between -1.09% (ff, 125 °C) and +0.89% (ss, -40 °C) in the ``osc`` table above. The runs separate the contributions only partly.
 
 .. list-table::
    :header-rows: 1
@@ -1175,7 +1186,9 @@ The corners of ss and ff add to the temperature slope, which is why the extremes
 Run time
 --------
 
-The plan's limit is 60 minutes for ``.ci/run`` on 2 cores, timed under ``taskset -c 0,1`` with a margin of 15%, so about 52 minutes. A clean clone of commit 32a5eca, with every bench of this page, ran ``.ci/run`` under ``taskset -c 0,1`` with an empty ``HOME`` in 3,399 s and exited 0. ``signoff`` used both cores, so each run's own duration is its single-core time.
+The plan's limit is 60 minutes for ``.ci/run`` on 2 cores, timed under ``taskset -c 0,1`` with a margin of 15%, so about 52 minutes. ``signoff`` uses both cores, so each run's own duration is its single-core time.
+
+A clean clone of commit 955b0d5 beside a copy of ``shared``, run as ``.ci/run`` under ``taskset -c 0,1`` with an empty ``HOME`` and ``CI=true``, took 3,737 s. It exited 2, because ``make check-sizing`` failed on the regulator step's settling, which is now listed as ``miss:sizing:settle_us``. ``signoff`` gave prims OPEN, bias PASS and wien OPEN, and all three faults of ``wien`` were caught.
 
 .. list-table:: steps of that run
    :header-rows: 1
@@ -1183,53 +1196,54 @@ The plan's limit is 60 minutes for ``.ci/run`` on 2 cores, timed under ``taskset
    * - Step
      - Time (s)
    * - build
-     - 13
+     - 15
    * - ``make test``
-     - 77
+     - 109
    * - ``signoff`` on ``prims``
-     - about 280
+     - about 143
    * - ``signoff`` on ``bias``
-     - about 190
+     - about 332
    * - ``signoff`` on ``wien``, spec check
-     - 2,157
+     - 2,094
    * - ``signoff`` on ``wien``, faults
-     - 845
-   * - ``check-mismatch``, ``check-sizing``, ``check-noise``
-     - 7
+     - 951
+   * - ``signoff`` on ``wien``, the rest
+     - about 1
+   * - ``check-mismatch`` and ``check-sizing`` with its ``regloop`` run
+     - 91
    * - total
-     - 3,399
+     - 3,737
 
-.. list-table:: runs of the ``wien`` spec check in that run
+That is past the limit. Against the run of commit 2e30fe8 (2,540 s), both regulator faults now run the 15 points of ``amplitude``, 951 s in place of 208 s, ``bias`` gained the ``restart`` bench and the operating points from zero, and ``check-sizing`` runs ``regloop`` once. ``startup`` ends at 40 µs in place of 60 µs, at the slowest settling time of 15.5 µs plus its 20 µs window and a margin. The ``osc`` release stays at 6 µs, for the reason given in the section The osc bench, and a largest step of 3 ns in ``osc`` moved ``amp_drift_pct`` at ss and 125 °C from -0.91% to -1.03%, past its own row, so it stays at 2.5 ns.
+
+The transient benches of ``wien_osc`` (``osc``, ``startup``, ``tempco``, ``line`` and ``mc``) were then put on ngspice's KLU solver with ``.option klu`` in each deck. Runs of the decks of the run folders, one solver against the other on the 8-core machine:
+
+.. list-table:: KLU against the default solver
    :header-rows: 1
 
-   * - Bench
-     - Runs
-     - Single-core minutes
-   * - ``startup``
-     - 10
-     - 28.3
-   * - ``osc``
-     - 15
-     - 14.6
-   * - ``mc``
-     - 40
-     - 14.4
-   * - ``pnoise``
-     - 1
-     - 5.2
-   * - ``tempco``
-     - 1
-     - 4.3
-   * - ``line``
-     - 1
-     - 2.2
-   * - ``ampphase``, ``loopgain``, ``nodecap``, ``nodecap_osc``
-     - 60
-     - 2.1
+   * - Run
+     - Default
+     - KLU
+   * - ``osc``, tt, 27 °C
+     - 71.5 s, 6.28093 MHz, ``amp_drift_pct`` -0.184%
+     - 57.8 s, 6.28097 MHz, -0.215%
+   * - ``osc``, ss, 125 °C
+     - 69.4 s, 5.24927 MHz, -0.906%
+     - 55.1 s, 5.24928 MHz, -0.916%
+   * - ``startup``, ss 125 °C, ff -40 °C, sf -40 °C
+     - ``settle_us`` 15.478, 10.374, 12.156
+     - 15.478, 10.374, 12.156
+   * - ``tempco``, tt
+     - ``tc_ppm`` 60.2
+     - 60.1
+   * - ``mc``, tt, sample 1
+     - 6.20819 MHz
+     - 6.20875 MHz
+   * - ``osc`` under ``regulator_open_sense``, ff, 125 °C
+     - completes
+     - completes
 
-The faults took 845 s, most of it the 15 runs of ``osc`` under ``regulator_open_sense``. The run was within 60 minutes but not within the margin. Two changes followed it. ``regulator_open_sense`` is judged on ``tempco``, one run of about 4.3 minutes in place of 15 runs of ``osc`` (section The osc bench), and ``startup`` runs at a largest step of 3 ns in place of 2.5 ns, which took 11% less time (section Start-up). Together they take about 9 minutes off the run on 2 cores. A clean clone of commit 2e30fe8, which holds both changes, then ran ``.ci/run`` the same way in 2,540 s and exited 0. Its ``wien`` spec check took 1,941 s, with ``startup`` at 22.8 single-core minutes, and its faults 208 s. That is within the margin.
-
-Earlier savings are in the benches themselves. ``osc`` runs at a largest step of 2.5 ns, ``mc`` at 4 ns, and ``tempco``, ``line`` and ``mc`` use the short form, whose records end at 15.8 and 12.8 µs where ``osc`` ends at 18.6 µs. ``regulator_open`` is judged on ``freq_tt``, one run.
+The default runs of ``osc`` shared the machine with more work than the KLU runs, so the speed-up of about a fifth is an estimate. Applied to the spec check's transients and the faults, it gives about 3,140 s, within 60 minutes but not within the 15% margin. The 2-core time of the commit with KLU was not measured in this step.
 
 Extraction slowdown
 ~~~~~~~~~~~~~~~~~~~
