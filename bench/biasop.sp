@@ -19,7 +19,9 @@ vinput input_source 0 0.38
 * It has its own supply, so that own_ua stays the block's.
 edrop drop_copy 0 xdut.drop 0 1
 vdropsupply drop_top 0 {vdd}
-xdropcopy drop_copy drop_copy drop_top drop_top sg13_hv_pmos w=0.3u l=10u ng=1 m=3
+xdropcopy1 drop_copy drop_copy drop_top drop_top sg13_hv_pmos w=0.3u l=10u ng=1
+xdropcopy2 drop_copy drop_copy drop_top drop_top sg13_hv_pmos w=0.3u l=10u ng=1
+xdropcopy3 drop_copy drop_copy drop_top drop_top sg13_hv_pmos w=0.3u l=10u ng=1
 
 * The operating point starts from zero: the deck sets no .nodeset and no
 * shunt, so it must find the running core by itself.

@@ -31,7 +31,9 @@ sbrief_pmos xbrief.pmos_gate supply hold_brief 0 clamp
 * drain at the probed node drop it carries the path's current
 edrop drop_copy 0 xheld.drop 0 1
 vdropsupply drop_top 0 {vdd}
-xdropcopy drop_copy drop_copy drop_top drop_top sg13_hv_pmos w=0.3u l=10u ng=1 m=3
+xdropcopy1 drop_copy drop_copy drop_top drop_top sg13_hv_pmos w=0.3u l=10u ng=1
+xdropcopy2 drop_copy drop_copy drop_top drop_top sg13_hv_pmos w=0.3u l=10u ng=1
+xdropcopy3 drop_copy drop_copy drop_top drop_top sg13_hv_pmos w=0.3u l=10u ng=1
 
 .control
 set num_threads=1
