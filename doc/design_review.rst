@@ -168,6 +168,12 @@ A later review ran the benches outside CI on what had landed after the oscillato
      - Both faults go back to ``fails = "spec:amplitude"``. The dead oscillator prints its small amplitude, and the open sense drives full gain, where the pair alone limits the amplitude to 0.78 to 1.07 V, above 0.8 V at 14 of 15 points in ``signoff run signoff/wien.toml --only faults``. The dead oscillator gave 1.5 to 6.1 nV.
      - the [[fault]] entries of ``signoff/wien.toml``
      - yes, on the schematic
+   * - DR25
+     - With the extracted ``resarray_wien`` and ``caparray_osc`` in place, the frequency at tt falls below its row and ``rc_deviation`` and ``tempco`` fail.
+     - blocks three binding rows
+     - none chosen yet
+     - ``osc`` and ``tempco`` on the extracted oscillator
+     - no
 
 Cases of the second review
 --------------------------

@@ -1,7 +1,7 @@
 Oscillator design
 =================
 
-This page describes ``wien_osc`` as it stands on the schematic: the transconductor ``wien_amp``, the resistor arms ``wien_res`` and the capacitor arms ``wien_cap``, their hand sizing and the three AC benches that judge them, then the amplitude regulator ``wien_reg``, the clock buffer ``wien_buf``, the top cell and the ``osc`` bench, the benches of temperature, supply, mismatch, start-up and phase noise, all with ``bias_gen`` at every corner and temperature. No layout of the oscillator's own cells is drawn yet.
+This page describes ``wien_osc`` as it stands on the schematic: the transconductor ``wien_amp``, the resistor arms ``wien_res`` and the capacitor arms ``wien_cap``, their hand sizing and the three AC benches that judge them, then the amplitude regulator ``wien_reg``, the clock buffer ``wien_buf``, the top cell and the ``osc`` bench, the benches of temperature, supply, mismatch, start-up and phase noise, all with ``bias_gen`` at every corner and temperature. No layout of the oscillator's own cells is drawn yet. With the extracted ``resarray_wien`` and ``caparray_osc`` in place of their schematics, the frequency at tt lies below its row ``freq_tt`` and the rows ``rc_deviation`` and ``tempco`` fail.
 
 Transconductor
 --------------
@@ -439,7 +439,7 @@ Oscillator
    * - ``vdd``, ``vss``
      - supply, 3.0 to 3.6 V, and substrate
    * - ``outp``, ``outn``
-     - the output nodes ``x`` of the two halves, for monitoring
+     - the output nodes ``x`` of the two halves, for monitoring only, at most 1 fF of load each
    * - ``clk``
      - CMOS clock at ``vdd``, 50 fF load
 
@@ -448,7 +448,7 @@ Every net that a bench presets or probes has a name in the top cell: ``na``, ``n
 Trim
 ----
 
-The parallel arms carry two trim units each. With the 5.36 µm units of the first step, ``signoff sim signoff/wien.toml osc --schematic --corner tt`` gave ``rc_dev_pct`` of -1.96% at 27 °C. The frequency goes as the inverse square root of the parallel arm's capacitance with the node's own, about 643 fF, so 1.96% needs about 25 fF less. Each trim unit was made 12.6 fF smaller with the kit's 1.5 fF/µm² and 40 aF/µm, which gave 4.52 µm and -0.05%. The smaller input pair of the clock buffer then took about 5 fF off each output and moved the frequency to +0.34%, and units of 4.68 µm, 33.60 fF, brought it to 0.00% at tt and 27 °C in ``signoff run signoff/wien.toml``. The layout's extraction will set the size again in the last step.
+The parallel arms carry two trim units each. With the 5.36 µm units of the first step, ``signoff sim signoff/wien.toml osc --schematic --corner tt`` gave ``rc_dev_pct`` of -1.96% at 27 °C. The frequency goes as the inverse square root of the parallel arm's capacitance with the node's own, about 643 fF, so 1.96% needs about 25 fF less. Each trim unit was made 12.6 fF smaller with the kit's 1.5 fF/µm² and 40 aF/µm, which gave 4.52 µm and -0.05%. The smaller input pair of the clock buffer then took about 5 fF off each output and moved the frequency to +0.34%, and units of 4.68 µm, 33.60 fF, brought it to 0.00% at tt and 27 °C in ``signoff run signoff/wien.toml``. This size holds on the schematic only. On the extracted network arrays a re-trim alone does not recentre the oscillator, since the trim moves every corner and temperature together and leaves the spread of ``rc_dev_pct`` and the temperature coefficient that the arrays add.
 
 The osc bench
 -------------
